@@ -1,0 +1,36 @@
+# elvrcclock: build and test targets. signoff (on PATH) is the project's sign-off tool.
+
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+all: cosim
+
+cosim: build/cosim/elvrc_cosim.so
+
+# ngspice exits with 0 even when Verilator fails, so the old library is
+# removed first and the new one checked for afterwards.
+build/cosim/elvrc_cosim.so: rtl/elvrc_cosim.v rtl/elvrc_counter.sv
+	mkdir -p build/cosim
+	rm -f $@
+	cd build/cosim && ngspice vlnggen ../../rtl/elvrc_cosim.v ../../rtl/elvrc_counter.sv
+	test -f $@
+
+# the oscillator at typical: prints its frequency and supply current
+sim: cosim
+	signoff sim signoff/elvrcclock.toml current --corner tt
+
+# the tests: pytest, then signoff run on every configuration; signoff exits 1 on SIGNOFF FAIL
+test: cosim
+	python3 -m pytest -q tests
+	mkdir -p build
+	set -e; for config in $(CONFIGS); do \
+	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
+	done
+	python3 -m elvrc.cputime build/signoff/elvrcclock
+
+clean:
+	rm -rf build
+
+.PHONY: all cosim sim test clean

@@ -1,0 +1,24 @@
+elvrcclock clock: duty cycle at the load buffer's output
+* mid-scale code 32, chopping on; enable at 1 us, then one period left out and two measured
+.include dut.spice
+
+ven en_in 0 pwl(0 0 1u 0 1.005u {vdd})
+vchop chop_dis_in 0 0
+vt5 t5_in 0 {vdd}
+vt4 t4_in 0 0
+vt3 t3_in 0 0
+vt2 t2_in 0 0
+vt1 t1_in 0 0
+vt0 t0_in 0 0
+
+.tran 0.1u 210u 0 0.1u
+.control
+set numdgt=17
+set wr_singlescale
+set wr_vecnames
+save v(clkout) v(xdut.phi)
+run
+rusage time
+wrdata clock.txt v(clkout) v(xdut.phi)
+.endc
+.end

@@ -1,0 +1,39 @@
+elvrcclock count: the test counter's serial count against 16 periods measured here
+* the oscillator on transistors clocks the counter's RTL, run by Verilator through d_cosim;
+* tclk is a digital 1 MHz clock, so it never sets the analog time step (R11)
+* mid-scale code 32, chopping on; test mode from the start, enable at 1 us
+.include dut.spice
+
+ven en_in 0 pwl(0 0 1u 0 1.005u {vdd})
+vchop chop_dis_in 0 0
+vt5 t5_in 0 {vdd}
+vt4 t4_in 0 0
+vt3 t3_in 0 0
+vt2 t2_in 0 0
+vt1 t1_in 0 0
+vt0 t0_in 0 0
+
+* test enable, the tester's clock and the counter
+vtest test 0 pwl(0 0 2u 0 2.005u {vdd})
+vcontrol control 0 1
+atclk control dtclk tclk_osc
+aclk [test clk] [dtest dclk] tobit
+acount [dtest dtclk dclk] [dsout] counter
+asout [dsout dtclk] [sout tclk] todac
+
+.model tclk_osc d_osc(cntl_array=[0 2] freq_array=[1e6 1e6] duty_cycle=0.5 init_phase=0 rise_delay=1n fall_delay=1n)
+.model tobit adc_bridge(in_low=0.85 in_high=0.95 rise_delay=1e-12 fall_delay=1e-12)
+.model todac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n)
+.model counter d_cosim simulation="$ROOT/build/cosim/elvrc_cosim.so"
+
+.tran 0.1u 800u 0 0.1u
+.control
+set numdgt=17
+set wr_singlescale
+set wr_vecnames
+save v(clkout) v(sout) v(tclk)
+run
+rusage time
+wrdata count.txt v(clkout) v(sout) v(tclk)
+.endc
+.end

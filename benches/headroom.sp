@@ -1,0 +1,40 @@
+elvrcclock headroom: VDS - VDS,sat of every saturated device at the comparator's decisions
+* mid-scale code 32, chopping on; the margins are read where a ramp crosses vth, when the
+* input pair is balanced and the ramp's current source has the least drain voltage (R2 to R4)
+.include dut.spice
+
+ven en_in 0 pwl(0 0 1u 0 1.005u {vdd})
+vchop chop_dis_in 0 0
+vt5 t5_in 0 {vdd}
+vt4 t4_in 0 0
+vt3 t3_in 0 0
+vt2 t2_in 0 0
+vt1 t1_in 0 0
+vt0 t0_in 0 0
+
+.tran 0.1u 150u 0 0.1u
+.control
+set numdgt=17
+set wr_singlescale
+set wr_vecnames
+* bias core, threshold mirrors, and the comparator's tail, input pair and loads; its second
+* stage slews between the rails and is saturated only while it switches, so it is not listed
+set nmos = ( xdut.xbias.x1.xm1 xdut.xbias.x1.xm2a xdut.xbias.x1.xm2b xdut.xbias.x1.xm2c xdut.xbias.x1.xm2d xdut.xcore.xcomparator.xload1 xdut.xcore.xcomparator.xload2 )
+set pmos = ( xdut.xbias.x1.xm3 xdut.xbias.x1.xm4 xdut.xthreshold.xma1 xdut.xthreshold.xma2 xdut.xthreshold.xma3 xdut.xthreshold.xma4 xdut.xthreshold.xmb1 xdut.xthreshold.xmb2 xdut.xthreshold.xmb3 xdut.xthreshold.xmb4 xdut.xcore.xcomparator.xtail1 xdut.xcore.xcomparator.xtail2 xdut.xcore.xcomparator.xtail3 )
+set lvt = ( xdut.xcore.xcomparator.xin1 xdut.xcore.xcomparator.xin2 )
+set vectors = ( v(xdut.ramp_a) v(xdut.ramp_b) v(xdut.vth) v(xdut.phi) )
+foreach device $nmos
+  set vectors = ( $vectors @m.{$device}.msky130_fd_pr__nfet_01v8[vds] @m.{$device}.msky130_fd_pr__nfet_01v8[vdsat] )
+end
+foreach device $pmos
+  set vectors = ( $vectors @m.{$device}.msky130_fd_pr__pfet_01v8[vds] @m.{$device}.msky130_fd_pr__pfet_01v8[vdsat] )
+end
+foreach device $lvt
+  set vectors = ( $vectors @m.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds] @m.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat] )
+end
+save $vectors
+run
+rusage time
+wrdata headroom.txt $vectors
+.endc
+.end

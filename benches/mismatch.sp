@@ -1,0 +1,24 @@
+elvrcclock mismatch: period at the untrimmed mid-scale code, chopping on
+* one sample of the device mismatch a run; one period left out and one measured
+.include dut.spice
+
+ven en_in 0 pwl(0 0 1u 0 1.005u {vdd})
+vchop chop_dis_in 0 0
+vt5 t5_in 0 {vdd}
+vt4 t4_in 0 0
+vt3 t3_in 0 0
+vt2 t2_in 0 0
+vt1 t1_in 0 0
+vt0 t0_in 0 0
+
+.tran 0.1u 130u 0 0.1u
+.control
+set numdgt=17
+set wr_singlescale
+set wr_vecnames
+save v(clkout)
+run
+rusage time
+wrdata mismatch.txt v(clkout)
+.endc
+.end

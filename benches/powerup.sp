@@ -1,0 +1,32 @@
+elvrcclock powerup: supply ramp with en tied to vdd, the always-on user's case (second review, case 1)
+* vdd rises from 0 over 100 us with en on it; every node starts at 0 V, so the flip-flops power
+* up wherever the ramp leaves them and the start gate must clear them; the figure is the number
+* of clock periods in the last 250 us, which stays 0 if the oscillator hangs
+.include ../circuits/elvrcclock.spice
+
+vdd vdd 0 pwl(0 0 10u 0 110u {vdd})
+vload vddload vdd 0
+xdut vdd 0 en t5 t4 t3 t2 t1 t0 chop_dis clk elvrcclock
+ren vdd en 1k
+rchop chop_dis 0 1k
+rt5 vdd t5 1k
+rt4 t4 0 1k
+rt3 t3 0 1k
+rt2 t2 0 1k
+rt1 t1 0 1k
+rt0 t0 0 1k
+cw_out clk 0 50f
+xload clk 0 0 vddload vddload clkout sky130_fd_sc_hd__buf_2
+cw_user clkout 0 20f
+
+.tran 0.1u 450u 0 0.1u uic
+.control
+set numdgt=17
+set wr_singlescale
+set wr_vecnames
+save v(clkout) v(vdd)
+run
+rusage time
+wrdata powerup.txt v(clkout) v(vdd)
+.endc
+.end

@@ -1,0 +1,25 @@
+elvrcclock settle: time from enable until every period is within 1% of the final one
+* mid-scale code 32, chopping on; the bias starts from off when en rises at 1 us,
+* and the final period is the mean of the last five of the record
+.include dut.spice
+
+ven en_in 0 pwl(0 0 1u 0 1.005u {vdd})
+vchop chop_dis_in 0 0
+vt5 t5_in 0 {vdd}
+vt4 t4_in 0 0
+vt3 t3_in 0 0
+vt2 t2_in 0 0
+vt1 t1_in 0 0
+vt0 t0_in 0 0
+
+.tran 0.1u 300u 0 0.1u
+.control
+set numdgt=17
+set wr_singlescale
+set wr_vecnames
+save v(clkout) v(en)
+run
+rusage time
+wrdata settle.txt v(clkout) v(en)
+.endc
+.end

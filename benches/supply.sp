@@ -1,0 +1,29 @@
+elvrcclock supply: frequency at 1.62, 1.8 and 1.98 V at fixed trim
+* mid-scale code 32, chopping on, at the corner's process and temperature; the inputs follow
+* the supply; each run enables at 1 us, leaves one period out and measures two
+.include dut.spice
+
+ven en_in 0 pwl(0 0 1u 0 1.005u {vdd})
+vchop chop_dis_in 0 0
+vt5 t5_in 0 {vdd}
+vt4 t4_in 0 0
+vt3 t3_in 0 0
+vt2 t2_in 0 0
+vt1 t1_in 0 0
+vt0 t0_in 0 0
+
+.control
+set numdgt=17
+set wr_singlescale
+set wr_vecnames
+save v(clkout)
+foreach supply 1.62 1.8 1.98
+  alterparam vdd=$supply
+  reset
+  tran 0.1u 210u 0 0.1u
+  rusage time
+  wrdata vdd{$supply}.txt v(clkout)
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,35 @@
+.subckt elvrc_ramp vdd vss ich ramp run tq5 tq4 tq3 tq2 tq1 tq0
+
+* run steering and reset
+xhold run vss vss vdd vdd hold sky130_fd_sc_hd__inv_1
+* l=0.3 keeps the off leakage drawn from ich below 0.1 nA at fast_hot
+xsteer ich run ramp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 20 kohm at ss empties 7 pF in 0.5 us, l=0.5 for low leakage
+xreset ramp hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* code latches, open only while the capacitor is held in reset
+xl5 tq5 hold vss vss vdd vdd q5 sky130_fd_sc_hd__dlxtp_1
+xl4 tq4 hold vss vss vdd vdd q4 sky130_fd_sc_hd__dlxtp_1
+xl3 tq3 hold vss vss vdd vdd q3 sky130_fd_sc_hd__dlxtp_1
+xl2 tq2 hold vss vss vdd vdd q2 sky130_fd_sc_hd__dlxtp_1
+xl1 tq1 hold vss vss vdd vdd q1 sky130_fd_sc_hd__dlxtp_1
+xl0 tq0 hold vss vss vdd vdd q0 sky130_fd_sc_hd__dlxtp_1
+
+* binary bank, one plate a bit
+* sides hold (side + dw)^2 binary at the typical edge term dw = 0.15 um, unit 60 fF
+xc5 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=30.83 l=30.83
+xc4 ramp b4 sky130_fd_pr__cap_mim_m3_1 w=21.76 l=21.76
+xc3 ramp b3 sky130_fd_pr__cap_mim_m3_1 w=15.34 l=15.34
+xc2 ramp b2 sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
+xc1 ramp b1 sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
+xc0 ramp b0 sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
+
+* bottom-plate switches
+* at 57 nA the drop across the bit 5 switch stays near 0.3 mV, so wider is not needed
+xs5 b5 q5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs4 b4 q4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs3 b3 q3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2 b2 q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1 b1 q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0 b0 q0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends

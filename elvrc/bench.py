@@ -1,0 +1,316 @@
+"""Figures of the oscillator benches, read from the wrdata files that their decks write.
+
+Each bench's deck writes its waveforms into its run folder ($SIGNOFF_DIR); signoff runs
+`python3 -m elvrc.bench NAME` after the deck, and every figure printed here as
+"name = number" is judged by the row that names it. A file that is missing, cut short or
+garbled raises, so the run fails rather than giving a figure.
+"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .waves import read_wrdata
+
+TARGET_HZ = 32768.0
+# the clock is read at the load buffer's output, at half the supply
+OUTPUT = "v(clkout)"
+PHI = "v(xdut.phi)"
+# periods left out at the start of a record, while the bias and the threshold filter settle
+SKIP_PERIODS = 1
+
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("SIGNOFF_DIR is not set: run through signoff, or set it to the run folder")
+    return Path(folder)
+
+
+def supply():
+    value = os.environ.get("SIGNOFF_VDD")
+    if value is None:
+        raise SystemExit("SIGNOFF_VDD is not set")
+    return float(value)
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def clock_edges(wave, level, name=OUTPUT):
+    rises = measure.crossings(wave["time"], wave[name], level, "rise")
+    falls = measure.crossings(wave["time"], wave[name], level, "fall")
+    return rises, falls
+
+
+def steady_periods(wave, level, count=2):
+    """The last count whole periods of the output, after the first SKIP_PERIODS."""
+    rises, _ = clock_edges(wave, level)
+    if len(rises) < SKIP_PERIODS + count + 1:
+        raise measure.MeasureError(
+            f"{count} steady periods need {SKIP_PERIODS + count + 1} rising edges, found {len(rises)}")
+    return rises[-count - 1:]
+
+
+def period_of(path, level):
+    wave = read_wrdata(path, [OUTPUT])
+    edges = steady_periods(wave, level)
+    return float((edges[-1] - edges[0]) / (len(edges) - 1))
+
+
+def clock(folder, vdd):
+    wave = read_wrdata(folder / "clock.txt", [OUTPUT])
+    edges = steady_periods(wave, vdd / 2)
+    intervals = measure.half_periods(wave["time"], wave[OUTPUT], vdd / 2)
+    high = sum(end - start for start, end, kind in intervals
+               if kind == "high" and start >= edges[0] and end <= edges[-1])
+    duty = 100 * high / (edges[-1] - edges[0])
+    period = (edges[-1] - edges[0]) / (len(edges) - 1)
+    figure("duty_pct", duty)
+    figure("period_us", period * 1e6)
+    figure("freq_khz", 1e-3 / period)
+
+
+def current(folder, vdd):
+    wave = read_wrdata(folder / "current.txt", [OUTPUT, "i(vdd)"])
+    edges = steady_periods(wave, vdd / 2)
+    # the source's current flows into its positive node, so the block draws minus it
+    idd = -measure.average(wave["time"], wave["i(vdd)"], edges[0], edges[-1])
+    period = (edges[-1] - edges[0]) / (len(edges) - 1)
+    figure("idd_ua", idd * 1e6)
+    figure("freq_khz", 1e-3 / period)
+
+
+def settle(folder, vdd):
+    wave = read_wrdata(folder / "settle.txt", [OUTPUT, "v(en)"])
+    enable = measure.crossings(wave["time"], wave["v(en)"], vdd / 2, "rise")
+    if len(enable) != 1:
+        raise measure.MeasureError(f"enable should rise once, rose {len(enable)} times")
+    rises, _ = clock_edges(wave, vdd / 2)
+    time = measure.settle_time(rises, enable[0])
+    figure("time_ms", time * 1e3)
+    figure("first_edge_us", (rises[0] - enable[0]) * 1e6)
+
+
+def drift(folder, runs, reference):
+    """runs maps each file's name to its label and the supply that the run used."""
+    periods = {}
+    for name, (label, level) in runs.items():
+        periods[name] = period_of(folder / f"{name}.txt", level / 2)
+        figure(f"freq_{label}_khz", 1e-3 / periods[name])
+    frequencies = np.array([1 / period for period in periods.values()])
+    figure("drift_pct", measure.drift_pct(frequencies, 1 / periods[reference]))
+
+
+def temperature(folder, vdd):
+    runs = {f"temp{celsius}": (f"{celsius}c", vdd) for celsius in (0, 27, 70)}
+    drift(folder, runs, "temp27")
+
+
+def supply_drift(folder, vdd):
+    runs = {f"vdd{volts}": (f"{volts.replace('.', 'v')}", float(volts))
+            for volts in ("1.62", "1.8", "1.98")}
+    drift(folder, runs, "vdd1.8")
+
+
+def mismatch(folder, vdd):
+    wave = read_wrdata(folder / "mismatch.txt", [OUTPUT])
+    edges = steady_periods(wave, vdd / 2, count=1)
+    period = edges[-1] - edges[-2]
+    _, falls = clock_edges(wave, vdd / 2)
+    falls = falls[(falls > edges[-2]) & (falls < edges[-1])]
+    if len(falls) != 1:
+        raise measure.MeasureError(f"the last period holds {len(falls)} falling edges")
+    high = falls[0] - edges[-2]
+    low = edges[-1] - falls[0]
+    figure("period_us", period * 1e6)
+    # with chopping on, the difference of the halves measures twice the offset plus the delay skew
+    figure("half_difference_us", (high - low) * 1e6)
+
+
+# change times of the sequence deck, in seconds; each segment runs to the next change
+SEQUENCE_CHANGES = [175e-6, 310e-6, 430e-6, 545e-6, 655e-6, 830e-6, 960e-6, 1075e-6, 1185e-6]
+SKEWED_WRITE = 175e-6
+CHOP_OFF, CHOP_ON = 1075e-6, 1185e-6
+# an output edge matches a phi edge within the two buffers' delay and more
+EDGE_TOLERANCE = 50e-9
+
+
+def sequence(folder, vdd):
+    names = [OUTPUT, PHI, "v(xdut.xlatch.r5)", "v(xdut.xlatch.r4)", "v(xdut.ch)"]
+    wave = read_wrdata(folder / "sequence.txt", names)
+    t = wave["time"]
+    level = vdd / 2
+    intervals = measure.half_periods(t, wave[OUTPUT], level)
+    bounds = [0.0] + SEQUENCE_CHANGES + [float(t[-1])]
+
+    segments = []
+    for start, end in zip(bounds[:-1], bounds[1:]):
+        segments.append([stop - begin for begin, stop, _ in intervals if start < stop <= end])
+    if len(segments[0]) < 3:
+        raise measure.MeasureError(
+            f"the clock gave {len(segments[0])} half-periods before the first change, "
+            "too few to find its steady ones")
+
+    glitches = 0
+    longest_last = 0.0
+    steady_before = segments[0][-2:]
+    for index, durations in enumerate(segments):
+        if len(durations) < 3:
+            # a segment that holds too few half-periods has lost some: one glitch at least,
+            # and its bounds stay those of the segment before
+            print(f"note: only {len(durations)} half-periods from {bounds[index] * 1e6:.0f} us "
+                  f"to {bounds[index + 1] * 1e6:.0f} us")
+            glitches += 1
+            continue
+        # the last two halves are the segment's steady ones, if the last repeats the one two before
+        settled = len(durations) >= 3 and (
+            measure.GLITCH_SHORT <= durations[-1] / durations[-3] <= measure.GLITCH_LONG)
+        if not settled:
+            print(f"note: the half-periods from {bounds[index] * 1e6:.0f} us to "
+                  f"{bounds[index + 1] * 1e6:.0f} us do not settle: "
+                  + ", ".join(f"{d * 1e6:.3f}" for d in durations) + " us")
+            glitches += 1
+        steady = [durations[-2:], steady_before]
+        shortest, longest = measure.steady_bounds(*steady)
+        found = measure.count_glitches(durations, shortest, longest)
+        if found:
+            print(f"note: {found} glitches from {bounds[index] * 1e6:.0f} us to {bounds[index + 1] * 1e6:.0f} us "
+                  f"(steady {shortest * 1e6:.3f} to {longest * 1e6:.3f} us, seen "
+                  + ", ".join(f"{d * 1e6:.3f}" for d in durations) + " us)")
+        glitches += found
+        longest_last = longest
+        steady_before = durations[-2:]
+
+    # an unfinished last interval, and phi edges that the output does not show
+    if longest_last == 0.0:
+        longest_last = max(steady_before)
+    unfinished = measure.last_interval(t, wave[OUTPUT], level)
+    if unfinished > measure.GLITCH_LONG * longest_last:
+        print(f"note: the clock has not moved for the last {unfinished * 1e6:.3f} us")
+        glitches += 1
+    phi_edges = measure.crossings(t, wave[PHI], level, "both")
+    out_edges = measure.crossings(t, wave[OUTPUT], level, "both")
+    missed = measure.missed_edges(phi_edges, out_edges, EDGE_TOLERANCE)
+    if missed:
+        print(f"note: {missed} phi edges missing at the output")
+    glitches += missed
+
+    figure("glitches", glitches)
+    figure("half_periods", len(intervals))
+    if glitches:
+        return
+
+    # with a clean clock, the directed cases must have happened as aimed, or the run tests nothing
+    rises = measure.crossings(t, wave[PHI], level, "rise")
+    aimed = rises[rises > SKEWED_WRITE]
+    if len(aimed) == 0:
+        raise measure.MeasureError("phi never rose after the skewed write was armed")
+    sample_time = aimed[0] + 1e-6
+    r5 = float(np.interp(sample_time, t, wave["v(xdut.xlatch.r5)"]))
+    r4 = float(np.interp(sample_time, t, wave["v(xdut.xlatch.r4)"]))
+    if not (r5 > level and r4 > level):
+        raise measure.MeasureError(
+            "the skewed write was not caught in the middle: the rising sample after it "
+            f"reads bit 5 at {r5:.2f} V and bit 4 at {r4:.2f} V, where both should be high")
+    ch = wave["v(xdut.ch)"]
+    off = (t > CHOP_ON - 30e-6) & (t < CHOP_ON)
+    if np.max(ch[off]) > level:
+        raise measure.MeasureError("chopping did not turn off in the chop-off segment")
+    on = t > t[-1] - 40e-6
+    if np.max(ch[on]) < level:
+        raise measure.MeasureError("chopping did not turn on again in the last segment")
+
+
+TCLK_HZ = 1e6
+WINDOW_PERIODS = 16
+
+
+def count(folder, vdd):
+    wave = read_wrdata(folder / "count.txt", [OUTPUT, "v(sout)", "v(tclk)"])
+    t = wave["time"]
+    # sout changes on the rising edge of tclk, so each bit is read at the falling edge
+    samples = measure.crossings(t, wave["v(tclk)"], 0.5, "fall")
+    values = np.interp(samples, t, wave["v(sout)"])
+    frames = measure.decode_frames(samples, values, 0.5)
+    if not frames:
+        raise measure.MeasureError("the counter sent no frame")
+    edges = steady_periods(wave, vdd / 2, count=8)
+    period = (edges[-1] - edges[0]) / (len(edges) - 1)
+    expected = WINDOW_PERIODS * period * TCLK_HZ
+    figure("count", frames[0])
+    figure("expected_counts", expected)
+    figure("error_counts", abs(frames[0] - expected))
+
+
+def headroom(folder, vdd):
+    path = folder / "headroom.txt"
+    header = path.read_text().split("\n", 1)[0].split()
+    devices = sorted({name[3:name.index("[")].rsplit(".", 1)[0]
+                      for name in header if name.startswith("@m.") and name.endswith("[vds]")})
+    if not devices:
+        raise measure.MeasureError("headroom.txt names no device")
+    names = ["v(xdut.ramp_a)", "v(xdut.ramp_b)", "v(xdut.vth)", PHI]
+    for device in devices:
+        model = [name for name in header if name.startswith(f"@m.{device}.") and name.endswith("[vds]")][0]
+        model = model[len(f"@m.{device}."):-len("[vds]")]
+        names += [f"@m.{device}.{model}[vds]", f"@m.{device}.{model}[vdsat]"]
+    wave = read_wrdata(path, names)
+    t = wave["time"]
+    phi_low = wave[PHI] < vdd / 2
+    # decisions: the running ramp crosses vth upward
+    instants = []
+    for ramp, running in (("v(xdut.ramp_a)", phi_low), ("v(xdut.ramp_b)", ~phi_low)):
+        difference = np.where(running, wave[ramp] - wave["v(xdut.vth)"], -1.0)
+        instants += list(measure.crossings(t, difference, 0.0, "rise"))
+    instants = sorted(instants)[-4:]
+    if len(instants) < 4:
+        raise measure.MeasureError(f"headroom needs four ramp crossings, found {len(instants)}")
+    worst = None
+    for device in devices:
+        vds, vdsat = [name for name in names if name.startswith(f"@m.{device}.")]
+        room = min(abs(np.interp(at, t, wave[vds])) - abs(np.interp(at, t, wave[vdsat])) for at in instants)
+        if worst is None or room < worst[0]:
+            worst = (room, device)
+    print(f"note: the least room is in {worst[1]}")
+    figure("margin_mv", worst[0] * 1e3)
+
+
+POWERUP_WINDOW = 250e-6
+
+
+def powerup(folder, vdd):
+    wave = read_wrdata(folder / "powerup.txt", [OUTPUT, "v(vdd)"])
+    t = wave["time"]
+    rises = measure.crossings(t, wave[OUTPUT], vdd / 2, "rise")
+    late = rises[rises > t[-1] - POWERUP_WINDOW]
+    figure("periods", max(len(late) - 1, 0))
+    if len(rises):
+        figure("first_edge_us", rises[0] * 1e6)
+
+
+BENCHES = {
+    "powerup": powerup,
+    "headroom": headroom,
+    "count": count,
+    "sequence": sequence,
+    "clock": clock,
+    "current": current,
+    "settle": settle,
+    "temperature": temperature,
+    "supply": supply_drift,
+    "mismatch": mismatch,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        raise SystemExit(f"usage: python3 -m elvrc.bench {{{','.join(sorted(BENCHES))}}}")
+    BENCHES[argv[1]](run_dir(), supply())
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,47 @@
+"""CPU time of each bench run in a sign-off run, as ngspice reports it.
+
+Every deck and the trim search's decks end their analyses with `rusage time`, which prints
+"Total analysis time (seconds) = N" into the run's log. This sums those lines per bench and
+corner folder under the run's output folder and prints a table. A log without the line is
+listed as unread, not as zero.
+"""
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+LINE = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
+
+
+def main(argv):
+    root = Path(argv[1] if len(argv) > 1 else "build/signoff/elvrcclock")
+    runs = defaultdict(float)
+    unread = []
+    for log in sorted(root.rglob("*.log")):
+        if log.name not in ("run.log",):
+            continue
+        times = [float(value) for value in LINE.findall(log.read_text(errors="replace"))]
+        parts = log.relative_to(root).parts
+        # .../spec/BENCH/RUN/[code../]run.log
+        if "spec" not in parts:
+            continue
+        index = parts.index("spec")
+        if len(parts) < index + 4:
+            continue
+        key = (parts[index + 1], parts[index + 2])
+        if not times:
+            unread.append(str(log))
+            continue
+        runs[key] += sum(times)
+    if not runs:
+        sys.exit(f"no run logs with analysis times under {root}")
+    print("| bench | run | CPU s |")
+    print("|---|---|---|")
+    for (bench, run), seconds in sorted(runs.items()):
+        print(f"| {bench} | {run} | {seconds:.0f} |")
+    for log in unread:
+        print(f"unread: {log}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
