@@ -96,15 +96,22 @@ Runs of the clock and mismatch decks at tt, code 32, checked for such a flip:
   start-up file, ``ngbehavior=hsa``) seeds 7 and 19 lost a bank bit for one half-period; that
   run's period sigma of 4.7% is not the circuit's;
 - gear with ``reltol=1e-5``, 1 fF on every node (``cshunt=1e-15``) and a 100 ns maximum step:
-  clean in those three cases (the 1.62 V clock run and seeds 7 and 19, rerun under signoff's
-  start-up file); ``trtol=1`` at 200 ns was clean too, at 2.2 times the CPU time.
+  clean for the 1.62 V clock run and seeds 7 and 19, rerun under signoff's start-up file, but in
+  the second mismatch run of 30 seeds seed 21 lost and regained bank bits at 63.18 us: the
+  clock-gating cell of the trim register gave a pulse on a falling phid edge with its gate low,
+  and the register took 011111 within one 0.4 ns step (period sigma of that run 3.5%, not the
+  circuit's);
+- the same with ``trtol=1`` (a seven times tighter truncation-error bound): clean for seed 21,
+  and for seeds 7 and 19 and the 1.62 V run before, at about 1.7 times the CPU time.
 
-Fix: ``method=gear reltol=1e-5 cshunt=1e-15`` in the configuration's ``[spice]`` options and a
-100 ns maximum step on every ``.tran`` of the whole top, half the 200 ns that the architecture
-budgets (design review R6), for about 25% more CPU time. The 1 fF stands for the wiring of a
-drawn cell and is below what extraction adds; it moved the period at tt by 0.45%. A flip that
-still happens is counted where it matters: the sequence bench counts every half-period and every
-phi edge, and the clock, trim and drift benches fail to find steady periods.
+Fix: ``method=gear reltol=1e-5 trtol=1 cshunt=1e-15`` in the configuration's ``[spice]`` options
+and a 100 ns maximum step on every ``.tran`` of the whole top, half the 200 ns that the
+architecture budgets (design review R6). The 1 fF stands for the wiring of a drawn cell and is
+below what extraction adds; it moved the period at tt by 0.45%. The CPU time is about three times
+that of the default tolerances. A flip that still happens is counted where it matters: the
+sequence bench counts every half-period and every phi edge, and the clock, trim and drift benches
+fail to find steady periods. Making the latch block's storage robust in the simulator without
+such tolerances (cells with their junctions and wiring) is left for its drawn version.
 
 **The comparator's second stage is not saturated at the decision.** The first headroom run at
 slow_cold read -127 mV in the second stage's current sources, because at the instant the ramp
