@@ -29,16 +29,17 @@ a step.
 Landing codes and trim error from the trim bench (two probe codes, 16 and 48, then the landing
 code and its neighbours), schematic, 27 C and 1.8 V at each corner's process and passives:
 
-==========  ============  ==========  ===============================================
-corner      landing code  error       run
-==========  ============  ==========  ===============================================
-tt          26            0.30%       ``signoff sim trim --corner tt``, 23 Dec 2026
-slow_cold   4             0.34%       ``signoff sim trim --corner slow_cold``, 23 Dec
-fast_hot    57            0.19%       ``signoff sim trim --corner fast_hot``, 23 Dec
-==========  ============  ==========  ===============================================
+==========  ============  ==========
+corner      landing code  error
+==========  ============  ==========
+tt          25            0.33%
+slow_cold   4             0.02%
+fast_hot    57            0.01%
+==========  ============  ==========
 
-These three runs used ``reltol=1e-5`` with a 200 ns maximum step and without the 1 fF node
-capacitance that the configuration now adds (see below); the CI run in the README repeats them.
+Run: the trim bench of the CI run of commit a16a042 (24 Dec 2026), with the configuration's
+final simulator options (design notes below). Earlier runs with a 200 ns step and without
+``trtol=1`` and the 1 fF node capacitance gave codes 26, 4 and 57.
 
 The RT·C product spans codes 4 to 57 of 63 between slow_cold and fast_hot, a period ratio of
 about 1.58 at a fixed code, inside the bank's 1.747. Six codes are left below slow_cold and six

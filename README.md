@@ -55,7 +55,32 @@ This is a first cut: every block is on transistors and works at typical; nothing
 
 ## Results
 
-RESULTS_TABLE
+Figures of the schematic (no layout yet). Unless another run is named, each comes from the
+sign-off run that `.ci/run` started on a clean clone of commit a16a042 on 24 Dec 2026
+("CI run"); corners are those of the locked limits (tt; slow_cold = ss, 1.62 V, 0 C, res and cap
+high; fast_hot = ff, 1.98 V, 70 C, res and cap low).
+
+| Row | Limit | tt | slow_cold | fast_hot | Run |
+|---|---|---|---|---|---|
+| trim_accuracy (best code) | at most 0.6% | 0.33% (code 25) | 0.02% (code 4) | 0.01% (code 57) | CI run |
+| temperature_drift, 0 to 70 C | at most 2.5% | 2.22% | 2.18% | 2.22% | CI run |
+| temperature_drift_stretch | at most 1.5% (stretch) | 2.22%, missed | 2.18%, missed | 2.22%, missed | CI run |
+| supply_drift, 1.62 to 1.98 V | at most 0.5% | 0.02% | 0.12% | 0.01% | CI run |
+| mismatch_sigma, 30 seeds | at most 1.5% | 0.97% | | | CI run |
+| supply_current | at most 1.5 uA | 0.80 uA | | | CI run |
+| settling | at most 1 ms | 0.045 ms | 0.051 ms | 0.037 ms | CI run |
+| function_corners, duty cycle | 45 to 55% | 51.5% | 51.6% | 51.5% | CI run |
+| bias_startup | at most 200 us | 20.3 us | 22.1 us | 18.4 us | CI run |
+| bias_stability, peak loop gain | at most 0.8 | 0.43 | 0.44 | 0.42 | CI run |
+| headroom (own row) | at least 50 mV | | 192 mV | | CI run |
+| powerup_en_high (own row) | at least 4 periods | 6 | 5 | 8 | CI run |
+| function_typical, glitches | 0 | 0 (81 half-periods) | | | CI run |
+| test_count | at most 2 counts | 0.34 (517 sent, 517.34 measured) | | | CI run |
+| model_agreement, logic_bench, logic_reset, flow_* | | not built yet | | | pending |
+
+Frequency at code 32 (clock bench, CI run): 30.9 kHz at tt, 25.3 kHz at slow_cold and 38.7 kHz at
+fast_hot. The planted fault `chop_rising_edge` is not caught by function_typical (a listed miss in
+`signoff/pending`; see `doc/design_review.rst`).
 
 ## Commands
 
@@ -82,7 +107,28 @@ Verilator, GNU make and Python 3 with NumPy and pytest; the SkyWater SKY130 kit 
 
 ## CI time
 
-CI_TIME
+CPU seconds of each bench's run in the CI run, summed from the "Total analysis time" that
+ngspice prints after each analysis (`python3 -m elvrc.cputime`, which `make test` runs at its
+end). The trim search's figure sums its five to six decks; a mismatch run is one seed.
+
+| bench | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| clock | 280 | 256 | 382 |
+| current | 303 | | |
+| settle | 420 | 307 | 490 |
+| temperature (three runs) | 2979 | 2469 | 3472 |
+| supply (three runs) | 1179 | 969 | 831 |
+| trim (search) | 2825 | 2595 | 2891 |
+| mismatch (each of 30 seeds) | 165 to 232 | | |
+| headroom | | 189 | |
+| powerup | 490 | 407 | 662 |
+| count | 1606 | | |
+| sequence | 1820 | | |
+| bias_start, bias_loop | 3 and 0 | 3 and 0 | 3 and 0 |
+
+CI wall time: the CI run started at 01:27 UTC on 24 Dec 2026 on 8 cores; its spec group took 3985 s (66 min), after which the planted fault reruns the sequence bench on a patched copy (about 30 more minutes); that part and the verdict line were still running when this README was written. The cost per
+simulated microsecond of the whole top is about ten times the architecture's budget (design notes,
+open points): the sequence and the fault's rerun of it are the critical path.
 
 ## Documents
 
