@@ -126,7 +126,7 @@ end). The trim search's figure sums its five to six decks; a mismatch run is one
 | sequence | 1820 | | |
 | bias_start, bias_loop | 3 and 0 | 3 and 0 | 3 and 0 |
 
-CI wall time: the CI run started at 01:27 UTC on 24 Dec 2026 on 8 cores; its spec group took 3985 s (66 min), after which the planted fault reruns the sequence bench on a patched copy (about 30 more minutes); that part and the verdict line were still running when this README was written. The cost per
+CI wall time: the CI run started at 01:27 UTC on 24 Dec 2026 on 8 cores; its spec group took 3985 s (66 min), after which the planted fault reruns the sequence bench on a patched copy, and the planted fault 1799 s; the whole `.ci/run` took 5797 s (97 min) and ended with SIGNOFF OPEN (everything that failed is on the pending list), exit 0. The cost per
 simulated microsecond of the whole top is about ten times the architecture's budget (design notes,
 open points): the sequence and the fault's rerun of it are the critical path.
 
