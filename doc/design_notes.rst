@@ -121,6 +121,18 @@ after. The bench now lists the devices whose bias sets the period (bias core, IR
 mirrors, the comparator's tail, input pair and first-stage loads), read where a ramp crosses
 vth; the second stage is saturated only while it switches and is not listed.
 
+Bench failures
+--------------
+
+- The first sequence deck switched its trim sources from the skewed write to the later codes at
+  299 us with a step in value; ngspice stopped with "timestep too small". The hand-over now
+  happens at 305 us, where both sources hold code 32.
+- The first sequence segments were shorter than the two periods that a new code takes plus two
+  steady ones, so the glitch count took not-yet-changed half-periods for glitches (6 in the run
+  of 23 Dec 2026, every half-period matching its code). Each segment now lasts about four
+  periods, and a segment whose last half-period differs from the one two before counts as
+  unsettled.
+
 Open points
 -----------
 
