@@ -1,6 +1,6 @@
-.subckt elvrc_core vdd vss pbias vth ramp_a ramp_b phi ch trip
+.subckt elvrc_core vdd vss pbias vth_n vth_p ramp_a ramp_b phi ch trip
 
-xchopper_in vdd vss vth ramp_a ramp_b phi ch inp inn elvrc_chopper_in
+xchopper_in vdd vss vth_n vth_p ramp_a ramp_b phi ch inp inn elvrc_chopper_in
 xcomparator vdd vss pbias inp inn cmp elvrc_comparator
 xchopper_out vdd vss cmp ch trip elvrc_chopper_out
 
@@ -18,7 +18,8 @@ xc0b4 ramp_b vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * wire loads
 cw_ramp_a ramp_a vss 20f
 cw_ramp_b ramp_b vss 20f
-cw_vth vth vss 10f
+cw_vth_n vth_n vss 5f
+cw_vth_p vth_p vss 5f
 cw_inp inp vss 2f
 cw_inn inn vss 2f
 cw_cmp cmp vss 2f

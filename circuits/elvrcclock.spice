@@ -4,7 +4,7 @@ xbias vdd vss en pbias rdy elvrc_bias
 xthreshold vdd vss pbias vth ich elvrc_threshold
 xramp_a vdd vss ich ramp_a run_a tq5 tq4 tq3 tq2 tq1 tq0 elvrc_ramp
 xramp_b vdd vss ich ramp_b run_b tq5 tq4 tq3 tq2 tq1 tq0 elvrc_ramp
-xcore vdd vss pbias vth ramp_a ramp_b phi ch trip elvrc_core
+xcore vdd vss pbias vth vth ramp_a ramp_b phi ch trip elvrc_core
 xlatch vdd vss en rdy trip chop_dis t5 t4 t3 t2 t1 t0 phi ch run_a run_b tq5 tq4 tq3 tq2 tq1 tq0 clk elvrc_latch
 
 * wire loads between blocks
