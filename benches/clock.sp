@@ -1,5 +1,5 @@
 elvrcclock clock: duty cycle at the load buffer's output
-* mid-scale code 32, chopping on; enable at 1 us, then one period left out and two measured
+* mid-scale code 32, chopping on; enable at 1 us, then one period left out and one measured
 .include dut.spice
 
 ven en_in 0 pwl(0 0 1u 0 1.005u {vdd})
@@ -11,14 +11,15 @@ vt2 t2_in 0 0
 vt1 t1_in 0 0
 vt0 t0_in 0 0
 
-.tran 0.1u 210u 0 0.1u
+.tran 0.1u 140u 0 0.1u
 .control
 set numdgt=17
 set wr_singlescale
 set wr_vecnames
-save v(clkout) v(xdut.phi)
+set flips = ( v(xdut.phi) v(xdut.trip) v(xdut.xramp_a.q5) v(xdut.xramp_a.q4) v(xdut.xramp_a.q3) v(xdut.xramp_a.q2) v(xdut.xramp_a.q1) v(xdut.xramp_a.q0) v(xdut.xramp_b.q5) v(xdut.xramp_b.q4) v(xdut.xramp_b.q3) v(xdut.xramp_b.q2) v(xdut.xramp_b.q1) v(xdut.xramp_b.q0) )
+save v(clkout) $flips
 run
 rusage time
-wrdata clock.txt v(clkout) v(xdut.phi)
+wrdata clock.txt v(clkout) $flips
 .endc
 .end

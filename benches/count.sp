@@ -26,14 +26,15 @@ asout [dsout dtclk] [sout tclk] todac
 .model todac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n)
 .model counter d_cosim simulation="$ROOT/build/cosim/elvrc_cosim.so"
 
-.tran 0.1u 800u 0 0.1u
+.tran 0.1u 620u 0 0.1u
 .control
 set numdgt=17
 set wr_singlescale
 set wr_vecnames
-save v(clkout) v(sout) v(tclk)
+set flips = ( v(xdut.phi) v(xdut.trip) v(xdut.xramp_a.q5) v(xdut.xramp_a.q4) v(xdut.xramp_a.q3) v(xdut.xramp_a.q2) v(xdut.xramp_a.q1) v(xdut.xramp_a.q0) v(xdut.xramp_b.q5) v(xdut.xramp_b.q4) v(xdut.xramp_b.q3) v(xdut.xramp_b.q2) v(xdut.xramp_b.q1) v(xdut.xramp_b.q0) )
+save v(clkout) v(sout) v(tclk) $flips
 run
 rusage time
-wrdata count.txt v(clkout) v(sout) v(tclk)
+wrdata count.txt v(clkout) v(sout) v(tclk) $flips
 .endc
 .end

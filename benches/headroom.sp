@@ -12,7 +12,7 @@ vt2 t2_in 0 0
 vt1 t1_in 0 0
 vt0 t0_in 0 0
 
-.tran 0.1u 150u 0 0.1u
+.tran 0.1u 120u 0 0.1u
 .control
 set numdgt=17
 set wr_singlescale
@@ -22,7 +22,7 @@ set wr_vecnames
 set nmos = ( xdut.xbias.x1.xm1 xdut.xbias.x1.xm2a xdut.xbias.x1.xm2b xdut.xbias.x1.xm2c xdut.xbias.x1.xm2d xdut.xcore.xcomparator.xload1 xdut.xcore.xcomparator.xload2 )
 set pmos = ( xdut.xbias.x1.xm3 xdut.xbias.x1.xm4 xdut.xthreshold.xma1 xdut.xthreshold.xma2 xdut.xthreshold.xma3 xdut.xthreshold.xma4 xdut.xthreshold.xmb1 xdut.xthreshold.xmb2 xdut.xthreshold.xmb3 xdut.xthreshold.xmb4 xdut.xcore.xcomparator.xtail1 xdut.xcore.xcomparator.xtail2 xdut.xcore.xcomparator.xtail3 )
 set lvt = ( xdut.xcore.xcomparator.xin1 xdut.xcore.xcomparator.xin2 )
-set vectors = ( v(xdut.ramp_a) v(xdut.ramp_b) v(xdut.vth) v(xdut.phi) )
+set vectors = ( v(xdut.ramp_a) v(xdut.ramp_b) v(xdut.vth) v(xdut.phi) v(xdut.trip) v(xdut.xramp_a.q5) v(xdut.xramp_a.q4) v(xdut.xramp_a.q3) v(xdut.xramp_a.q2) v(xdut.xramp_a.q1) v(xdut.xramp_a.q0) v(xdut.xramp_b.q5) v(xdut.xramp_b.q4) v(xdut.xramp_b.q3) v(xdut.xramp_b.q2) v(xdut.xramp_b.q1) v(xdut.xramp_b.q0) )
 foreach device $nmos
   set vectors = ( $vectors @m.{$device}.msky130_fd_pr__nfet_01v8[vds] @m.{$device}.msky130_fd_pr__nfet_01v8[vdsat] )
 end

@@ -16,9 +16,10 @@ vt0 t0_in 0 0
 set numdgt=17
 set wr_singlescale
 set wr_vecnames
-save v(clkout)
+set flips = ( v(xdut.phi) v(xdut.trip) v(xdut.xramp_a.q5) v(xdut.xramp_a.q4) v(xdut.xramp_a.q3) v(xdut.xramp_a.q2) v(xdut.xramp_a.q1) v(xdut.xramp_a.q0) v(xdut.xramp_b.q5) v(xdut.xramp_b.q4) v(xdut.xramp_b.q3) v(xdut.xramp_b.q2) v(xdut.xramp_b.q1) v(xdut.xramp_b.q0) )
+save v(clkout) $flips
 run
 rusage time
-wrdata mismatch.txt v(clkout)
+wrdata mismatch.txt v(clkout) $flips
 .endc
 .end

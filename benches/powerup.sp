@@ -24,9 +24,10 @@ cw_user clkout 0 20f
 set numdgt=17
 set wr_singlescale
 set wr_vecnames
-save v(clkout) v(vdd)
+set flips = ( v(xdut.phi) v(xdut.trip) v(xdut.xramp_a.q5) v(xdut.xramp_a.q4) v(xdut.xramp_a.q3) v(xdut.xramp_a.q2) v(xdut.xramp_a.q1) v(xdut.xramp_a.q0) v(xdut.xramp_b.q5) v(xdut.xramp_b.q4) v(xdut.xramp_b.q3) v(xdut.xramp_b.q2) v(xdut.xramp_b.q1) v(xdut.xramp_b.q0) )
+save v(clkout) v(vdd) $flips
 run
 rusage time
-wrdata powerup.txt v(clkout) v(vdd)
+wrdata powerup.txt v(clkout) v(vdd) $flips
 .endc
 .end

@@ -63,9 +63,10 @@ bt0 t0_in 0 v = {vdd}*(time < 305u ? v(s40) : v(p0))
 set numdgt=17
 set wr_singlescale
 set wr_vecnames
-save v(clkout) v(xdut.phi) v(xdut.xlatch.r5) v(xdut.xlatch.r4) v(xdut.tq5) v(xdut.tq4) v(xdut.ch) v(chop_dis)
+set flips = ( v(xdut.phi) v(xdut.trip) v(xdut.xramp_a.q5) v(xdut.xramp_a.q4) v(xdut.xramp_a.q3) v(xdut.xramp_a.q2) v(xdut.xramp_a.q1) v(xdut.xramp_a.q0) v(xdut.xramp_b.q5) v(xdut.xramp_b.q4) v(xdut.xramp_b.q3) v(xdut.xramp_b.q2) v(xdut.xramp_b.q1) v(xdut.xramp_b.q0) )
+save v(clkout) v(xdut.xlatch.r5) v(xdut.xlatch.r4) v(xdut.tq5) v(xdut.tq4) v(xdut.ch) v(chop_dis) $flips
 run
 rusage time
-wrdata sequence.txt v(clkout) v(xdut.phi) v(xdut.xlatch.r5) v(xdut.xlatch.r4) v(xdut.tq5) v(xdut.tq4) v(xdut.ch) v(chop_dis)
+wrdata sequence.txt v(clkout) v(xdut.xlatch.r5) v(xdut.xlatch.r4) v(xdut.tq5) v(xdut.tq4) v(xdut.ch) v(chop_dis) $flips
 .endc
 .end

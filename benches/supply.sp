@@ -1,6 +1,6 @@
 elvrcclock supply: frequency at 1.62, 1.8 and 1.98 V at fixed trim
 * mid-scale code 32, chopping on, at the corner's process and temperature; the inputs follow
-* the supply; each run enables at 1 us, leaves one period out and measures two
+* the supply; each run enables at 1 us, leaves one period out and measures one
 .include dut.spice
 
 ven en_in 0 pwl(0 0 1u 0 1.005u {vdd})
@@ -16,13 +16,14 @@ vt0 t0_in 0 0
 set numdgt=17
 set wr_singlescale
 set wr_vecnames
-save v(clkout)
+set flips = ( v(xdut.phi) v(xdut.trip) v(xdut.xramp_a.q5) v(xdut.xramp_a.q4) v(xdut.xramp_a.q3) v(xdut.xramp_a.q2) v(xdut.xramp_a.q1) v(xdut.xramp_a.q0) v(xdut.xramp_b.q5) v(xdut.xramp_b.q4) v(xdut.xramp_b.q3) v(xdut.xramp_b.q2) v(xdut.xramp_b.q1) v(xdut.xramp_b.q0) )
+save v(clkout) $flips
 foreach supply 1.62 1.8 1.98
   alterparam vdd=$supply
   reset
-  tran 0.1u 210u 0 0.1u
+  tran 0.1u 140u 0 0.1u
   rusage time
-  wrdata vdd{$supply}.txt v(clkout)
+  wrdata vdd{$supply}.txt v(clkout) $flips
   destroy all
 end
 .endc

@@ -40,13 +40,43 @@ def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
+# a simulator flip: phi moving with no armed trip, or the running ramp's code moving
+TRIP = "v(xdut.trip)"
+CODES = {side: [f"v(xdut.xramp_{side}.q{bit})" for bit in range(5, -1, -1)] for side in "ab"}
+FLIP_VECTORS = [PHI, TRIP] + CODES["a"] + CODES["b"]
+# trip to phi is a few gate delays; the ramp's latches close a few gate delays after phi
+TRIP_WINDOW = 200e-9
+CODE_GUARD = 100e-9
+
+
+def read_top(path, names, vdd, start=0.0):
+    """A record of the whole top, with the nodes that show a flip, checked for one.
+
+    Any flip fails the run, because its figures would not be the circuit's.
+    """
+    wanted = list(names) + [name for name in FLIP_VECTORS if name not in names]
+    wave = read_wrdata(path, wanted)
+    keep = wave["time"] >= start
+    t = wave["time"][keep]
+    unarmed = measure.unarmed_edges(t, wave[PHI][keep], wave[TRIP][keep], vdd / 2, TRIP_WINDOW)
+    changed = measure.code_changes(t, wave[PHI][keep], [wave[n][keep] for n in CODES["a"]],
+                                   [wave[n][keep] for n in CODES["b"]], vdd / 2, CODE_GUARD)
+    if unarmed or changed:
+        raise measure.MeasureError(
+            f"{Path(path).name}: a flip, not a figure of the circuit: phi edges with no armed trip at "
+            + (", ".join(f"{time * 1e6:.3f}" for time in unarmed) or "none")
+            + " us; the running ramp's code changed in the half-periods from "
+            + (", ".join(f"{time * 1e6:.3f}" for time in changed) or "none") + " us")
+    return wave
+
+
 def clock_edges(wave, level, name=OUTPUT):
     rises = measure.crossings(wave["time"], wave[name], level, "rise")
     falls = measure.crossings(wave["time"], wave[name], level, "fall")
     return rises, falls
 
 
-def steady_periods(wave, level, count=2):
+def steady_periods(wave, level, count=1):
     """The last count whole periods of the output, after the first SKIP_PERIODS."""
     rises, _ = clock_edges(wave, level)
     if len(rises) < SKIP_PERIODS + count + 1:
@@ -56,13 +86,13 @@ def steady_periods(wave, level, count=2):
 
 
 def period_of(path, level):
-    wave = read_wrdata(path, [OUTPUT])
+    wave = read_top(path, [OUTPUT], 2 * level)
     edges = steady_periods(wave, level)
     return float((edges[-1] - edges[0]) / (len(edges) - 1))
 
 
 def clock(folder, vdd):
-    wave = read_wrdata(folder / "clock.txt", [OUTPUT])
+    wave = read_top(folder / "clock.txt", [OUTPUT], vdd)
     edges = steady_periods(wave, vdd / 2)
     intervals = measure.half_periods(wave["time"], wave[OUTPUT], vdd / 2)
     high = sum(end - start for start, end, kind in intervals
@@ -75,7 +105,7 @@ def clock(folder, vdd):
 
 
 def current(folder, vdd):
-    wave = read_wrdata(folder / "current.txt", [OUTPUT, "i(vdd)"])
+    wave = read_top(folder / "current.txt", [OUTPUT, "i(vdd)"], vdd)
     edges = steady_periods(wave, vdd / 2)
     # the source's current flows into its positive node, so the block draws minus it
     idd = -measure.average(wave["time"], wave["i(vdd)"], edges[0], edges[-1])
@@ -85,7 +115,7 @@ def current(folder, vdd):
 
 
 def settle(folder, vdd):
-    wave = read_wrdata(folder / "settle.txt", [OUTPUT, "v(en)"])
+    wave = read_top(folder / "settle.txt", [OUTPUT, "v(en)"], vdd)
     enable = measure.crossings(wave["time"], wave["v(en)"], vdd / 2, "rise")
     if len(enable) != 1:
         raise measure.MeasureError(f"enable should rise once, rose {len(enable)} times")
@@ -117,7 +147,7 @@ def supply_drift(folder, vdd):
 
 
 def mismatch(folder, vdd):
-    wave = read_wrdata(folder / "mismatch.txt", [OUTPUT])
+    wave = read_top(folder / "mismatch.txt", [OUTPUT], vdd)
     edges = steady_periods(wave, vdd / 2, count=1)
     period = edges[-1] - edges[-2]
     _, falls = clock_edges(wave, vdd / 2)
@@ -141,7 +171,7 @@ EDGE_TOLERANCE = 50e-9
 
 def sequence(folder, vdd):
     names = [OUTPUT, PHI, "v(xdut.xlatch.r5)", "v(xdut.xlatch.r4)", "v(xdut.ch)"]
-    wave = read_wrdata(folder / "sequence.txt", names)
+    wave = read_top(folder / "sequence.txt", names, vdd)
     t = wave["time"]
     level = vdd / 2
     intervals = measure.half_periods(t, wave[OUTPUT], level)
@@ -230,7 +260,7 @@ WINDOW_PERIODS = 16
 
 
 def count(folder, vdd):
-    wave = read_wrdata(folder / "count.txt", [OUTPUT, "v(sout)", "v(tclk)"])
+    wave = read_top(folder / "count.txt", [OUTPUT, "v(sout)", "v(tclk)"], vdd)
     t = wave["time"]
     # sout changes on the rising edge of tclk, so each bit is read at the falling edge
     samples = measure.crossings(t, wave["v(tclk)"], 0.5, "fall")
@@ -258,7 +288,7 @@ def headroom(folder, vdd):
         model = [name for name in header if name.startswith(f"@m.{device}.") and name.endswith("[vds]")][0]
         model = model[len(f"@m.{device}."):-len("[vds]")]
         names += [f"@m.{device}.{model}[vds]", f"@m.{device}.{model}[vdsat]"]
-    wave = read_wrdata(path, names)
+    wave = read_top(path, names, vdd)
     t = wave["time"]
     phi_low = wave[PHI] < vdd / 2
     # decisions: the running ramp crosses vth upward
@@ -280,10 +310,12 @@ def headroom(folder, vdd):
 
 
 POWERUP_WINDOW = 250e-6
+# the deck's supply reaches its final value here; flips are looked for from then on
+SUPPLY_SETTLED = 110e-6
 
 
 def powerup(folder, vdd):
-    wave = read_wrdata(folder / "powerup.txt", [OUTPUT, "v(vdd)"])
+    wave = read_top(folder / "powerup.txt", [OUTPUT, "v(vdd)"], vdd, start=SUPPLY_SETTLED)
     t = wave["time"]
     rises = measure.crossings(t, wave[OUTPUT], vdd / 2, "rise")
     late = rises[rises > t[-1] - POWERUP_WINDOW]

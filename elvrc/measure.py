@@ -202,6 +202,61 @@ def count_glitches(durations, shortest, longest, unfinished=None,
     return count
 
 
+# solver flips
+
+def unarmed_edges(t, phi, trip, level, window):
+    """phi edges that no armed trip explains.
+
+    An edge is armed when trip rose within window before it and after the
+    phi edge before it, so trip was low in the present phase. A phase latch
+    that changed state on its own, or toggled twice on one trip, gives an
+    edge with no such rise.
+    """
+    phi_edges = crossings(t, phi, level, "both")
+    rises = crossings(t, trip, level, "rise")
+    unarmed = []
+    previous = -math.inf
+    for edge in phi_edges:
+        earliest = max(previous, edge - window)
+        if not np.any((rises > earliest) & (rises <= edge)):
+            unarmed.append(float(edge))
+        previous = edge
+    return unarmed
+
+
+def code_changes(t, phi, codes_a, codes_b, level, guard):
+    """Half-periods in which the running ramp's code changes.
+
+    Ramp A runs while phi is low and ramp B while it is high. Each half-period
+    is checked from guard after its phi edge, once the running ramp's latches
+    have closed, to the next edge or the end of the record. Returns the start
+    times of the half-periods that changed.
+    """
+    t, phi = _waveform(t, phi)
+    for code in list(codes_a) + list(codes_b):
+        _waveform(t, code)
+    if len(codes_a) != len(codes_b) or not len(codes_a):
+        raise MeasureError(f"the two ramps need the same bits, not {len(codes_a)} and {len(codes_b)}")
+    edges = crossings(t, phi, level, "both")
+    bounds = list(edges) + [float(t[-1])]
+    changed = []
+    for start, end in zip(bounds[:-1], bounds[1:]):
+        begin = start + guard
+        if begin >= end:
+            continue
+        middle = 0.5 * (begin + end)
+        running = codes_b if np.interp(middle, t, phi) >= level else codes_a
+        inside = (t >= begin) & (t <= end)
+        for code in running:
+            values = np.concatenate([[np.interp(begin, t, code)], np.asarray(code)[inside],
+                                     [np.interp(end, t, code)]])
+            above = values >= level
+            if np.any(above != above[0]):
+                changed.append(float(start))
+                break
+    return changed
+
+
 # test counter frames
 
 def decode_frames(sample_times, sout_values, level):

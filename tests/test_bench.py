@@ -23,7 +23,28 @@ def clock_wave(halves, start=5e-6):
     return t, np.interp(t, corner_t, corner_v)
 
 
-def write(path, t, columns):
+def with_flips(t, columns, shift=0.0):
+    """The record resampled around the clock's edges, with phi following the clock, trip rising
+    5 ns before each of its edges and steady ramp codes.
+
+    shift moves phi's edges off the trip rises, which leaves every edge unarmed."""
+    v = columns["v(clkout)"]
+    edges = t[1:][np.diff(v >= VDD / 2)]
+    extra = np.concatenate([edges + offset for offset in (-10e-9, -5e-9, 45e-9, 50e-9)])
+    dense = np.union1d(t, extra[(extra > t[0]) & (extra < t[-1])])
+    out = {name: np.interp(dense, t, values) for name, values in columns.items()}
+    out["v(xdut.phi)"] = np.interp(dense - shift, t, v)
+    trip = np.zeros_like(dense)
+    for edge in edges:
+        trip[(dense >= edge - 5e-9) & (dense < edge + 45e-9)] = VDD
+    out["v(xdut.trip)"] = trip
+    for name in bench.CODES["a"] + bench.CODES["b"]:
+        out[name] = np.full_like(dense, VDD if name.endswith("q5") else 0.0)
+    return dense, out
+
+
+def write(path, t, columns, shift=0.0):
+    t, columns = with_flips(t, columns, shift)
     names = list(columns)
     with open(path, "w") as out:
         out.write(" ".join(["time"] + names) + "\n")
@@ -38,7 +59,7 @@ def figures(capsys):
 
 def test_clock_duty_and_period(tmp_path, capsys):
     t, v = clock_wave([16e-6, 14e-6] * 4)
-    write(tmp_path / "clock.txt", t, {"v(clkout)": v, "v(xdut.phi)": v})
+    write(tmp_path / "clock.txt", t, {"v(clkout)": v})
     bench.clock(tmp_path, VDD)
     printed = figures(capsys)
     assert float(printed["duty_pct"]) == pytest.approx(100 * 16 / 30, abs=0.05)
@@ -47,7 +68,7 @@ def test_clock_duty_and_period(tmp_path, capsys):
 
 def test_clock_too_short_fails(tmp_path):
     t, v = clock_wave([16e-6, 14e-6])
-    write(tmp_path / "clock.txt", t, {"v(clkout)": v, "v(xdut.phi)": v})
+    write(tmp_path / "clock.txt", t, {"v(clkout)": v})
     with pytest.raises(MeasureError):
         bench.clock(tmp_path, VDD)
 
@@ -104,3 +125,10 @@ def test_sequence_void_when_the_write_was_not_caught(tmp_path):
     write(tmp_path / "sequence.txt", t, columns)
     with pytest.raises(MeasureError):
         bench.sequence(tmp_path, VDD)
+
+
+def test_clock_fails_on_a_phase_flip(tmp_path):
+    t, v = clock_wave([16e-6, 14e-6] * 4)
+    write(tmp_path / "clock.txt", t, {"v(clkout)": v}, shift=1e-6)
+    with pytest.raises(MeasureError, match="flip"):
+        bench.clock(tmp_path, VDD)

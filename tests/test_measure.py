@@ -367,3 +367,87 @@ def test_landing_code_needs_two_periods():
 def test_error_pct_sign():
     assert measure.error_pct(33000.0, 32768.0) == pytest.approx(0.708, abs=1e-3)
     assert measure.error_pct(32500.0, 32768.0) == pytest.approx(-0.818, abs=1e-3)
+
+
+# solver flips
+
+def phase_record(edges, trip_rises, t_end=100e-6, step=1e-9):
+    """phi toggling at edges and trip pulsing 20 ns high from each of trip_rises."""
+    t = np.arange(0, t_end, step)
+    phi = (np.searchsorted(edges, t, side="right") % 2) * VDD
+    trip = np.zeros_like(t)
+    for rise in trip_rises:
+        trip[(t >= rise) & (t < rise + 20e-9)] = VDD
+    return t, phi, trip
+
+
+def test_every_edge_after_its_own_trip_is_armed():
+    edges = np.array([10e-6, 25e-6, 40e-6, 55e-6])
+    t, phi, trip = phase_record(edges, edges - 3e-9)
+
+    assert measure.unarmed_edges(t, phi, trip, VDD / 2, 200e-9) == []
+
+
+def test_edge_without_trip_is_unarmed():
+    edges = np.array([10e-6, 25e-6, 40e-6, 55e-6])
+    t, phi, trip = phase_record(edges, np.delete(edges, 2) - 3e-9)
+
+    unarmed = measure.unarmed_edges(t, phi, trip, VDD / 2, 200e-9)
+    assert unarmed == pytest.approx([40e-6], abs=2e-9)
+
+
+def test_two_edges_on_one_trip_leave_the_second_unarmed():
+    edges = np.array([10e-6, 10.05e-6, 25e-6])
+    t, phi, trip = phase_record(edges, np.array([10e-6, 25e-6]) - 3e-9)
+
+    unarmed = measure.unarmed_edges(t, phi, trip, VDD / 2, 200e-9)
+    assert unarmed == pytest.approx([10.05e-6], abs=2e-9)
+
+
+def test_trip_long_before_the_edge_does_not_arm_it():
+    edges = np.array([10e-6, 25e-6])
+    t, phi, trip = phase_record(edges, np.array([10e-6 - 3e-9, 24e-6]))
+
+    unarmed = measure.unarmed_edges(t, phi, trip, VDD / 2, 200e-9)
+    assert unarmed == pytest.approx([25e-6], abs=2e-9)
+
+
+def code_record(edges, change_at=None, side="a", bit=2):
+    t, phi, _ = phase_record(edges, edges)
+    codes = {name: [np.zeros_like(t) for _ in range(6)] for name in "ab"}
+    if change_at is not None:
+        codes[side][bit][t >= change_at] = VDD
+    return t, phi, codes["a"], codes["b"]
+
+
+def test_steady_codes_do_not_change():
+    t, phi, codes_a, codes_b = code_record(np.array([10e-6, 25e-6, 40e-6]))
+
+    assert measure.code_changes(t, phi, codes_a, codes_b, VDD / 2, 100e-9) == []
+
+
+def test_running_ramp_code_change_is_found():
+    # ramp A runs while phi is low, from 25 us to 40 us
+    t, phi, codes_a, codes_b = code_record(np.array([10e-6, 25e-6, 40e-6]), change_at=30e-6, side="a")
+
+    assert measure.code_changes(t, phi, codes_a, codes_b, VDD / 2, 100e-9) == pytest.approx([25e-6], abs=2e-9)
+
+
+def test_resetting_ramp_may_load_a_new_code():
+    # ramp B is in reset while phi is low, so its code may change then
+    t, phi, codes_a, codes_b = code_record(np.array([10e-6, 25e-6, 40e-6]), change_at=30e-6, side="b")
+
+    assert measure.code_changes(t, phi, codes_a, codes_b, VDD / 2, 100e-9) == []
+
+
+def test_code_change_inside_the_guard_is_allowed():
+    t, phi, codes_a, codes_b = code_record(np.array([10e-6, 25e-6, 40e-6]), change_at=25.05e-6, side="a")
+
+    assert measure.code_changes(t, phi, codes_a, codes_b, VDD / 2, 100e-9) == []
+
+
+def test_code_check_needs_both_ramps():
+    t, phi, codes_a, _ = code_record(np.array([10e-6, 25e-6]))
+
+    with pytest.raises(MeasureError):
+        measure.code_changes(t, phi, codes_a, [], VDD / 2, 100e-9)
