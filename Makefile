@@ -30,7 +30,29 @@ test: cosim
 	done
 	python3 -m elvrc.cputime build/signoff/elvrcclock
 
+# each block's shortest bench once at the crossings of process, supply, temperature and the
+# passives, outside CI; the corners beyond the locked three are added by a configuration of
+# its own outside signoff/, so that `make test` does not pick it up
+CROSSING_CONFIG := crossings/elvrcclock_crossings.toml
+CROSSINGS := slow_cold ff_low_hot ss_passives_low ff_passives_high
+TRIM_CROSSINGS := ss_passives_low ff_passives_high
+
+crossings:
+	mkdir -p build/crossings
+	status=0; \
+	for corner in $(CROSSINGS); do \
+	  for bench in bias_start clock; do \
+	    signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
+	    grep "^$$bench $$corner:" build/crossings/$$bench.$$corner.log || echo "$$bench $$corner: failed"; \
+	  done; \
+	done; \
+	for corner in $(TRIM_CROSSINGS); do \
+	  signoff sim $(CROSSING_CONFIG) trim --corner $$corner > build/crossings/trim.$$corner.log 2>&1 || status=1; \
+	  grep "^trim $$corner:" build/crossings/trim.$$corner.log || echo "trim $$corner: failed"; \
+	done; \
+	exit $$status
+
 clean:
 	rm -rf build
 
-.PHONY: all cosim sim test clean
+.PHONY: all cosim sim test crossings clean

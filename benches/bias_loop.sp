@@ -1,6 +1,7 @@
 elvrc bias loop gain at the mirror gate
 .include ../circuits/elvrc_bias.spice
 .include ../circuits/elvrc_threshold.spice
+.include ../circuits/elvrc_gates.spice
 
 vdd vdd 0 {vdd}
 renable vdd en 1k
@@ -28,7 +29,9 @@ vhold hold 0 0.2
 op
 let unit_na = abs(@m.xthr.xma1.msky130_fd_pr__pfet_01v8[id])*1e9
 echo pbias $&v(pbias) V, n1 $&v(xcore.n1) V
+let startup_na = abs(@m.xcore.xm7.msky130_fd_pr__nfet_01v8[id])*1e9
 echo unit_na = $&unit_na
+echo startup_na = $&startup_na
 ac dec 20 1 100meg
 rusage time
 let gain = mag(v(pbias)/v(mirror_gate))

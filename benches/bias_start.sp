@@ -1,6 +1,7 @@
 elvrc bias start-up from supply ramps and enable
 .include ../circuits/elvrc_bias.spice
 .include ../circuits/elvrc_threshold.spice
+.include ../circuits/elvrc_gates.spice
 
 * gear, because trapezoidal integration rings on the supply meters after the enable edge
 .option method=gear

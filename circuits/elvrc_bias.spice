@@ -35,7 +35,7 @@ XR12 d5 vss vss sky130_fd_pr__res_high_po w=0.35 l=160 $ segment
 
 * start-up
 XM7 pbias kick vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long, about 2 uA of kick and little leakage
-x1 sense enable_n vss vss vdd vdd kick sky130_fd_sc_hd__nor2_1
+x1 sense enable_n kick vdd vss elvrc_nor2
 
 * ready timer
 * rdy waits until the timer capacitor has charged from a bias copy. that takes longer than the
@@ -47,12 +47,12 @@ XM12 timer kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 p
 XM13 timer enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset while disabled
 XM14 ready_n timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, little crowbar on a slow input
 XM15 ready_n timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, little crowbar on a slow input
-x4 ready_n vss vss vdd vdd ready sky130_fd_sc_hd__inv_1
+x4 ready_n ready vdd vss elvrc_inv
 XM16 vdd ready timer vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ follower snaps timer past the trip point and leaves XM11 saturated
-x3 ready_n enable_n kick vss vss vdd vdd rdy sky130_fd_sc_hd__nor3_1
+x3 ready_n enable_n kick rdy vdd vss elvrc_nor3
 
 * enable
-x2 en vss vss vdd vdd enable_n sky130_fd_sc_hd__inv_1
+x2 en enable_n vdd vss elvrc_inv
 XM8 pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l = 1 keeps its leakage out of the mirror
 XM9 n1 enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l = 1 for leakage
 XM10 sense enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, its leakage also drains a stale high

@@ -1,19 +1,20 @@
 .subckt elvrc_ramp vdd vss ich ramp run tq5 tq4 tq3 tq2 tq1 tq0
 
 * run steering and reset
-xhold run vss vss vdd vdd hold sky130_fd_sc_hd__inv_1
+xhold run hold vdd vss elvrc_inv
 * l=0.3 keeps the off leakage drawn from ich below 0.1 nA at fast_hot
 xsteer ich run ramp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 20 kohm at ss empties 7 pF in 0.5 us, l=0.5 for low leakage
 xreset ramp hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * code latches, open only while the capacitor is held in reset
-xl5 tq5 hold vss vss vdd vdd q5 sky130_fd_sc_hd__dlxtp_1
-xl4 tq4 hold vss vss vdd vdd q4 sky130_fd_sc_hd__dlxtp_1
-xl3 tq3 hold vss vss vdd vdd q3 sky130_fd_sc_hd__dlxtp_1
-xl2 tq2 hold vss vss vdd vdd q2 sky130_fd_sc_hd__dlxtp_1
-xl1 tq1 hold vss vss vdd vdd q1 sky130_fd_sc_hd__dlxtp_1
-xl0 tq0 hold vss vss vdd vdd q0 sky130_fd_sc_hd__dlxtp_1
+* run is the latches' inverted gate, so they close as soon as run rises
+xl5 tq5 hold run q5 qn5 vdd vss elvrc_dlat
+xl4 tq4 hold run q4 qn4 vdd vss elvrc_dlat
+xl3 tq3 hold run q3 qn3 vdd vss elvrc_dlat
+xl2 tq2 hold run q2 qn2 vdd vss elvrc_dlat
+xl1 tq1 hold run q1 qn1 vdd vss elvrc_dlat
+xl0 tq0 hold run q0 qn0 vdd vss elvrc_dlat
 
 * binary bank, one plate a bit
 * sides hold (side + dw)^2 binary at the typical edge term dw = 0.15 um, unit 60 fF

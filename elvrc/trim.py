@@ -3,21 +3,34 @@
 The period is linear in the code, C(code) = C0 + code*Cu, so two codes give the landing code
 for 32.768 kHz; the landing code and its two neighbours are then simulated, and the best of
 them is the trimmed frequency (R6). Every simulation is a deck written here around
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST, run by ngspice on one thread in a folder of its own.
-A simulation that fails, or a waveform that cannot be read, ends the bench with an error.
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST, run by ngspice on one thread in a folder of its own, one
+deck at a time. A simulation that fails, or a waveform that cannot be read, ends the bench with
+an error.
+
+Each record stops a quarter period after the last rising edge that the figure reads. The first
+probe runs long enough for the slowest corner; its first edge and period give the time at
+which the bias is ready, and every later record is cut from that and the period expected at its
+code.
 """
 import os
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import measure
-from .bench import TARGET_HZ, figure, period_of
+from .bench import SKIP_PERIODS, TARGET_HZ, clock_edges, figure, steady_periods
+from .waves import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 PROBE_CODES = (16, 48)
-STOP_US = 220
+# the first probe's record: bias ready by 70 us and a period of at most 40 us at code 16
+FIRST_STOP_US = 200
+# largest period ratio between the two probes, from a step of at most 1.25% of C0
+PROBE_RATIO = 1.34
+# rising edges that the figure reads, after those left out
+EDGES = SKIP_PERIODS + 3
+# codes tried beyond the landing code and its neighbours
+EXTRA_RUNS = 4
 
 DECK = """elvrcclock trim run, code {code}
 .include {header}
@@ -56,20 +69,25 @@ def dut_lines():
     return "\n".join(line for line in lines if not line.lower().startswith(".include"))
 
 
-def simulate(code, folder, header, netlist, vdd):
+def simulate(code, stop_us, folder, header, netlist, vdd):
+    """Period and first rising edge of the output at one code, in seconds."""
     run = folder / f"code{code:02d}"
     run.mkdir(parents=True, exist_ok=True)
     bits = "\n".join(
         f"vt{bit} t{bit}_in 0 {'{vdd}' if code >> bit & 1 else '0'}" for bit in range(5, -1, -1))
     deck = DECK.format(code=code, header=header, netlist=netlist, top=ROOT / "circuits" / "elvrcclock.spice",
-                       dut=dut_lines(), bits=bits, stop=STOP_US)
+                       dut=dut_lines(), bits=bits, stop=f"{stop_us:.1f}")
     (run / "run.sp").write_text(deck)
     with open(run / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, stdout=log,
                                 stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise SystemExit(f"ngspice failed on code {code} (exit {result.returncode}); see {run / 'run.log'}")
-    return period_of(run / "trim.txt", vdd / 2)
+    wave = read_wrdata(run / "trim.txt", ["v(clkout)"])
+    rises, _ = clock_edges(wave, vdd / 2)
+    edges = steady_periods(wave, vdd / 2)
+    period = float((edges[-1] - edges[0]) / (len(edges) - 1))
+    return period, float(rises[0])
 
 
 def main():
@@ -79,34 +97,59 @@ def main():
     vdd = float(environment("SIGNOFF_VDD"))
     target = 1 / TARGET_HZ
 
-    def run_codes(codes):
-        with ThreadPoolExecutor(max_workers=len(codes)) as pool:
-            periods = pool.map(lambda code: simulate(code, folder, header, netlist, vdd), codes)
-            return dict(zip(codes, periods))
+    periods = {}
+    ready = None
 
-    probes = run_codes(PROBE_CODES)
+    def record_us(period):
+        return 1e6 * (ready + (EDGES - 0.5) * period + period / 4)
+
+    def run_code(code, stop_us):
+        nonlocal ready
+        try:
+            period, first = simulate(code, stop_us, folder, header, netlist, vdd)
+        except measure.MeasureError:
+            # a record cut from a poor estimate is run once more, half as long again
+            if ready is None:
+                raise
+            period, first = simulate(code, 1.5 * stop_us, folder, header, netlist, vdd)
+        periods[code] = period
+        if ready is None:
+            # the first rising edge ends the first half-period after the bias is ready
+            ready = first - period / 2
+        return period
+
+    def expected(code):
+        low, high = PROBE_CODES
+        slope = (periods[high] - periods[low]) / (high - low)
+        return periods[low] + slope * (code - low)
+
     low, high = PROBE_CODES
-    landing = measure.landing_code(low, probes[low], high, probes[high], target)
-    codes = [code for code in (landing - 1, landing, landing + 1) if 0 <= code <= measure.CODE_MAX]
-    periods = run_codes(codes)
+    run_code(low, FIRST_STOP_US)
+    run_code(high, record_us(PROBE_RATIO * periods[low]))
+    landing = measure.landing_code(low, periods[low], high, periods[high], target)
+    for code in (landing - 1, landing, landing + 1):
+        if 0 <= code <= measure.CODE_MAX and code not in periods:
+            run_code(code, record_us(1.02 * expected(code)))
 
     def best_code():
         return min(periods, key=lambda code: abs(1 / periods[code] - TARGET_HZ))
 
-    # a best code at the edge of those tried may hide a better one beyond it
-    while True:
+    # a best code whose neighbour is untried may hide a better one beyond it
+    for _ in range(EXTRA_RUNS):
         best = best_code()
-        step = -1 if best == min(periods) else 1 if best == max(periods) else 0
-        if step == 0 or not 0 <= best + step <= measure.CODE_MAX:
+        untried = [code for code in (best - 1, best + 1)
+                   if 0 <= code <= measure.CODE_MAX and code not in periods]
+        if not untried:
             break
-        periods.update(run_codes([best + step]))
+        run_code(untried[0], record_us(1.02 * expected(untried[0])))
+    best = best_code()
 
     errors = {code: measure.error_pct(1 / period, TARGET_HZ) for code, period in periods.items()}
     for code in sorted(periods):
         figure(f"freq_code{code}_khz", 1e-3 / periods[code])
     figure("landing_code", landing)
     figure("best_code", best)
-    figure("step_pct", abs(100 * (probes[high] - probes[low]) / probes[low] / (high - low)))
+    figure("step_pct", abs(100 * (periods[high] - periods[low]) / periods[low] / (high - low)))
     figure("error_pct", abs(errors[best]))
 
 
