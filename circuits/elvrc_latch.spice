@@ -1,107 +1,148 @@
 .subckt elvrc_latch vdd vss en rdy trip chop_dis t5 t4 t3 t2 t1 t0 phi ch run_a run_b tq5 tq4 tq3 tq2 tq1 tq0 clk
 
 * start gate
-* everything below is held cleared until the bias reports ready, so the first half-period is a whole one
-xgo en rdy vss vss vdd vdd go sky130_fd_sc_hd__and2_1
-xstop go vss vss vdd vdd stop sky130_fd_sc_hd__inv_1
+xstop en rdy stop vdd vss elvrc_nand2
+xgo stop go vdd vss elvrc_inv
 
 * trip schmitt trigger
-* a slow trip edge picks up its own miller kick and crossed a plain buffer twice, toggling phi twice
+* a slow trip edge picks up its own miller kick and can cross a plain inverter twice
 * p side twice the n side for a threshold near mid-supply; the feedback pair sets the hysteresis
 xsp1 sp trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsp2 tripn trip sp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* minimum feedback device, for a small hysteresis
 xsp3 vss tripn sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsn1 sn trip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsn2 tripn trip sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum feedback device
 xsn3 vdd tripn sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtripclk tripn vss vss vdd vdd tripclk sky130_fd_sc_hd__clkinv_1
+xtripb tripn tripb vdd vss elvrc_inv
+
+* arming latch and its non-overlapping clocks
+* the set and reset gates fire only while both the trip and its copy two slow stages later are
+* high, and the arming latch is open only while both are low: it closes on the trip's rising
+* edge and opens on the falling edge only after the gates have dropped, about 3 ns apart each
+* way, whatever the slope of the Schmitt trigger's output
+xtripd1 tripb tripd1 vdd vss elvrc_inv_slow
+xtripd tripd1 tripd vdd vss elvrc_inv_slow
+xarm_open tripb tripd arm_open vdd vss elvrc_nor2
+xarm_closed arm_open arm_closed vdd vss elvrc_inv
+xfire_n tripb tripd fire_n vdd vss elvrc_nand2
+* go low clears it to arm_set
+xarm phi arm_open arm_closed go arm_reset arm_set vdd vss elvrc_dlat_clear
 
 * phase latch
-* a toggle flip-flop on the rising edge of trip sets phi in phase A and clears it in phase B;
-* an edge needs trip to have fallen in the present phase first, which is the arming
-xphase tripclk phin go vss vss vdd vdd phi sky130_fd_sc_hd__dfrtp_1
-xphin phi vss vss vdd vdd phin sky130_fd_sc_hd__inv_1
-xruna go phin vss vss vdd vdd run_a sky130_fd_sc_hd__and2_1
-xrunb go phi vss vss vdd vdd run_b sky130_fd_sc_hd__and2_1
+xset fire_n arm_reset set vdd vss elvrc_nor2
+xreset fire_n arm_set reset vdd vss elvrc_nor2
+xphiq reset stop phib phiq vdd vss elvrc_nor3
+xphib set phiq phib vdd vss elvrc_nor2
+xphin phiq phin vdd vss elvrc_inv
+xphi phin phi vdd vss elvrc_inv_drive
+
+* ramp control
+xruna stop phi run_a vdd vss elvrc_nor2
+xrunb stop phin run_b vdd vss elvrc_nor2
 
 * chop flip-flop
 * sampled on the falling edge of phi, where ch is low in both modes
-xchopen chop_dis vss vss vdd vdd chopen sky130_fd_sc_hd__inv_1
-xchop phi chopen go vss vss vdd vdd chq sky130_fd_sc_hd__dfrtn_1
-xch phi chq vss vss vdd vdd ch sky130_fd_sc_hd__and2_1
+* the master opens on the delayed phase, about 1 ns after the slave has closed at the rising edge
+xchopen chop_dis chopen vdd vss elvrc_inv
+xchopm chopen rise_openn rise_open chopm chopmn vdd vss elvrc_dlat
+xchops chopm phin phi go chq chqn vdd vss elvrc_dlat_clear
+xch phin chqn ch vdd vss elvrc_nor2
 
 * output driver
-xdrive phi vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
+xclkn phi clkn vdd vss elvrc_inv
+xclk clkn clk vdd vss elvrc_inv_drive
 
-* sample clock
-* the trim samples and the qualified register run from a delayed phi, so the running ramp's latches have closed first
-xdelay phi vss vss vdd vdd phid sky130_fd_sc_hd__dlygate4sd3_1
+* trim sample clocks
+* the rising sample closes about 1 ns after phi so that a write aimed at the edge is cut in the
+* middle, and opens only after the qualified latch has closed at the falling edge
+xrise_slow phi rise_slow vdd vss elvrc_inv_slow
+xrise_openn rise_slow rise_openn vdd vss elvrc_inv
+xrise_open rise_openn rise_open vdd vss elvrc_inv
+xfall_open phin go fall_open vdd vss elvrc_nand2
+xfall_openn fall_open fall_openn vdd vss elvrc_inv
 
-* trim samples at the rising and the falling phase boundary
-xr5 phid t5 vss vss vdd vdd r5 sky130_fd_sc_hd__dfxtp_1
-xr4 phid t4 vss vss vdd vdd r4 sky130_fd_sc_hd__dfxtp_1
-xr3 phid t3 vss vss vdd vdd r3 sky130_fd_sc_hd__dfxtp_1
-xr2 phid t2 vss vss vdd vdd r2 sky130_fd_sc_hd__dfxtp_1
-xr1 phid t1 vss vss vdd vdd r1 sky130_fd_sc_hd__dfxtp_1
-xr0 phid t0 vss vss vdd vdd r0 sky130_fd_sc_hd__dfxtp_1
-xf5 phid t5 vdd vss vss vdd vdd f5 sky130_fd_sc_hd__dfrtn_1
-xf4 phid t4 vdd vss vss vdd vdd f4 sky130_fd_sc_hd__dfrtn_1
-xf3 phid t3 vdd vss vss vdd vdd f3 sky130_fd_sc_hd__dfrtn_1
-xf2 phid t2 vdd vss vss vdd vdd f2 sky130_fd_sc_hd__dfrtn_1
-xf1 phid t1 vdd vss vss vdd vdd f1 sky130_fd_sc_hd__dfrtn_1
-xf0 phid t0 vdd vss vss vdd vdd f0 sky130_fd_sc_hd__dfrtn_1
+* rising sample, held while phi is high
+xr5 t5 rise_open rise_openn r5 rn5 vdd vss elvrc_dlat
+xr4 t4 rise_open rise_openn r4 rn4 vdd vss elvrc_dlat
+xr3 t3 rise_open rise_openn r3 rn3 vdd vss elvrc_dlat
+xr2 t2 rise_open rise_openn r2 rn2 vdd vss elvrc_dlat
+xr1 t1 rise_open rise_openn r1 rn1 vdd vss elvrc_dlat
+xr0 t0 rise_open rise_openn r0 rn0 vdd vss elvrc_dlat
 
-* both samples are real from the first falling boundary on
-xvalid phid vdd go vss vss vdd vdd valid sky130_fd_sc_hd__dfrtn_1
-xvalidn valid vss vss vdd vdd validn sky130_fd_sc_hd__inv_1
+* falling sample, held while phi is high
+xfm5 t5 fall_open fall_openn fm5 fmn5 vdd vss elvrc_dlat
+xfm4 t4 fall_open fall_openn fm4 fmn4 vdd vss elvrc_dlat
+xfm3 t3 fall_open fall_openn fm3 fmn3 vdd vss elvrc_dlat
+xfm2 t2 fall_open fall_openn fm2 fmn2 vdd vss elvrc_dlat
+xfm1 t1 fall_open fall_openn fm1 fmn1 vdd vss elvrc_dlat
+xfm0 t0 fall_open fall_openn fm0 fmn0 vdd vss elvrc_dlat
+xf5 fm5 phin phi f5 fn5 vdd vss elvrc_dlat
+xf4 fm4 phin phi f4 fn4 vdd vss elvrc_dlat
+xf3 fm3 phin phi f3 fn3 vdd vss elvrc_dlat
+xf2 fm2 phin phi f2 fn2 vdd vss elvrc_dlat
+xf1 fm1 phin phi f1 fn1 vdd vss elvrc_dlat
+xf0 fm0 phin phi f0 fn0 vdd vss elvrc_dlat
 
-* equal samples
-xe5 r5 f5 vss vss vdd vdd e5 sky130_fd_sc_hd__xnor2_1
-xe4 r4 f4 vss vss vdd vdd e4 sky130_fd_sc_hd__xnor2_1
-xe3 r3 f3 vss vss vdd vdd e3 sky130_fd_sc_hd__xnor2_1
-xe2 r2 f2 vss vss vdd vdd e2 sky130_fd_sc_hd__xnor2_1
-xe1 r1 f1 vss vss vdd vdd e1 sky130_fd_sc_hd__xnor2_1
-xe0 r0 f0 vss vss vdd vdd e0 sky130_fd_sc_hd__xnor2_1
-xhigh e5 e4 e3 vss vss vdd vdd differ_high sky130_fd_sc_hd__nand3_1
-xlow e2 e1 e0 vss vss vdd vdd differ_low sky130_fd_sc_hd__nand3_1
-xload differ_high differ_low validn vss vss vdd vdd load sky130_fd_sc_hd__nor3_1
-* the gate latch holds load from the rising edge, before the rising samples change
-xgate phid load vss vss vdd vdd gclk sky130_fd_sc_hd__dlclkp_1
+* sample compare
+xd5 r5 f5 d5 vdd vss elvrc_xor2
+xd4 r4 f4 d4 vdd vss elvrc_xor2
+xd3 r3 f3 d3 vdd vss elvrc_xor2
+xd2 r2 f2 d2 vdd vss elvrc_xor2
+xd1 r1 f1 d1 vdd vss elvrc_xor2
+xd0 r0 f0 d0 vdd vss elvrc_xor2
+xsame_high d5 d4 d3 same_high vdd vss elvrc_nor3
+xsame_low d2 d1 d0 same_low vdd vss elvrc_nor3
+xdiffer same_high same_low differ vdd vss elvrc_nand2
+xagree differ agree vdd vss elvrc_inv
+
+* load window
+* opens two slow stages after phi rises, once the ramp B latches have closed and the compare has
+* settled; phiq ends it first thing at the falling edge, before the rising sample opens again
+xload_slow rise_openn load_slow vdd vss elvrc_inv_slow
+xload_delay load_slow load_delay vdd vss elvrc_inv
+xwindown phiq load_delay agree windown vdd vss elvrc_nand3
+xwindow windown go window vdd vss elvrc_nand2
+xwindow_n window windown_n vdd vss elvrc_inv
 
 * qualified trim
-* while stopped it follows the trim inputs through set and reset, so the first phase after enable uses the present code
-xtn5 t5 vss vss vdd vdd tn5 sky130_fd_sc_hd__inv_1
-xtn4 t4 vss vss vdd vdd tn4 sky130_fd_sc_hd__inv_1
-xtn3 t3 vss vss vdd vdd tn3 sky130_fd_sc_hd__inv_1
-xtn2 t2 vss vss vdd vdd tn2 sky130_fd_sc_hd__inv_1
-xtn1 t1 vss vss vdd vdd tn1 sky130_fd_sc_hd__inv_1
-xtn0 t0 vss vss vdd vdd tn0 sky130_fd_sc_hd__inv_1
-xset5 stop t5 vss vss vdd vdd set5 sky130_fd_sc_hd__nand2_1
-xset4 stop t4 vss vss vdd vdd set4 sky130_fd_sc_hd__nand2_1
-xset3 stop t3 vss vss vdd vdd set3 sky130_fd_sc_hd__nand2_1
-xset2 stop t2 vss vss vdd vdd set2 sky130_fd_sc_hd__nand2_1
-xset1 stop t1 vss vss vdd vdd set1 sky130_fd_sc_hd__nand2_1
-xset0 stop t0 vss vss vdd vdd set0 sky130_fd_sc_hd__nand2_1
-xclr5 stop tn5 vss vss vdd vdd clr5 sky130_fd_sc_hd__nand2_1
-xclr4 stop tn4 vss vss vdd vdd clr4 sky130_fd_sc_hd__nand2_1
-xclr3 stop tn3 vss vss vdd vdd clr3 sky130_fd_sc_hd__nand2_1
-xclr2 stop tn2 vss vss vdd vdd clr2 sky130_fd_sc_hd__nand2_1
-xclr1 stop tn1 vss vss vdd vdd clr1 sky130_fd_sc_hd__nand2_1
-xclr0 stop tn0 vss vss vdd vdd clr0 sky130_fd_sc_hd__nand2_1
-* the falling samples stay put at the rising edge, so the register has no hold race
-xq5 gclk f5 clr5 set5 vss vss vdd vdd tq5 tqn5 sky130_fd_sc_hd__dfbbp_1
-xq4 gclk f4 clr4 set4 vss vss vdd vdd tq4 tqn4 sky130_fd_sc_hd__dfbbp_1
-xq3 gclk f3 clr3 set3 vss vss vdd vdd tq3 tqn3 sky130_fd_sc_hd__dfbbp_1
-xq2 gclk f2 clr2 set2 vss vss vdd vdd tq2 tqn2 sky130_fd_sc_hd__dfbbp_1
-xq1 gclk f1 clr1 set1 vss vss vdd vdd tq1 tqn1 sky130_fd_sc_hd__dfbbp_1
-xq0 gclk f0 clr0 set0 vss vss vdd vdd tq0 tqn0 sky130_fd_sc_hd__dfbbp_1
+xq5 r5 window windown_n tq5 tqn5 vdd vss elvrc_dlat
+xq4 r4 window windown_n tq4 tqn4 vdd vss elvrc_dlat
+xq3 r3 window windown_n tq3 tqn3 vdd vss elvrc_dlat
+xq2 r2 window windown_n tq2 tqn2 vdd vss elvrc_dlat
+xq1 r1 window windown_n tq1 tqn1 vdd vss elvrc_dlat
+xq0 r0 window windown_n tq0 tqn0 vdd vss elvrc_dlat
 
-* wire loads of the block's clock nets
+* wire loads
 cw_tripn tripn vss 2f
-cw_tripclk tripclk vss 3f
-cw_phid phid vss 5f
-cw_gclk gclk vss 5f
-cw_go go vss 5f
+cw_fire_n fire_n vss 2f
+cw_arm_open arm_open vss 2f
+cw_phiq phiq vss 2f
+cw_phin phin vss 5f
+cw_phi phi vss 5f
+cw_go go vss 3f
+cw_stop stop vss 3f
+cw_rise_open rise_open vss 5f
+cw_rise_openn rise_openn vss 5f
+cw_fall_open fall_open vss 5f
+cw_fall_openn fall_openn vss 5f
+cw_window window vss 5f
+cw_windown_n windown_n vss 5f
+cw_t5 t5 vss 3f
+cw_t4 t4 vss 3f
+cw_t3 t3 vss 3f
+cw_t2 t2 vss 3f
+cw_t1 t1 vss 3f
+cw_t0 t0 vss 3f
+cw_r5 r5 vss 2f
+cw_r4 r4 vss 2f
+cw_r3 r3 vss 2f
+cw_r2 r2 vss 2f
+cw_r1 r1 vss 2f
+cw_r0 r0 vss 2f
+cw_tq5 tq5 vss 2f
+cw_tq4 tq4 vss 2f
+cw_tq3 tq3 vss 2f
+cw_tq2 tq2 vss 2f
+cw_tq1 tq1 vss 2f
+cw_tq0 tq0 vss 2f
 .ends

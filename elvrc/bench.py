@@ -159,6 +159,7 @@ def mismatch(folder, vdd):
     figure("period_us", period * 1e6)
     # with chopping on, the difference of the halves measures twice the offset plus the delay skew
     figure("half_difference_us", (high - low) * 1e6)
+    figure("duty_pct", 100 * high / period)
 
 
 # change times of the sequence deck, in seconds; each segment runs to the next change
@@ -324,6 +325,117 @@ def powerup(folder, vdd):
         figure("first_edge_us", rises[0] * 1e6)
 
 
+# the chopping deck's runs, by chopping mode and offset applied
+CHOPPING_RUNS = {("on", "zero"): "chopping_0_0", ("on", "offset"): "chopping_0_1",
+                 ("off", "zero"): "chopping_1_0", ("off", "offset"): "chopping_1_1"}
+# the period read ends at this rising edge of the output; chopping starts at the first falling phi
+CHOPPING_PERIOD = 2
+# the ramp slope is fitted over this part of vth, below the crossing
+SLOPE_SPAN = (0.7, 0.98)
+
+
+def chopping_run(path, vdd):
+    """Period, phase A and B halves, applied offset and ramp slope of one chopping run."""
+    names = [OUTPUT, "v(phi)", "v(ramp_a)", "v(ramp_b)", "v(vth)", "v(vth_n)", "v(vth_p)"]
+    wave = read_wrdata(path, names)
+    t = wave["time"]
+    level = vdd / 2
+    rises, falls = clock_edges(wave, level)
+    if len(rises) < CHOPPING_PERIOD + 1:
+        raise measure.MeasureError(
+            f"{path.name}: {len(rises)} rising edges, the period read needs {CHOPPING_PERIOD + 1}")
+    start, end = rises[CHOPPING_PERIOD - 1], rises[CHOPPING_PERIOD]
+    middle = falls[(falls > start) & (falls < end)]
+    if len(middle) != 1:
+        raise measure.MeasureError(f"{path.name}: the period read holds {len(middle)} falling edges")
+    middle = middle[0]
+
+    # phase A runs ramp A with phi low
+    first_phi = np.interp((start + middle) / 2, t, wave["v(phi)"]) > level
+    second_phi = np.interp((middle + end) / 2, t, wave["v(phi)"]) > level
+    if first_phi == second_phi:
+        raise measure.MeasureError(f"{path.name}: phi does not change within the period read")
+    if first_phi:
+        half_a, half_b = (middle, end), (start, middle)
+    else:
+        half_a, half_b = (start, middle), (middle, end)
+
+    vth = measure.average(t, wave["v(vth)"], start, end)
+    low, high = SLOPE_SPAN[0] * vth, SLOPE_SPAN[1] * vth
+    slope_a = measure.ramp_slope(t, wave["v(ramp_a)"], *half_a, low, high)
+    slope_b = measure.ramp_slope(t, wave["v(ramp_b)"], *half_b, low, high)
+    offset = measure.average(t, (wave["v(vth_n)"] - wave["v(vth_p)"]) / 2, start, end)
+    return {
+        "period": end - start,
+        "difference": (half_a[1] - half_a[0]) - (half_b[1] - half_b[0]),
+        "offset": offset,
+        "slope": (slope_a + slope_b) / 2,
+    }
+
+
+def chopping(folder, vdd):
+    runs = {key: chopping_run(folder / f"{name}.txt", vdd) for key, name in CHOPPING_RUNS.items()}
+    applied = runs["on", "offset"]["offset"]
+    for key, run in runs.items():
+        expected = applied if key[1] == "offset" else 0.0
+        if abs(run["offset"] - expected) > 1e-3 * abs(applied):
+            raise measure.MeasureError(
+                f"run {CHOPPING_RUNS[key]} applies {run['offset'] * 1e3:.4g} mV, expected {expected * 1e3:.4g} mV")
+    if applied == 0:
+        raise measure.MeasureError("the offset runs apply no offset")
+
+    shifts = {}
+    for mode in ("on", "off"):
+        shifts[mode] = runs[mode, "offset"]["period"] / runs[mode, "zero"]["period"] - 1
+        figure(f"shift_{mode}_pct", 100 * shifts[mode])
+    if shifts["off"] == 0:
+        raise measure.MeasureError("the offset did not move the period with chopping off")
+    figure("shift_ratio", abs(shifts["on"] / shifts["off"]))
+
+    # each half moves by the offset over the ramp slope, in opposite directions
+    zero, offset = runs["on", "zero"], runs["on", "offset"]
+    slope = offset["slope"]
+    read = (offset["difference"] - zero["difference"]) * slope / 2
+    figure("applied_mv", applied * 1e3)
+    figure("offset_read_mv", read * 1e3)
+    figure("offset_error_pct", 100 * abs(read / applied - 1))
+    figure("slope_mv_per_us", slope * 1e-3)
+    figure("half_difference_on_us", zero["difference"] * 1e6)
+    figure("half_difference_off_us", runs["off", "zero"]["difference"] * 1e6)
+
+
+# the comparator bench swaps its inputs at these times; the ramp slope is the deck's
+COMPARATOR_SWAPS = (20e-6, 38e-6)
+
+
+def comparator(folder, vdd):
+    names = ["v(inp)", "v(inn)", "v(cmp)", "i(vdd)"]
+    wave = read_wrdata(folder / "comparator.txt", names)
+    t = wave["time"]
+    first, second = COMPARATOR_SWAPS
+    # a half ends when the ramp reaches the other input, and its delay runs from there
+    ramp_b = measure.crossings(t, wave["v(inn)"] - wave["v(inp)"], 0.0, "rise")
+    ramp_a = measure.crossings(t, wave["v(inp)"] - wave["v(inn)"], 0.0, "rise")
+    ramp_b = ramp_b[(ramp_b > first) & (ramp_b < second)]
+    ramp_a = ramp_a[ramp_a > second]
+    falls = measure.crossings(t, wave["v(cmp)"], vdd / 2, "fall")
+    rises = measure.crossings(t, wave["v(cmp)"], vdd / 2, "rise")
+    falls = falls[(falls > first) & (falls < second)]
+    rises = rises[rises > second]
+    for label, found in (("ramp crossings in half B", ramp_b), ("ramp crossings in half A", ramp_a),
+                         ("falling outputs in half B", falls), ("rising outputs in half A", rises)):
+        if len(found) != 1:
+            raise measure.MeasureError(f"{len(found)} {label}, expected one")
+    delay_a = rises[0] - ramp_a[0]
+    delay_b = falls[0] - ramp_b[0]
+    figure("delay_a_us", delay_a * 1e6)
+    figure("delay_b_us", delay_b * 1e6)
+    # the oscillator's half-periods differ by the same amount when chopping is on
+    figure("skew_us", (delay_a - delay_b) * 1e6)
+    idd = -measure.average(t, wave["i(vdd)"], 4e-6, first)
+    figure("idd_na", idd * 1e9)
+
+
 BENCHES = {
     "powerup": powerup,
     "headroom": headroom,
@@ -335,6 +447,8 @@ BENCHES = {
     "temperature": temperature,
     "supply": supply_drift,
     "mismatch": mismatch,
+    "comparator": comparator,
+    "chopping": chopping,
 }
 
 

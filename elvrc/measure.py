@@ -122,6 +122,20 @@ def average(t, y, start, end):
     return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / (end - start))
 
 
+def ramp_slope(t, v, start, end, low, high):
+    """Least-squares slope of v over the samples from start to end that lie from low to high."""
+    t, v = _waveform(t, v)
+    if not (start < end and low < high):
+        raise MeasureError(f"ramp slope needs start < end and low < high, not {start:.9g}, {end:.9g}, "
+                           f"{low:.9g}, {high:.9g}")
+    inside = (t >= start) & (t <= end) & (v >= low) & (v <= high)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError(
+            f"fewer than three samples from {low:.6g} to {high:.6g} between {start:.9g} and {end:.9g} s")
+    slope, _ = np.polyfit(t[inside], v[inside], 1)
+    return float(slope)
+
+
 # settling and drift
 
 def settle_time(rising_edge_times, t_start, tolerance=0.01, final_count=FINAL_PERIODS):

@@ -132,3 +132,125 @@ def test_clock_fails_on_a_phase_flip(tmp_path):
     write(tmp_path / "clock.txt", t, {"v(clkout)": v}, shift=1e-6)
     with pytest.raises(MeasureError, match="flip"):
         bench.clock(tmp_path, VDD)
+
+
+def test_mismatch_prints_duty(tmp_path, capsys):
+    t, v = clock_wave([17e-6, 15e-6] * 3)
+    write(tmp_path / "mismatch.txt", t, {"v(clkout)": v})
+    bench.mismatch(tmp_path, VDD)
+    printed = figures(capsys)
+    assert float(printed["duty_pct"]) == pytest.approx(100 * 17 / 32, abs=0.02)
+    assert float(printed["half_difference_us"]) == pytest.approx(2.0, abs=0.01)
+
+
+# chopping: halves start with phase A (phi low, ramp A); the output is high in phase B
+SLOPE = 28e3
+VTH = 0.45
+APPLIED = 20e-3
+
+
+def chopping_columns(halves, offset, start=5e-6):
+    edges = start + np.concatenate([[0.0], np.cumsum(halves)])
+    t = np.union1d(np.arange(0, edges[-1] + 5e-6, 0.1e-6), np.concatenate([edges, edges + EDGE]))
+    phase = np.searchsorted(edges, t, side="right") - 1
+    running = (phase >= 0) & (phase < len(halves))
+    began = edges[np.clip(phase, 0, len(halves) - 1)]
+    ramp = np.where(running, SLOPE * (t - began), 0.0)
+    phase_b = running & (phase % 2 == 1)
+    # edges take EDGE to swing, so crossings fall EDGE/2 after each boundary in every run alike
+    since = np.clip((t - began) / EDGE, 0, 1)
+    phi = np.where(running, np.where(phase_b, since, 1 - since), 0.0) * VDD
+    phi[~running & (t >= edges[-1])] = VDD * (len(halves) % 2)
+    return t, {"v(clkout)": phi, "v(phi)": phi,
+               "v(ramp_a)": np.where(running & ~phase_b, ramp, 0.0),
+               "v(ramp_b)": np.where(phase_b, ramp, 0.0),
+               "v(vth)": np.full_like(t, VTH), "v(vth_n)": np.full_like(t, VTH + offset),
+               "v(vth_p)": np.full_like(t, VTH - offset)}
+
+
+def write_chopping(folder, on_shift_a, on_shift_b, off_shift=APPLIED / SLOPE, residual=0.0):
+    """Halves of 16 us with a systematic 0.5 us, each run moved as given."""
+    base_a, base_b = 16.25e-6, 15.75e-6
+    runs = {"chopping_0_0": (0, 0, 0.0), "chopping_0_1": (on_shift_a + residual, on_shift_b, APPLIED),
+            "chopping_1_0": (0, 0, 0.0), "chopping_1_1": (off_shift, off_shift, APPLIED)}
+    for name, (shift_a, shift_b, offset) in runs.items():
+        halves = [base_a + shift_a, base_b + shift_b] * 4
+        t, columns = chopping_columns(halves, offset)
+        write(folder / f"{name}.txt", t, columns)
+
+
+def test_chopping_reads_the_offset(tmp_path, capsys):
+    move = APPLIED / SLOPE
+    write_chopping(tmp_path, move, -move, residual=0.02e-6)
+    bench.chopping(tmp_path, VDD)
+    printed = figures(capsys)
+    assert float(printed["applied_mv"]) == pytest.approx(20.0, rel=1e-6)
+    # the residual lengthens phase A alone, so it reads as offset too
+    assert float(printed["offset_read_mv"]) == pytest.approx(20.0 + 0.02e-6 * SLOPE / 2 * 1e3, rel=0.002)
+    assert float(printed["offset_error_pct"]) == pytest.approx(1.4, abs=0.05)
+    assert float(printed["slope_mv_per_us"]) == pytest.approx(28.0, rel=1e-3)
+    assert float(printed["shift_off_pct"]) == pytest.approx(100 * 2 * move / 32e-6, rel=0.01)
+    assert float(printed["shift_ratio"]) == pytest.approx(0.02e-6 / (2 * move), rel=0.05)
+    assert float(printed["half_difference_on_us"]) == pytest.approx(0.5, abs=0.01)
+
+
+def test_chopping_sees_a_swapped_sign(tmp_path, capsys):
+    move = APPLIED / SLOPE
+    write_chopping(tmp_path, -move, move)
+    bench.chopping(tmp_path, VDD)
+    printed = figures(capsys)
+    assert float(printed["offset_read_mv"]) == pytest.approx(-20.0, rel=0.01)
+    assert float(printed["offset_error_pct"]) == pytest.approx(200, rel=0.01)
+
+
+def test_chopping_sees_chopping_that_does_not_happen(tmp_path, capsys):
+    # the offset moves both halves alike in the chopping-on runs, and cancels in the others
+    move = APPLIED / SLOPE
+    write_chopping(tmp_path, move, move, off_shift=0.01e-6)
+    bench.chopping(tmp_path, VDD)
+    printed = figures(capsys)
+    assert float(printed["shift_ratio"]) > 10
+
+
+def test_chopping_without_a_run_fails(tmp_path):
+    move = APPLIED / SLOPE
+    write_chopping(tmp_path, move, -move)
+    (tmp_path / "chopping_1_1.txt").unlink()
+    with pytest.raises(ValueError):
+        bench.chopping(tmp_path, VDD)
+
+
+def comparator_columns(delay_a, delay_b):
+    """Inputs as the comparator deck drives them, and an output that follows after the delays."""
+    t = np.union1d(np.arange(0, 56e-6, 0.02e-6), [20e-6, 20.001e-6, 38e-6, 38.001e-6])
+    ramp_start = np.select([t < 2e-6, t < 20e-6, t < 38e-6], [2e-6, 2e-6, 20.001e-6], 38.001e-6)
+    ramp = SLOPE * np.clip(t - ramp_start, 0, None)
+    half_b = (t >= 20.001e-6) & (t < 38e-6)
+    inp = np.where(half_b, VTH, ramp)
+    inn = np.where(half_b, ramp, VTH)
+    cross_first = 2e-6 + VTH / SLOPE
+    cross_b = 20.001e-6 + VTH / SLOPE
+    cross_a = 38.001e-6 + VTH / SLOPE
+    high = ((t >= cross_first + delay_a) & (t < cross_b + delay_b)) | (t >= cross_a + delay_a)
+    cmp = np.where(high, VDD, 0.0)
+    return t, {"v(inp)": inp, "v(inn)": inn, "v(cmp)": cmp, "i(vdd)": np.full_like(t, -300e-9)}
+
+
+def test_comparator_delays_in_both_orders(tmp_path, capsys):
+    for delay_a, delay_b in ((0.3e-6, 0.6e-6), (0.6e-6, 0.3e-6)):
+        t, columns = comparator_columns(delay_a, delay_b)
+        write(tmp_path / "comparator.txt", t, columns)
+        bench.comparator(tmp_path, VDD)
+        printed = figures(capsys)
+        assert float(printed["delay_a_us"]) == pytest.approx(delay_a * 1e6, abs=0.02)
+        assert float(printed["delay_b_us"]) == pytest.approx(delay_b * 1e6, abs=0.02)
+        assert float(printed["skew_us"]) == pytest.approx((delay_a - delay_b) * 1e6, abs=0.03)
+        assert float(printed["idd_na"]) == pytest.approx(300, rel=1e-6)
+
+
+def test_comparator_without_a_decision_fails(tmp_path):
+    t, columns = comparator_columns(0.3e-6, 0.6e-6)
+    columns["v(cmp)"] = np.zeros_like(t)
+    write(tmp_path / "comparator.txt", t, columns)
+    with pytest.raises(MeasureError):
+        bench.comparator(tmp_path, VDD)

@@ -451,3 +451,22 @@ def test_code_check_needs_both_ramps():
 
     with pytest.raises(MeasureError):
         measure.code_changes(t, phi, codes_a, [], VDD / 2, 100e-9)
+# ramp slope
+
+def test_ramp_slope_of_known_ramp():
+    t = np.linspace(0, 20e-6, 401)
+    v = np.clip(28e3 * (t - 2e-6), 0, None)
+    assert measure.ramp_slope(t, v, 0, 20e-6, 0.3, 0.45) == pytest.approx(28e3, rel=1e-9)
+
+
+def test_ramp_slope_keeps_to_its_window():
+    t = np.linspace(0, 40e-6, 801)
+    v = np.where(t < 20e-6, 28e3 * t, 14e3 * (t - 20e-6))
+    assert measure.ramp_slope(t, v, 20e-6, 40e-6, 0.1, 0.25) == pytest.approx(14e3, rel=1e-9)
+    assert measure.ramp_slope(t, v, 0, 20e-6, 0.1, 0.25) == pytest.approx(28e3, rel=1e-9)
+
+
+def test_ramp_slope_without_samples_fails():
+    t = np.linspace(0, 10e-6, 101)
+    with pytest.raises(MeasureError):
+        measure.ramp_slope(t, 1e3 * t, 0, 10e-6, 0.3, 0.45)
