@@ -98,6 +98,9 @@ xagree differ agree vdd vss elvrc_inv
 * load window
 * opens two slow stages after phi rises, once the ramp B latches have closed and the compare has
 * settled; phiq ends it first thing at the falling edge, before the rising sample opens again
+* a code loads at most 1.5 periods after its last bit is written: a write just after the falling
+* sample closes differs from it at the next rise and agrees only a period later; the idle ramp
+* takes the code half a period on, so the first half-period at it starts within two periods
 xload_slow rise_openn load_slow vdd vss elvrc_inv_slow
 xload_delay load_slow load_delay vdd vss elvrc_inv
 xwindown phiq load_delay agree windown vdd vss elvrc_nand3
