@@ -50,9 +50,9 @@ xload clk 0 0 vddload vddload clkout sky130_fd_sc_hd__buf_2
 set numdgt=12
 set wr_singlescale
 set wr_vecnames
-save v(trip) v(phi) v(ch) v(run_a) v(run_b) v(clkout) v(xlatch.arm_set) v(xlatch.arm_reset) v(xlatch.r5) v(xlatch.r4) v(xlatch.f5) v(xlatch.f4) v(xlatch.window) v(tq5) v(tq4) v(tq3) v(tq1) v(tq0) v(t5) v(t4) v(t1) i(vdd)
+save v(trip) v(phi) v(ch) v(chop_dis) v(xlatch.window) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(tq5) v(tq4) v(tq3) v(tq2) v(tq1) v(tq0)
 run
 rusage time
-wrdata latch.txt v(trip) v(phi) v(ch) v(run_a) v(run_b) v(clkout) v(xlatch.arm_set) v(xlatch.arm_reset) v(xlatch.r5) v(xlatch.r4) v(xlatch.f5) v(xlatch.f4) v(xlatch.window) v(tq5) v(tq4) v(tq3) v(tq1) v(tq0) v(t5) v(t4) v(t1) i(vdd)
+wrdata latch.txt v(trip) v(phi) v(ch) v(chop_dis) v(xlatch.window) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(tq5) v(tq4) v(tq3) v(tq2) v(tq1) v(tq0)
 .endc
 .end

@@ -170,6 +170,43 @@ CHOP_OFF, CHOP_ON = 1075e-6, 1185e-6
 EDGE_TOLERANCE = 50e-9
 
 
+# trim writes of the sequence deck: the skewed one's later bits follow the rise of phi by 3 ns,
+# and the others are written at once, as (time, code)
+SKEWED_LAST_BIT = 3e-9
+SKEWED_CODE = 32
+SEQUENCE_WRITES = ((310.005e-6, 15), (430.005e-6, 16), (545.005e-6, 0), (655.005e-6, 63),
+                   (830.005e-6, 0), (960.005e-6, 32))
+
+
+def trim_latency(wave, level, writes):
+    """Worst time from a write to the first half-period at its code, in periods.
+
+    Each write's period is that of the last two whole half-periods before the next write,
+    when the new code is in use on both ramps.
+    """
+    t = wave["time"]
+    halves = measure.half_codes(t, wave[PHI], [wave[n] for n in CODES["a"]],
+                                [wave[n] for n in CODES["b"]], level)
+    ends = [time for time, _ in writes[1:]] + [float(t[-1])]
+    worst = 0.0
+    for (time, code), end in zip(writes, ends):
+        segment = [half for half in halves if half[0] >= time and half[1] <= end]
+        first = [start for start, _, held in segment if held == code]
+        if not first:
+            raise measure.MeasureError(
+                f"the code {code} written at {time * 1e6:.3f} us never ran before {end * 1e6:.3f} us")
+        if len(segment) < 2 or segment[-1][2] != code or segment[-2][2] != code:
+            raise measure.MeasureError(
+                f"the code {code} written at {time * 1e6:.3f} us is not in use on both ramps "
+                f"by {end * 1e6:.3f} us")
+        period = segment[-1][1] - segment[-2][0]
+        latency = (first[0] - time) / period
+        print(f"note: code {code} written at {time * 1e6:.3f} us first runs at {first[0] * 1e6:.3f} us, "
+              f"{latency:.2f} periods on")
+        worst = max(worst, latency)
+    return worst
+
+
 def sequence(folder, vdd):
     names = [OUTPUT, PHI, "v(xdut.xlatch.r5)", "v(xdut.xlatch.r4)", "v(xdut.ch)"]
     wave = read_top(folder / "sequence.txt", names, vdd)
@@ -232,14 +269,17 @@ def sequence(folder, vdd):
 
     figure("glitches", glitches)
     figure("half_periods", len(intervals))
-    if glitches:
-        return
 
-    # with a clean clock, the directed cases must have happened as aimed, or the run tests nothing
     rises = measure.crossings(t, wave[PHI], level, "rise")
     aimed = rises[rises > SKEWED_WRITE]
     if len(aimed) == 0:
         raise measure.MeasureError("phi never rose after the skewed write was armed")
+    writes = [(aimed[0] + SKEWED_LAST_BIT, SKEWED_CODE)] + list(SEQUENCE_WRITES)
+    figure("latency_periods", trim_latency(wave, level, writes))
+    if glitches:
+        return
+
+    # with a clean clock, the directed cases must have happened as aimed, or the run tests nothing
     sample_time = aimed[0] + 1e-6
     r5 = float(np.interp(sample_time, t, wave["v(xdut.xlatch.r5)"]))
     r4 = float(np.interp(sample_time, t, wave["v(xdut.xlatch.r4)"]))
@@ -254,6 +294,81 @@ def sequence(folder, vdd):
     on = t > t[-1] - 40e-6
     if np.max(ch[on]) < level:
         raise measure.MeasureError("chopping did not turn on again in the last segment")
+
+
+# trim writes of the latch deck as (start, code); the inputs hold 31 before the first, and the
+# last write's bits arrive 1.2 us apart, across a phase edge
+LATCH_FIRST_CODE = 31
+LATCH_WRITES = ((10e-6, 32), (24e-6, 15), (34e-6, 33))
+LATCH_INPUTS = [f"v(t{bit})" for bit in range(5, -1, -1)]
+LATCH_LOADED = [f"v(tq{bit})" for bit in range(5, -1, -1)]
+# a loaded code holds for a phase; the bits of one load settle within a few ns
+LOAD_HOLD = 100e-9
+# ch and phi leave the same inverter, so their edges differ by a gate delay
+CH_TOLERANCE = 20e-9
+
+
+def latch_writes(t, wave, level):
+    """(time of the last bit, code) of each of the deck's writes, as the inputs show them."""
+    written = measure.codes(t, [wave[name] for name in LATCH_INPUTS], level)
+    if written[0] != LATCH_FIRST_CODE:
+        raise measure.MeasureError(f"the trim inputs start at {written[0]}, not {LATCH_FIRST_CODE}")
+    ends = [start for start, _ in LATCH_WRITES[1:]] + [float(t[-1])]
+    writes = []
+    for (start, code), end in zip(LATCH_WRITES, ends):
+        moves = np.concatenate([measure.crossings(t, wave[name], level, "both") for name in LATCH_INPUTS])
+        moves = moves[(moves >= start) & (moves < end)]
+        held = written[np.searchsorted(t, end) - 1]
+        if len(moves) == 0 or held != code:
+            raise measure.MeasureError(
+                f"the trim inputs hold {held} before {end * 1e6:.3f} us, where the deck writes {code}")
+        writes.append((float(moves.max()), code))
+    return writes
+
+
+def latch(folder, vdd):
+    names = ["v(trip)", "v(phi)", "v(ch)", "v(chop_dis)", "v(xlatch.window)"] + LATCH_INPUTS + LATCH_LOADED
+    wave = read_wrdata(folder / "latch.txt", names)
+    t = wave["time"]
+    level = vdd / 2
+
+    phase = measure.phase_errors(t, wave["v(phi)"], wave["v(trip)"], level)
+    chop = measure.chop_errors(t, wave["v(phi)"], wave["v(ch)"], wave["v(chop_dis)"], level, CH_TOLERANCE)
+
+    # loaded codes, from the first load window on
+    writes = latch_writes(t, wave, level)
+    windows = measure.crossings(t, wave["v(xlatch.window)"], level, "rise")
+    if len(windows) == 0:
+        raise measure.MeasureError("the load window never opened")
+    loads = [run for run in measure.held_codes(t, [wave[name] for name in LATCH_LOADED], level, LOAD_HOLD)
+             if run[0] >= windows[0]]
+    allowed = {LATCH_FIRST_CODE} | {code for _, code in writes}
+    unwritten = [run for run in loads if run[2] not in allowed]
+    for start, _, code in unwritten:
+        print(f"note: code {code}, never written, loaded at {start * 1e6:.3f} us")
+
+    # latency in clock periods, two trip pulses each
+    trips = measure.crossings(t, wave["v(trip)"], level, "rise")
+    if len(trips) < 2:
+        raise measure.MeasureError(f"the trip train holds {len(trips)} pulses")
+    period = 2 * float(np.median(np.diff(trips)))
+    latencies = []
+    missing = 0
+    for time, code in writes:
+        after = [start for start, _, loaded in loads if loaded == code and start >= time]
+        if not after:
+            print(f"note: code {code}, written at {time * 1e6:.3f} us, was never loaded")
+            missing += 1
+            continue
+        latencies.append((after[0] - time) / period)
+
+    figure("phase_errors", phase)
+    figure("chop_errors", chop)
+    figure("unwritten_codes", len(unwritten))
+    figure("errors", phase + chop + len(unwritten) + missing)
+    if missing:
+        raise measure.MeasureError(f"{missing} written codes were never loaded, so no latency")
+    figure("latency_periods", max(latencies))
 
 
 TCLK_HZ = 1e6
@@ -437,6 +552,7 @@ def comparator(folder, vdd):
 
 
 BENCHES = {
+    "latch": latch,
     "powerup": powerup,
     "headroom": headroom,
     "count": count,

@@ -319,3 +319,89 @@ def landing_code(code_a, period_a, code_b, period_b, target_period):
 
 def error_pct(frequency, target):
     return 100.0 * (frequency / target - 1)
+
+
+# phase latch, chop flip-flop and trim register
+
+def codes(t, bits, level):
+    """The code that bits (most significant first) hold at each sample."""
+    t = np.asarray(t, dtype=float)
+    if not len(bits):
+        raise MeasureError("a code needs at least one bit")
+    code = np.zeros(len(t), dtype=int)
+    for bit in bits:
+        _, values = _waveform(t, bit)
+        code = 2 * code + (values >= level)
+    return code
+
+
+def held_codes(t, bits, level, hold):
+    """Runs (start, end, code) of a constant code that last at least hold."""
+    t = np.asarray(t, dtype=float)
+    code = codes(t, bits, level)
+    change = np.nonzero(np.diff(code))[0] + 1
+    starts = np.concatenate([[0], change])
+    ends = np.concatenate([change, [len(t) - 1]])
+    return [(float(t[begin]), float(t[end]), int(code[begin]))
+            for begin, end in zip(starts, ends) if t[end] - t[begin] >= hold]
+
+
+def phase_errors(t, phi, trip, level):
+    """Trip pulses that did not move phi exactly once, and phi edges before the first pulse."""
+    edges = crossings(t, phi, level, "both")
+    rises = crossings(t, trip, level, "rise")
+    if len(rises) == 0:
+        raise MeasureError("trip never rises")
+    bounds = list(rises) + [math.inf]
+    errors = int(np.sum(edges < rises[0]))
+    for start, end in zip(bounds[:-1], bounds[1:]):
+        if np.count_nonzero((edges >= start) & (edges < end)) != 1:
+            errors += 1
+    return errors
+
+
+def chop_errors(t, phi, ch, chop_dis, level, tolerance):
+    """ch edges away from a phi edge of the same sense, and phi-high halves in the wrong mode.
+
+    ch follows phi while chopping is on. chop_dis is sampled at each falling edge of phi,
+    and the flip-flop starts cleared, so a high half before any fall is unchopped.
+    """
+    t, phi = _waveform(t, phi)
+    phi_rises = crossings(t, phi, level, "rise")
+    phi_falls = crossings(t, phi, level, "fall")
+    errors = 0
+    for edges, reference in ((crossings(t, ch, level, "rise"), phi_rises),
+                             (crossings(t, ch, level, "fall"), phi_falls)):
+        for edge in edges:
+            if not np.any(np.abs(reference - edge) <= tolerance):
+                errors += 1
+    for rise in phi_rises:
+        later = phi_falls[phi_falls > rise]
+        if len(later) == 0:
+            break
+        earlier = phi_falls[phi_falls < rise]
+        chopping = len(earlier) > 0 and np.interp(earlier[-1], t, chop_dis) < level
+        chopped = np.interp(0.5 * (rise + later[0]), t, ch) >= level
+        if chopping != chopped:
+            errors += 1
+    return errors
+
+
+def half_codes(t, phi, codes_a, codes_b, level):
+    """(start, end, code) of each whole half-period, read from the running ramp at its middle.
+
+    Ramp A runs while phi is low and ramp B while it is high.
+    """
+    t, phi = _waveform(t, phi)
+    if len(codes_a) != len(codes_b) or not len(codes_a):
+        raise MeasureError(f"the two ramps need the same bits, not {len(codes_a)} and {len(codes_b)}")
+    edges = crossings(t, phi, level, "both")
+    halves = []
+    for start, end in zip(edges[:-1], edges[1:]):
+        middle = 0.5 * (start + end)
+        running = codes_b if np.interp(middle, t, phi) >= level else codes_a
+        code = 0
+        for bit in running:
+            code = 2 * code + int(np.interp(middle, t, bit) >= level)
+        halves.append((float(start), float(end), code))
+    return halves

@@ -39,7 +39,8 @@ def with_flips(t, columns, shift=0.0):
         trip[(dense >= edge - 5e-9) & (dense < edge + 45e-9)] = VDD
     out["v(xdut.trip)"] = trip
     for name in bench.CODES["a"] + bench.CODES["b"]:
-        out[name] = np.full_like(dense, VDD if name.endswith("q5") else 0.0)
+        if name not in out:
+            out[name] = np.full_like(dense, VDD if name.endswith("q5") else 0.0)
     return dense, out
 
 
@@ -73,7 +74,44 @@ def test_clock_too_short_fails(tmp_path):
         bench.clock(tmp_path, VDD)
 
 
-def sequence_columns(halves, t_end):
+# a written code reaches the register this long after its write
+REGISTER_LAG = 20e-6
+
+
+def ramp_codes(t, halves, writes, start=5e-6):
+    """Bits of both ramps, each loading the register in the middle of the other's half.
+
+    The clock starts high at start, so ramp B runs first; the inputs hold 31 before the writes.
+    """
+    edges = start + np.concatenate([[0.0], np.cumsum(halves)])
+    middles = 0.5 * (edges[:-1] + edges[1:])
+
+    def register(time):
+        code = 31
+        for written, new in writes:
+            if written + REGISTER_LAG <= time:
+                code = new
+        return code
+
+    columns = {}
+    for side, idle in (("a", 0), ("b", 1)):
+        # ramp A idles in the high halves (even index), ramp B in the low ones
+        loads = middles[idle::2]
+        taken = np.searchsorted(loads, t, side="right") - 1
+        code = np.array([register(loads[index]) if index >= 0 else 31 for index in taken])
+        for position, name in enumerate(bench.CODES[side]):
+            columns[name] = np.where((code >> (5 - position)) & 1, VDD, 0.0)
+    return columns
+
+
+def sequence_writes(halves, start=5e-6):
+    edges = start + np.concatenate([[0.0], np.cumsum(halves)])
+    rises = edges[0::2]
+    aimed = rises[rises > bench.SKEWED_WRITE][0]
+    return [(aimed + bench.SKEWED_LAST_BIT, bench.SKEWED_CODE)] + list(bench.SEQUENCE_WRITES)
+
+
+def sequence_columns(halves, t_end, writes=None):
     """The clock of the given halves, recorded until t_end (held after its last edge)."""
     wave_t, wave_v = clock_wave(halves)
     t = np.union1d(wave_t[wave_t <= t_end], np.arange(0, t_end, 0.2e-6))
@@ -82,8 +120,10 @@ def sequence_columns(halves, t_end):
     # ch low late in the chop-off segment and high again at the end
     r = np.where(t > bench.SKEWED_WRITE, VDD, 0.0)
     ch = np.where((t > bench.CHOP_OFF) & (t < bench.CHOP_ON), 0.0, v)
-    return t, {"v(clkout)": v, "v(xdut.phi)": v, "v(xdut.xlatch.r5)": r, "v(xdut.xlatch.r4)": r,
+    columns = {"v(clkout)": v, "v(xdut.phi)": v, "v(xdut.xlatch.r5)": r, "v(xdut.xlatch.r4)": r,
                "v(xdut.ch)": ch}
+    columns.update(ramp_codes(t, halves, sequence_writes(halves) if writes is None else writes))
+    return t, columns
 
 
 def steady_halves(t_end, half=15e-6):
@@ -97,6 +137,38 @@ def test_sequence_steady_clock_has_no_glitch(tmp_path, capsys):
     bench.sequence(tmp_path, VDD)
     printed = figures(capsys)
     assert float(printed["glitches"]) == 0
+
+
+def test_sequence_latency_of_the_slowest_write(tmp_path, capsys):
+    halves = steady_halves(1300e-6)
+    t, columns = sequence_columns(halves, 1300e-6)
+    write(tmp_path / "sequence.txt", t, columns)
+    bench.sequence(tmp_path, VDD)
+    printed = figures(capsys)
+    # the register takes a write 20 us on, and the idle ramp takes it in the middle of the running
+    # ramp's half: for 15 us halves, 1.25 to 1.75 periods to the start of the next half
+    assert 1.25 <= float(printed["latency_periods"]) <= 1.76
+
+
+def test_sequence_latency_grows_with_a_late_code(tmp_path, capsys):
+    halves = steady_halves(1300e-6)
+    writes = sequence_writes(halves)
+    # the code of the write at 655 us reaches the register two periods later than the others
+    late = [(time + 60e-6 if code == 63 else time, code) for time, code in writes]
+    t, columns = sequence_columns(halves, 1300e-6, writes=late)
+    write(tmp_path / "sequence.txt", t, columns)
+    bench.sequence(tmp_path, VDD)
+    printed = figures(capsys)
+    assert 3.25 <= float(printed["latency_periods"]) <= 3.76
+
+
+def test_sequence_fails_on_a_code_that_never_runs(tmp_path):
+    halves = steady_halves(1300e-6)
+    writes = [(time, 5 if code == 16 else code) for time, code in sequence_writes(halves)]
+    t, columns = sequence_columns(halves, 1300e-6, writes=writes)
+    write(tmp_path / "sequence.txt", t, columns)
+    with pytest.raises(MeasureError, match="never ran"):
+        bench.sequence(tmp_path, VDD)
 
 
 @pytest.mark.parametrize("factor", [0.5, 1.3])
