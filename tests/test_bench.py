@@ -326,3 +326,130 @@ def test_comparator_without_a_decision_fails(tmp_path):
     write(tmp_path / "comparator.txt", t, columns)
     with pytest.raises(MeasureError):
         bench.comparator(tmp_path, VDD)
+
+
+# latch: trip every 2 us from 4 us, phi moving 5 ns after each rise and starting low
+TRIP_PERIOD = 2e-6
+LATCH_END = 50e-6
+
+
+def steps(t, changes, first=0.0):
+    """A logic wave that starts at first and goes to each (time, level) over 1 ns."""
+    corners = [(0.0, first)]
+    level = first
+    for time, new in sorted(changes):
+        corners += [(time, level), (time + 1e-9, new)]
+        level = new
+    corner_t, corner_v = np.array(corners).T
+    return np.interp(t, corner_t, corner_v)
+
+
+def latch_columns(extra_phi=(), runt=None, loads=None):
+    """The latch deck's record with phi and ch as specified and the given (time, code) loads."""
+    trips = np.arange(4e-6, LATCH_END, TRIP_PERIOD)
+    phi_edges = sorted(list(trips + 5e-9) + list(extra_phi))
+    corners = np.concatenate([[edge, edge + 1e-9, edge + 20e-9] for edge in phi_edges])
+    t = np.union1d(np.arange(0, LATCH_END, 10e-9), corners)
+    t = np.union1d(t, np.concatenate([trips, trips + 300e-9]))
+    if runt is not None:
+        t = np.union1d(t, runt + np.array([0.0, 1e-9, 2e-9, 3e-9, 4e-9]))
+    t = t[t < LATCH_END]
+
+    columns = {"v(trip)": steps(t, [(time, VDD) for time in trips] + [(time + 300e-9, 0.0) for time in trips])}
+    phi_changes = [(edge, VDD * ((index + 1) % 2)) for index, edge in enumerate(phi_edges)]
+    phi = steps(t, phi_changes)
+    columns["v(phi)"] = phi
+    columns["v(chop_dis)"] = steps(t, [(20e-6, VDD), (30e-6, 0.0)])
+
+    # chopping is sampled at each fall of phi; ch follows phi while it is on
+    falls = [edge for edge, level in phi_changes if level == 0.0]
+    rises = [edge for edge, level in phi_changes if level == VDD]
+    ch_changes = []
+    for rise in rises:
+        before = [fall for fall in falls if fall < rise]
+        after = [fall for fall in falls if fall > rise]
+        if before and not 20e-6 <= before[-1] < 30e-6 and after:
+            ch_changes += [(rise + 1e-9, VDD), (after[0] + 1e-9, 0.0)]
+    if runt is not None:
+        ch_changes += [(runt, VDD), (runt + 3e-9, 0.0)]
+    columns["v(ch)"] = steps(t, ch_changes)
+
+    # inputs: 31, then 32 with bit 5 first, 15 at once, and 33 with bit 1 late
+    inputs = {5: [(10.0e-6, VDD), (24e-6, 0.0), (34e-6, VDD)], 4: [(10.003e-6, 0.0)],
+              3: [(10.003e-6, 0.0), (24e-6, VDD), (34e-6, 0.0)], 2: [(10.003e-6, 0.0), (24e-6, VDD), (34e-6, 0.0)],
+              1: [(10.003e-6, 0.0), (24e-6, VDD), (35.2e-6, 0.0)], 0: [(10.003e-6, 0.0), (24e-6, VDD)]}
+    for bit, changes in inputs.items():
+        columns[f"v(t{bit})"] = steps(t, changes, first=0.0 if bit == 5 else VDD)
+
+    # the window opens 10 ns after each rise of phi; loads land 20 ns after the rise
+    columns["v(xlatch.window)"] = steps(t, [(rise + 10e-9, VDD) for rise in rises]
+                                        + [(rise + 1e-6, 0.0) for rise in rises])
+    if loads is None:
+        loads = [(4e-6, 31), (12e-6, 32), (28e-6, 15), (36e-6, 33)]
+    for position in range(6):
+        changes = [(time + 25e-9, VDD * ((code >> (5 - position)) & 1)) for time, code in loads]
+        columns[f"v(tq{5 - position})"] = steps(t, changes)
+    return t, columns
+
+
+def write_latch(path, t, columns):
+    names = list(columns)
+    with open(path, "w") as out:
+        out.write(" ".join(["time"] + names) + "\n")
+        for index, time in enumerate(t):
+            out.write(" ".join(f"{value:.17e}" for value in [time] + [columns[n][index] for n in names]) + "\n")
+
+
+def test_latch_clean_record_has_no_error(tmp_path, capsys):
+    t, columns = latch_columns()
+    write_latch(tmp_path / "latch.txt", t, columns)
+    bench.latch(tmp_path, VDD)
+    printed = figures(capsys)
+    assert float(printed["errors"]) == 0
+    # the slowest is 15, written at 24 us and loaded at 28.025 us; a clock period is 4 us
+    assert float(printed["latency_periods"]) == pytest.approx((28.025 - 24.0005) / 4, abs=0.01)
+
+
+def test_latch_counts_a_second_phi_edge(tmp_path, capsys):
+    t, columns = latch_columns(extra_phi=(15e-6, 15.5e-6))
+    write_latch(tmp_path / "latch.txt", t, columns)
+    bench.latch(tmp_path, VDD)
+    printed = figures(capsys)
+    assert float(printed["phase_errors"]) == 1
+    assert float(printed["errors"]) >= 1
+
+
+def test_latch_counts_a_chop_pulse_at_a_rising_edge(tmp_path, capsys):
+    # chopping sampled at the rise of phi after 20 us: a short pulse at 24 us
+    t, columns = latch_columns(runt=24.006e-6)
+    write_latch(tmp_path / "latch.txt", t, columns)
+    bench.latch(tmp_path, VDD)
+    printed = figures(capsys)
+    assert float(printed["chop_errors"]) >= 1
+    assert float(printed["errors"]) >= 1
+
+
+def test_latch_counts_an_intermediate_code(tmp_path, capsys):
+    t, columns = latch_columns(loads=[(4e-6, 31), (12e-6, 32), (28e-6, 15), (36e-6, 35), (40e-6, 33)])
+    write_latch(tmp_path / "latch.txt", t, columns)
+    bench.latch(tmp_path, VDD)
+    printed = figures(capsys)
+    assert float(printed["unwritten_codes"]) == 1
+    assert float(printed["errors"]) == 1
+    assert float(printed["latency_periods"]) == pytest.approx((40.025 - 35.2005) / 4, abs=0.01)
+
+
+def test_latch_fails_when_a_write_never_loads(tmp_path, capsys):
+    t, columns = latch_columns(loads=[(4e-6, 31), (12e-6, 32), (28e-6, 15)])
+    write_latch(tmp_path / "latch.txt", t, columns)
+    with pytest.raises(MeasureError, match="never loaded"):
+        bench.latch(tmp_path, VDD)
+    assert float(figures(capsys)["errors"]) == 1
+
+
+def test_latch_fails_on_inputs_that_differ_from_the_deck(tmp_path):
+    t, columns = latch_columns()
+    columns["v(t0)"] = np.full_like(t, VDD)
+    write_latch(tmp_path / "latch.txt", t, columns)
+    with pytest.raises(MeasureError, match="trim inputs"):
+        bench.latch(tmp_path, VDD)
