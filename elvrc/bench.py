@@ -442,7 +442,7 @@ def powerup_run(path, vdd, prefix=""):
     figure(f"{prefix}periods", max(len(late) - 1, 0))
     if len(rises):
         figure(f"{prefix}first_edge_us", rises[0] * 1e6)
-    return read_wrdata(path, [OUTPUT, "v(vdd)"] + STORED)
+    return wave
 
 
 def powerup(folder, vdd):
