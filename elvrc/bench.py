@@ -181,8 +181,8 @@ SEQUENCE_WRITES = ((310.005e-6, 15), (430.005e-6, 16), (545.005e-6, 0), (655.005
 def trim_latency(wave, level, writes):
     """Worst time from a write to the first half-period at its code, in periods.
 
-    Each write's period is that of the last two whole half-periods before the next write,
-    when the new code is in use on both ramps.
+    Every half-period in that time runs at the old code, so each write's latency is counted in
+    the period of the last two whole half-periods before it.
     """
     t = wave["time"]
     halves = measure.half_codes(t, wave[PHI], [wave[n] for n in CODES["a"]],
@@ -199,7 +199,10 @@ def trim_latency(wave, level, writes):
             raise measure.MeasureError(
                 f"the code {code} written at {time * 1e6:.3f} us is not in use on both ramps "
                 f"by {end * 1e6:.3f} us")
-        period = segment[-1][1] - segment[-2][0]
+        before = [half for half in halves if half[1] <= time]
+        if len(before) < 2:
+            raise measure.MeasureError(f"no whole period before the write at {time * 1e6:.3f} us")
+        period = before[-1][1] - before[-2][0]
         latency = (first[0] - time) / period
         print(f"note: code {code} written at {time * 1e6:.3f} us first runs at {first[0] * 1e6:.3f} us, "
               f"{latency:.2f} periods on")
