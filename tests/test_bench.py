@@ -330,7 +330,7 @@ def test_comparator_without_a_decision_fails(tmp_path):
 
 # latch: trip every 2 us from 4 us, phi moving 5 ns after each rise and starting low
 TRIP_PERIOD = 2e-6
-LATCH_END = 50e-6
+LATCH_END = 42e-6
 
 
 def steps(t, changes, first=0.0):
