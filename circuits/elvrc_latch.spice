@@ -43,8 +43,10 @@ xrunb stop phin run_b vdd vss elvrc_nor2
 * chop flip-flop
 * sampled on the falling edge of phi, where ch is low in both modes
 * the master opens on the delayed phase, about 1 ns after the slave has closed at the rising edge
+* both halves clear while go is low: the slave is open until the first rise of phi and would
+* otherwise pass the master's power-up state into the first phase
 xchopen chop_dis chopen vdd vss elvrc_inv
-xchopm chopen rise_openn rise_open chopm chopmn vdd vss elvrc_dlat
+xchopm chopen rise_openn rise_open go chopm chopmn vdd vss elvrc_dlat_clear
 xchops chopm phin phi go chq chqn vdd vss elvrc_dlat_clear
 xch phin chqn ch vdd vss elvrc_nor2
 
