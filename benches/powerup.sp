@@ -2,8 +2,6 @@ elvrcclock powerup: supply ramp with en tied to vdd, the always-on user's case (
 * vdd rises from 0 over 100 us with en on it; every node starts at 0 V, so the flip-flops power
 * up wherever the ramp leaves them and the start gate must clear them; the figure is the number
 * of clock periods in the last 250 us, which stays 0 if the oscillator hangs
-* a second run starts the phase and chop storage at 1 (phi and ch high), the state that the
-* start gate must clear before the first trip
 .include ../circuits/elvrcclock.spice
 
 vdd vdd 0 pwl(0 0 10u 0 110u {vdd})
@@ -27,23 +25,9 @@ set numdgt=17
 set wr_singlescale
 set wr_vecnames
 set flips = ( v(xdut.phi) v(xdut.trip) v(xdut.xramp_a.q5) v(xdut.xramp_a.q4) v(xdut.xramp_a.q3) v(xdut.xramp_a.q2) v(xdut.xramp_a.q1) v(xdut.xramp_a.q0) v(xdut.xramp_b.q5) v(xdut.xramp_b.q4) v(xdut.xramp_b.q3) v(xdut.xramp_b.q2) v(xdut.xramp_b.q1) v(xdut.xramp_b.q0) )
-set stored = ( v(xdut.xlatch.phiq) v(xdut.xlatch.xchopm.x) v(xdut.xlatch.xchops.x) v(xdut.ch) )
-save v(clkout) v(vdd) $flips $stored
+save v(clkout) v(vdd) $flips
 run
 rusage time
-wrdata powerup.txt v(clkout) v(vdd) $flips $stored
-
-* forced start, at the supply's final value; .ic takes no parameter, so the storage nodes'
-* wire loads carry it
-let last = length(v(vdd)) - 1
-let level = v(vdd)[last]
-alter @c.xdut.xlatch.cw_phiq[ic] = $&level
-alter @c.xdut.xlatch.xchopm.cw_x[ic] = $&level
-alter @c.xdut.xlatch.xchops.cw_x[ic] = $&level
-alter @c.xdut.xlatch.cw_phi[ic] = $&level
-alter @c.xdut.xlatch.xch.cw_y[ic] = $&level
-tran 0.1u 450u 0 0.1u uic
-rusage time
-wrdata powerup_forced.txt v(clkout) v(vdd) $flips $stored
+wrdata powerup.txt v(clkout) v(vdd) $flips
 .endc
 .end

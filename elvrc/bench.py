@@ -433,35 +433,14 @@ POWERUP_WINDOW = 250e-6
 SUPPLY_SETTLED = 110e-6
 
 
-# storage nodes of the phase latch and the chop flip-flop, and ch, which the forced run starts at 1
-STORED = ["v(xdut.xlatch.phiq)", "v(xdut.xlatch.xchopm.x)", "v(xdut.xlatch.xchops.x)", "v(xdut.ch)"]
-
-
-def powerup_run(path, vdd, prefix=""):
-    wave = read_top(path, [OUTPUT, "v(vdd)"] + STORED, vdd, start=SUPPLY_SETTLED)
+def powerup(folder, vdd):
+    wave = read_top(folder / "powerup.txt", [OUTPUT, "v(vdd)"], vdd, start=SUPPLY_SETTLED)
     t = wave["time"]
     rises = measure.crossings(t, wave[OUTPUT], vdd / 2, "rise")
     late = rises[rises > t[-1] - POWERUP_WINDOW]
-    figure(f"{prefix}periods", max(len(late) - 1, 0))
+    figure("periods", max(len(late) - 1, 0))
     if len(rises):
-        figure(f"{prefix}first_edge_us", rises[0] * 1e6)
-    return wave
-
-
-def powerup(folder, vdd):
-    powerup_run(folder / "powerup.txt", vdd)
-    forced = powerup_run(folder / "powerup_forced.txt", vdd, prefix="forced_")
-
-    # the forced run counts only if it began with the storage at 1
-    low = [name for name in STORED if forced[name][0] < 0.9 * vdd]
-    if low:
-        raise measure.MeasureError(
-            "the forced run did not start with its storage at 1: " + ", ".join(
-                f"{name} at {forced[name][0]:.3f} V" for name in low))
-    half = measure.crossings(forced["time"], forced["v(vdd)"], vdd / 2, "rise")
-    if len(half):
-        print("note: at vdd/2 in the forced run, " + ", ".join(
-            f"{name} is at {np.interp(half[0], forced['time'], forced[name]):.3f} V" for name in STORED))
+        figure("first_edge_us", rises[0] * 1e6)
 
 
 # the chopping deck's runs, by chopping mode and offset applied

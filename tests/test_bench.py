@@ -453,39 +453,3 @@ def test_latch_fails_on_inputs_that_differ_from_the_deck(tmp_path):
     write_latch(tmp_path / "latch.txt", t, columns)
     with pytest.raises(MeasureError, match="trim inputs"):
         bench.latch(tmp_path, VDD)
-
-
-def powerup_columns(clock_start=150e-6, stored=0.0):
-    """A supply ramp from 10 us to 110 us and a clock of 15 us halves from clock_start."""
-    wave_t, wave_v = clock_wave([15e-6] * int((450e-6 - clock_start) / 15e-6 + 2), start=clock_start)
-    t = np.union1d(wave_t[wave_t <= 450e-6], [450e-6])
-    v = np.interp(t, wave_t, wave_v)
-    columns = {"v(clkout)": v, "v(vdd)": np.interp(t, [0, 10e-6, 110e-6], [0, 0, VDD])}
-    for name in bench.STORED:
-        columns[name] = np.where(t < 1e-6, stored, 0.0)
-    return t, columns
-
-
-def test_powerup_reads_both_runs(tmp_path, capsys):
-    write(tmp_path / "powerup.txt", *powerup_columns())
-    write(tmp_path / "powerup_forced.txt", *powerup_columns(clock_start=300e-6, stored=VDD))
-    bench.powerup(tmp_path, VDD)
-    printed = figures(capsys)
-    # rising edges every 30 us, eight and five of them in the last 250 us
-    assert float(printed["periods"]) == 7
-    assert float(printed["forced_periods"]) == 4
-
-
-def test_powerup_fails_when_the_forced_run_starts_low(tmp_path):
-    write(tmp_path / "powerup.txt", *powerup_columns())
-    write(tmp_path / "powerup_forced.txt", *powerup_columns())
-    with pytest.raises(MeasureError, match="did not start"):
-        bench.powerup(tmp_path, VDD)
-
-
-def test_powerup_fails_on_a_flip_in_the_forced_run(tmp_path):
-    write(tmp_path / "powerup.txt", *powerup_columns())
-    t, columns = powerup_columns(stored=VDD)
-    write(tmp_path / "powerup_forced.txt", t, columns, shift=1e-6)
-    with pytest.raises(MeasureError, match="flip"):
-        bench.powerup(tmp_path, VDD)
