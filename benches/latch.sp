@@ -45,7 +45,7 @@ cw_tq0 tq0 0 8f
 cw_out clk 0 50f
 xload clk 0 0 vddload vddload clkout sky130_fd_sc_hd__buf_2
 
-.tran 1n 42u 0 10n
+.tran 10n 42u 0 100n
 .control
 set numdgt=12
 set wr_singlescale

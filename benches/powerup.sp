@@ -2,9 +2,13 @@ elvrcclock powerup: supply ramp with en tied to vdd, the always-on user's case (
 * vdd rises from 0 over 100 us with en on it; every node starts at 0 V, so the flip-flops power
 * up wherever the ramp leaves them and the start gate must clear them; the figure is the number
 * of clock periods in the last 250 us, which stays 0 if the oscillator hangs
+* a second, shorter run starts with the supply already up and the phase and chop storage at 1
+* (phi and ch high), the state that the review's case names; the start gate must clear it
 .include ../circuits/elvrcclock.spice
 
-vdd vdd 0 pwl(0 0 10u 0 110u {vdd})
+.param forced = 0
+
+vdd vdd 0 pwl(0 {forced * vdd} 10u {forced * vdd} 110u {vdd})
 vload vddload vdd 0
 xdut vdd 0 en t5 t4 t3 t2 t1 t0 chop_dis clk elvrcclock
 ren vdd en 1k
@@ -19,15 +23,34 @@ cw_out clk 0 50f
 xload clk 0 0 vddload vddload clkout sky130_fd_sc_hd__buf_2
 cw_user clkout 0 20f
 
-.tran 0.1u 450u 0 0.1u uic
 .control
 set numdgt=17
 set wr_singlescale
 set wr_vecnames
 set flips = ( v(xdut.phi) v(xdut.trip) v(xdut.xramp_a.q5) v(xdut.xramp_a.q4) v(xdut.xramp_a.q3) v(xdut.xramp_a.q2) v(xdut.xramp_a.q1) v(xdut.xramp_a.q0) v(xdut.xramp_b.q5) v(xdut.xramp_b.q4) v(xdut.xramp_b.q3) v(xdut.xramp_b.q2) v(xdut.xramp_b.q1) v(xdut.xramp_b.q0) )
-save v(clkout) v(vdd) $flips
-run
+save v(clkout) v(vdd) v(xdut.ch) $flips
+tran 0.1u 450u 0 0.1u uic
 rusage time
 wrdata powerup.txt v(clkout) v(vdd) $flips
+let supply = v(vdd)[length(v(vdd)) - 1]
+set level = "$&supply"
+destroy all
+
+* phiq holds phi; x is the storage node of each chop latch, chq = x while go is high
+alterparam forced = 1
+reset
+alter @c.xdut.xlatch.cw_phiq[ic] = $level
+alter @c.xdut.xlatch.cw_phi[ic] = $level
+alter @c.xdut.cw_phi[ic] = $level
+alter @c.xdut.cw_ch[ic] = $level
+let phi_start = @c.xdut.xlatch.cw_phiq[ic]
+let ch_start = @c.xdut.cw_ch[ic]
+let chop_start = @c.xdut.xlatch.xchops.cw_x[ic]
+print phi_start ch_start chop_start > powerup_forced_start.txt
+alter @c.xdut.xlatch.xchopm.cw_x[ic] = $level
+alter @c.xdut.xlatch.xchops.cw_x[ic] = $level
+tran 0.1u 250u 0 0.1u uic
+rusage time
+wrdata powerup_forced.txt v(clkout) v(vdd) v(xdut.ch) $flips
 .endc
 .end

@@ -431,6 +431,28 @@ def headroom(folder, vdd):
 POWERUP_WINDOW = 250e-6
 # the deck's supply reaches its final value here; flips are looked for from then on
 SUPPLY_SETTLED = 110e-6
+# the forced run: the start gate clears phi and ch within a few ns of the start; its periods are
+# counted in the last 150 us of 250 us
+FORCED_CLEARED = 1e-6
+FORCED_WINDOW = 150e-6
+
+
+def forced_starts(path):
+    """The initial conditions that the power-up deck printed, as name = value lines."""
+    if not Path(path).is_file():
+        raise measure.MeasureError(f"{Path(path).name} is missing")
+    starts = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        try:
+            starts[name.strip()] = float(value)
+        except ValueError:
+            raise measure.MeasureError(f"{Path(path).name}: cannot read {line!r}") from None
+        if not equals:
+            raise measure.MeasureError(f"{Path(path).name}: cannot read {line!r}")
+    return starts
 
 
 def powerup(folder, vdd):
@@ -441,6 +463,24 @@ def powerup(folder, vdd):
     figure("periods", max(len(late) - 1, 0))
     if len(rises):
         figure("first_edge_us", rises[0] * 1e6)
+
+    # the forced run must start from phi and ch high, or it tests nothing; the start gate
+    # clears them within the first time step, so the deck prints the initial conditions it set
+    starts = forced_starts(folder / "powerup_forced_start.txt")
+    for name in ("phi_start", "ch_start", "chop_start"):
+        if name not in starts:
+            raise measure.MeasureError(f"powerup_forced_start.txt: no {name}")
+        if starts[name] < 0.99 * vdd:
+            raise measure.MeasureError(
+                f"powerup_forced_start.txt: {name} is {starts[name]:.4g} V, not at 1")
+    wave = read_top(folder / "powerup_forced.txt", [OUTPUT, "v(vdd)", "v(xdut.ch)"], vdd,
+                    start=FORCED_CLEARED)
+    t = wave["time"]
+    rises = measure.crossings(t, wave[OUTPUT], vdd / 2, "rise")
+    late = rises[rises > t[-1] - FORCED_WINDOW]
+    figure("forced_periods", max(len(late) - 1, 0))
+    if len(rises):
+        figure("forced_first_edge_us", rises[0] * 1e6)
 
 
 # the chopping deck's runs, by chopping mode and offset applied

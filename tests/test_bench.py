@@ -453,3 +453,34 @@ def test_latch_fails_on_inputs_that_differ_from_the_deck(tmp_path):
     write_latch(tmp_path / "latch.txt", t, columns)
     with pytest.raises(MeasureError, match="trim inputs"):
         bench.latch(tmp_path, VDD)
+
+
+def write_powerup(folder, starts="phi_start = 1.8e+00\nch_start = 1.8e+00\nchop_start = 1.8e+00\n"):
+    t, v = clock_wave([16e-6, 16e-6] * 14, start=120e-6)
+    supply = np.full_like(t, VDD)
+    write(folder / "powerup.txt", t, {"v(clkout)": v, "v(vdd)": supply})
+    t, v = clock_wave([16e-6, 16e-6] * 7, start=30e-6)
+    write(folder / "powerup_forced.txt", t, {"v(clkout)": v, "v(vdd)": np.full_like(t, VDD),
+                                             "v(xdut.ch)": np.zeros_like(t)})
+    (folder / "powerup_forced_start.txt").write_text(starts)
+
+
+def test_powerup_counts_both_runs(tmp_path, capsys):
+    write_powerup(tmp_path)
+    bench.powerup(tmp_path, VDD)
+    printed = figures(capsys)
+    assert int(printed["periods"]) >= 6
+    assert int(printed["forced_periods"]) == 3
+
+
+def test_powerup_fails_when_the_forcing_did_not_take(tmp_path):
+    write_powerup(tmp_path, starts="phi_start = 0.0e+00\nch_start = 1.8e+00\nchop_start = 1.8e+00\n")
+    with pytest.raises(MeasureError, match="phi_start"):
+        bench.powerup(tmp_path, VDD)
+
+
+def test_powerup_fails_without_the_forced_start_file(tmp_path):
+    write_powerup(tmp_path)
+    (tmp_path / "powerup_forced_start.txt").unlink()
+    with pytest.raises(MeasureError, match="missing"):
+        bench.powerup(tmp_path, VDD)
