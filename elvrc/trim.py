@@ -18,8 +18,7 @@ import sys
 from pathlib import Path
 
 from . import measure
-from .bench import SKIP_PERIODS, TARGET_HZ, clock_edges, figure, steady_periods
-from .waves import read_wrdata
+from .bench import FLIP_VECTORS, SKIP_PERIODS, TARGET_HZ, clock_edges, figure, read_top, steady_periods
 
 ROOT = Path(__file__).resolve().parent.parent
 PROBE_CODES = (16, 48)
@@ -32,10 +31,13 @@ EDGES = SKIP_PERIODS + 3
 # codes tried beyond the landing code and its neighbours
 EXTRA_RUNS = 4
 
+LOAD_CELL = "sky130_fd_sc_hd__buf_2"
+
 DECK = """elvrcclock trim run, code {code}
 .include {header}
 .include {netlist}
 .include {top}
+{load}
 {dut}
 ven en_in 0 pwl(0 0 1u 0 1.005u {{vdd}})
 vchop chop_dis_in 0 0
@@ -46,10 +48,10 @@ set num_threads=1
 set numdgt=17
 set wr_singlescale
 set wr_vecnames
-save v(clkout)
+save v(clkout) {flips}
 run
 rusage time
-wrdata trim.txt v(clkout)
+wrdata trim.txt v(clkout) {flips}
 .endc
 .end
 """
@@ -69,6 +71,20 @@ def dut_lines():
     return "\n".join(line for line in lines if not line.lower().startswith(".include"))
 
 
+def load_cell():
+    """The kit's netlist of the load buffer. $SIGNOFF_NETLIST holds the IP's blocks only, and
+    the buffer is the user's load, not part of the IP."""
+    library = (Path(environment("PDK_ROOT")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice"
+               / "sky130_fd_sc_hd.spice")
+    lines = library.read_text().splitlines()
+    start = next((number for number, line in enumerate(lines)
+                  if line.split()[:2] == [".subckt", LOAD_CELL]), None)
+    if start is None:
+        raise SystemExit(f"{LOAD_CELL} is not in {library}")
+    end = next(number for number in range(start, len(lines)) if lines[number].lower().startswith(".ends"))
+    return "\n".join(lines[start:end + 1])
+
+
 def simulate(code, stop_us, folder, header, netlist, vdd):
     """Period and first rising edge of the output at one code, in seconds."""
     run = folder / f"code{code:02d}"
@@ -76,14 +92,14 @@ def simulate(code, stop_us, folder, header, netlist, vdd):
     bits = "\n".join(
         f"vt{bit} t{bit}_in 0 {'{vdd}' if code >> bit & 1 else '0'}" for bit in range(5, -1, -1))
     deck = DECK.format(code=code, header=header, netlist=netlist, top=ROOT / "circuits" / "elvrcclock.spice",
-                       dut=dut_lines(), bits=bits, stop=f"{stop_us:.1f}")
+                       load=load_cell(), dut=dut_lines(), bits=bits, flips=" ".join(FLIP_VECTORS), stop=f"{stop_us:.1f}")
     (run / "run.sp").write_text(deck)
     with open(run / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, stdout=log,
                                 stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise SystemExit(f"ngspice failed on code {code} (exit {result.returncode}); see {run / 'run.log'}")
-    wave = read_wrdata(run / "trim.txt", ["v(clkout)"])
+    wave = read_top(run / "trim.txt", ["v(clkout)"], vdd)
     rises, _ = clock_edges(wave, vdd / 2)
     edges = steady_periods(wave, vdd / 2)
     period = float((edges[-1] - edges[0]) / (len(edges) - 1))
