@@ -37,19 +37,21 @@ CROSSING_CONFIG := crossings/elvrcclock_crossings.toml
 CROSSINGS := slow_cold ff_low_hot ss_passives_low ff_passives_high
 TRIM_CROSSINGS := ss_passives_low ff_passives_high
 
+# every run keeps its own folder under build/crossings, and every result is printed, a failed
+# run with the lines that say why
 crossings:
 	mkdir -p build/crossings
 	status=0; \
+	run() { \
+	  out=build/crossings/$$1.$$2; \
+	  signoff sim $(CROSSING_CONFIG) $$1 --corner $$2 -j 1 --out $$out > $$out.log 2>&1 || status=1; \
+	  grep -E "^($$1 $$2[ :]|row )" $$out.log || { status=1; echo "$$1 $$2: no result, see $$out.log"; tail -n 5 $$out.log; }; \
+	  python3 -m elvrc.cputime $$out | tail -n +3; \
+	}; \
 	for corner in $(CROSSINGS); do \
-	  for bench in bias_start clock; do \
-	    signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
-	    grep "^$$bench $$corner:" build/crossings/$$bench.$$corner.log || echo "$$bench $$corner: failed"; \
-	  done; \
+	  for bench in bias_start clock; do run $$bench $$corner; done; \
 	done; \
-	for corner in $(TRIM_CROSSINGS); do \
-	  signoff sim $(CROSSING_CONFIG) trim --corner $$corner > build/crossings/trim.$$corner.log 2>&1 || status=1; \
-	  grep "^trim $$corner:" build/crossings/trim.$$corner.log || echo "trim $$corner: failed"; \
-	done; \
+	for corner in $(TRIM_CROSSINGS); do run trim $$corner; done; \
 	exit $$status
 
 clean:
