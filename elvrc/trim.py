@@ -100,9 +100,16 @@ def simulate(code, stop_us, folder, header, netlist, vdd):
     if result.returncode != 0:
         raise SystemExit(f"ngspice failed on code {code} (exit {result.returncode}); see {run / 'run.log'}")
     wave = read_top(run / "trim.txt", ["v(clkout)"], vdd)
-    rises, _ = clock_edges(wave, vdd / 2)
+    rises, falls = clock_edges(wave, vdd / 2)
     edges = steady_periods(wave, vdd / 2)
     period = float((edges[-1] - edges[0]) / (len(edges) - 1))
+
+    # a phase that ends a few ns after it began passes the flip check, so the period read must
+    # hold one falling edge and two halves of at least a quarter period
+    inside = falls[(falls > edges[-2]) & (falls < edges[-1])]
+    if len(inside) != 1 or not 0.25 < (inside[0] - edges[-2]) / (edges[-1] - edges[-2]) < 0.75:
+        raise measure.MeasureError(f"code {code}: the period read at {edges[-2] * 1e6:.3f} us is not "
+                                   f"one high and one low phase ({len(inside)} falling edges)")
     return period, float(rises[0])
 
 
