@@ -17,13 +17,14 @@ xl1 tq1 hold run q1 qn1 vdd vss elvrc_dlat
 xl0 tq0 hold run q0 qn0 vdd vss elvrc_dlat
 
 * binary bank, one plate a bit
-* sides hold (side + dw)^2 binary at the typical edge term dw = 0.15 um, unit 60 fF
-xc5 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=30.83 l=30.83
-xc4 ramp b4 sky130_fd_pr__cap_mim_m3_1 w=21.76 l=21.76
-xc3 ramp b3 sky130_fd_pr__cap_mim_m3_1 w=15.34 l=15.34
-xc2 ramp b2 sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-xc1 ramp b1 sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
-xc0 ramp b0 sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
+* sides hold (side + dw)^2 binary at the typical edge term dw = 0.15 um, unit 59 fF
+* the unit is 1.19% of the ramp node at code 0 at cap high, where the edge term is largest
+xc5 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=30.57 l=30.57
+xc4 ramp b4 sky130_fd_pr__cap_mim_m3_1 w=21.58 l=21.58
+xc3 ramp b3 sky130_fd_pr__cap_mim_m3_1 w=15.21 l=15.21
+xc2 ramp b2 sky130_fd_pr__cap_mim_m3_1 w=10.71 l=10.71
+xc1 ramp b1 sky130_fd_pr__cap_mim_m3_1 w=7.54 l=7.54
+xc0 ramp b0 sky130_fd_pr__cap_mim_m3_1 w=5.28 l=5.28
 
 * bottom-plate switches
 * at 57 nA the drop across the bit 5 switch stays near 0.3 mV, so wider is not needed

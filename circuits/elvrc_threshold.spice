@@ -12,8 +12,7 @@ XMA4 vth pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=20 ad=0.3625 as=0.3625 p
 XMB4 ich pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=20 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ unit
 
 * RT, 30 segments of 2.5 by 575 um
-* at 2.5 um the poly CD corner moves RT by 0.44%. the segments' own poly capacitance (about
-* 4.6 pF to vss, in the model) filters vth, so no filter capacitor is placed.
+* at 2.5 um the poly CD corner moves RT by 0.44%
 XR1 vth rt1 vss sky130_fd_pr__res_high_po w=2.5 l=575
 XR2 rt1 rt2 vss sky130_fd_pr__res_high_po w=2.5 l=575
 XR3 rt2 rt3 vss sky130_fd_pr__res_high_po w=2.5 l=575
@@ -44,6 +43,12 @@ XR27 rt26 rt27 vss sky130_fd_pr__res_high_po w=2.5 l=575
 XR28 rt27 rt28 vss sky130_fd_pr__res_high_po w=2.5 l=575
 XR29 rt28 rt29 vss sky130_fd_pr__res_high_po w=2.5 l=575
 XR30 rt29 vss vss sky130_fd_pr__res_high_po w=2.5 l=575
+
+* filter
+* the segments' poly capacitance (about 4.6 pF) is spread along RT and leaves vth itself near
+* 0.1 pF. the comparator's inputs swap at every phase edge and kicked that down by 20 mV at ff,
+* so 1 pF is placed at vth.
+xcf vth vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * wire loads
 cw_vth vth vss 10f
