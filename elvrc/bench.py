@@ -47,6 +47,8 @@ FLIP_VECTORS = [PHI, TRIP] + CODES["a"] + CODES["b"]
 # trip to phi is a few gate delays; the ramp's latches close a few gate delays after phi
 TRIP_WINDOW = 200e-9
 CODE_GUARD = 100e-9
+# the shortest half-period of the whole top at any corner and code is about 11 us
+SHORTEST_PHASE = 2e-6
 
 
 def read_top(path, names, vdd, start=0.0):
@@ -59,6 +61,12 @@ def read_top(path, names, vdd, start=0.0):
     keep = wave["time"] >= start
     t = wave["time"][keep]
     unarmed = measure.unarmed_edges(t, wave[PHI][keep], wave[TRIP][keep], vdd / 2, TRIP_WINDOW)
+    short = measure.short_phases(t, wave[PHI][keep], vdd / 2, SHORTEST_PHASE)
+    if short:
+        raise measure.MeasureError(
+            f"{Path(path).name}: phases shorter than {SHORTEST_PHASE * 1e6:g} us from "
+            + ", ".join(f"{time * 1e6:.3f}" for time in short[:10]) + " us"
+            + (f" and {len(short) - 10} more" if len(short) > 10 else ""))
     changed = measure.code_changes(t, wave[PHI][keep], [wave[n][keep] for n in CODES["a"]],
                                    [wave[n][keep] for n in CODES["b"]], vdd / 2, CODE_GUARD)
     if unarmed or changed:

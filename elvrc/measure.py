@@ -238,6 +238,17 @@ def unarmed_edges(t, phi, trip, level, window):
     return unarmed
 
 
+def short_phases(t, phi, level, shortest):
+    """Start times of the phases that end less than shortest after they began.
+
+    Each half-period of the oscillator lasts microseconds; a phase of a few ns is the phase latch
+    toggling again on a comparator output that the swap of its inputs disturbed, which an armed
+    trip can explain and unarmed_edges does not catch.
+    """
+    edges = crossings(t, phi, level, "both")
+    return [float(start) for start, end in zip(edges[:-1], edges[1:]) if end - start < shortest]
+
+
 def code_changes(t, phi, codes_a, codes_b, level, guard):
     """Half-periods in which the running ramp's code changes.
 

@@ -484,3 +484,11 @@ def test_powerup_fails_without_the_forced_start_file(tmp_path):
     (tmp_path / "powerup_forced_start.txt").unlink()
     with pytest.raises(MeasureError, match="missing"):
         bench.powerup(tmp_path, VDD)
+
+
+def test_clock_fails_on_a_burst_of_short_phases(tmp_path):
+    halves = [16e-6, 14e-6, 16e-6] + [40e-9] * 4 + [14e-6, 16e-6, 14e-6, 16e-6, 14e-6]
+    t, v = clock_wave(halves)
+    write(tmp_path / "clock.txt", t, {"v(clkout)": v})
+    with pytest.raises(MeasureError, match="shorter than"):
+        bench.clock(tmp_path, VDD)

@@ -470,3 +470,16 @@ def test_ramp_slope_without_samples_fails():
     t = np.linspace(0, 10e-6, 101)
     with pytest.raises(MeasureError):
         measure.ramp_slope(t, 1e3 * t, 0, 10e-6, 0.3, 0.45)
+
+
+def test_short_phases_finds_a_burst():
+    t = np.linspace(0, 40e-6, 40001)
+    phi = np.where((t > 10e-6) & (t < 30e-6), VDD, 0.0)
+    phi[(t > 30.02e-6) & (t < 30.05e-6)] = VDD
+    assert measure.short_phases(t, phi, VDD / 2, 2e-6) == pytest.approx([30e-6, 30.02e-6], abs=2e-9)
+
+
+def test_short_phases_passes_a_clock():
+    t = np.linspace(0, 80e-6, 8001)
+    phi = np.where((t % 32e-6) < 16e-6, VDD, 0.0)
+    assert measure.short_phases(t, phi, VDD / 2, 2e-6) == []
