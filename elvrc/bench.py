@@ -41,26 +41,35 @@ def figure(name, value):
 
 
 # a simulator flip: phi moving with no armed trip, or the running ramp's code moving
-TRIP = "v(xdut.trip)"
-CODES = {side: [f"v(xdut.xramp_{side}.q{bit})" for bit in range(5, -1, -1)] for side in "ab"}
+def flip_nodes(prefix):
+    """phi, trip and the two ramps' codes, under the given instance prefix."""
+    codes = {side: [f"v({prefix}xramp_{side}.q{bit})" for bit in range(5, -1, -1)] for side in "ab"}
+    return f"v({prefix}phi)", f"v({prefix}trip)", codes
+
+
+# most decks hold the top as xdut; the chopping deck places its blocks without it
+TOP = "xdut."
+_, TRIP, CODES = flip_nodes(TOP)
 FLIP_VECTORS = [PHI, TRIP] + CODES["a"] + CODES["b"]
 # trip to phi is a few gate delays; the ramp's latches close a few gate delays after phi
 TRIP_WINDOW = 200e-9
 CODE_GUARD = 100e-9
 
 
-def read_top(path, names, vdd, start=0.0):
+def read_top(path, names, vdd, start=0.0, prefix=TOP):
     """A record of the whole top, with the nodes that show a flip, checked for one.
 
     Any flip fails the run, because its figures would not be the circuit's.
     """
-    wanted = list(names) + [name for name in FLIP_VECTORS if name not in names]
+    phi, trip, codes = flip_nodes(prefix)
+    flips = [phi, trip] + codes["a"] + codes["b"]
+    wanted = list(names) + [name for name in flips if name not in names]
     wave = read_wrdata(path, wanted)
     keep = wave["time"] >= start
     t = wave["time"][keep]
-    unarmed = measure.unarmed_edges(t, wave[PHI][keep], wave[TRIP][keep], vdd / 2, TRIP_WINDOW)
-    changed = measure.code_changes(t, wave[PHI][keep], [wave[n][keep] for n in CODES["a"]],
-                                   [wave[n][keep] for n in CODES["b"]], vdd / 2, CODE_GUARD)
+    unarmed = measure.unarmed_edges(t, wave[phi][keep], wave[trip][keep], vdd / 2, TRIP_WINDOW)
+    changed = measure.code_changes(t, wave[phi][keep], [wave[n][keep] for n in codes["a"]],
+                                   [wave[n][keep] for n in codes["b"]], vdd / 2, CODE_GUARD)
     if unarmed or changed:
         raise measure.MeasureError(
             f"{Path(path).name}: a flip, not a figure of the circuit: phi edges with no armed trip at "
@@ -330,14 +339,23 @@ CHOPPING_RUNS = {("on", "zero"): "chopping_0_0", ("on", "offset"): "chopping_0_1
                  ("off", "zero"): "chopping_1_0", ("off", "offset"): "chopping_1_1"}
 # the period read ends at this rising edge of the output; chopping starts at the first falling phi
 CHOPPING_PERIOD = 2
-# the ramp slope is fitted over this part of vth, below the crossing
-SLOPE_SPAN = (0.7, 0.98)
+# the ramp slope is fitted over this part of vth, below the crossing and its offset
+SLOPE_SPAN = (0.6, 0.9)
+
+
+def rising_slope(t, ramp, start, end, low, high):
+    """Slope of a ramp within one half, up to its peak, so that its reset is left out."""
+    inside = (t >= start) & (t <= end)
+    if not np.any(inside):
+        raise measure.MeasureError(f"no sample from {start:.9g} to {end:.9g} s")
+    peak = t[inside][np.argmax(ramp[inside])]
+    return measure.ramp_slope(t, ramp, start, peak, low, high)
 
 
 def chopping_run(path, vdd):
     """Period, phase A and B halves, applied offset and ramp slope of one chopping run."""
     names = [OUTPUT, "v(phi)", "v(ramp_a)", "v(ramp_b)", "v(vth)", "v(vth_n)", "v(vth_p)"]
-    wave = read_wrdata(path, names)
+    wave = read_top(path, names, vdd, prefix="")
     t = wave["time"]
     level = vdd / 2
     rises, falls = clock_edges(wave, level)
@@ -362,8 +380,8 @@ def chopping_run(path, vdd):
 
     vth = measure.average(t, wave["v(vth)"], start, end)
     low, high = SLOPE_SPAN[0] * vth, SLOPE_SPAN[1] * vth
-    slope_a = measure.ramp_slope(t, wave["v(ramp_a)"], *half_a, low, high)
-    slope_b = measure.ramp_slope(t, wave["v(ramp_b)"], *half_b, low, high)
+    slope_a = rising_slope(t, wave["v(ramp_a)"], *half_a, low, high)
+    slope_b = rising_slope(t, wave["v(ramp_b)"], *half_b, low, high)
     offset = measure.average(t, (wave["v(vth_n)"] - wave["v(vth_p)"]) / 2, start, end)
     return {
         "period": end - start,

@@ -23,9 +23,9 @@ def clock_wave(halves, start=5e-6):
     return t, np.interp(t, corner_t, corner_v)
 
 
-def with_flips(t, columns, shift=0.0):
+def with_flips(t, columns, shift=0.0, prefix=bench.TOP):
     """The record resampled around the clock's edges, with phi following the clock, trip rising
-    5 ns before each of its edges and steady ramp codes.
+    5 ns before each of its edges and steady ramp codes, under the given instance prefix.
 
     shift moves phi's edges off the trip rises, which leaves every edge unarmed."""
     v = columns["v(clkout)"]
@@ -33,18 +33,22 @@ def with_flips(t, columns, shift=0.0):
     extra = np.concatenate([edges + offset for offset in (-10e-9, -5e-9, 45e-9, 50e-9)])
     dense = np.union1d(t, extra[(extra > t[0]) & (extra < t[-1])])
     out = {name: np.interp(dense, t, values) for name, values in columns.items()}
-    out["v(xdut.phi)"] = np.interp(dense - shift, t, v)
+    phi, trip_name, codes = bench.flip_nodes(prefix)
+    out[phi] = np.interp(dense - shift, t, v)
     trip = np.zeros_like(dense)
     for edge in edges:
         trip[(dense >= edge - 5e-9) & (dense < edge + 45e-9)] = VDD
-    out["v(xdut.trip)"] = trip
-    for name in bench.CODES["a"] + bench.CODES["b"]:
+    out[trip_name] = trip
+    for name in codes["a"] + codes["b"]:
         out[name] = np.full_like(dense, VDD if name.endswith("q5") else 0.0)
     return dense, out
 
 
-def write(path, t, columns, shift=0.0):
-    t, columns = with_flips(t, columns, shift)
+def write(path, t, columns, shift=0.0, prefix=bench.TOP):
+    write_plain(path, *with_flips(t, columns, shift, prefix))
+
+
+def write_plain(path, t, columns):
     names = list(columns)
     with open(path, "w") as out:
         out.write(" ".join(["time"] + names) + "\n")
@@ -157,10 +161,10 @@ def chopping_columns(halves, offset, start=5e-6):
     began = edges[np.clip(phase, 0, len(halves) - 1)]
     ramp = np.where(running, SLOPE * (t - began), 0.0)
     phase_b = running & (phase % 2 == 1)
-    # edges take EDGE to swing, so crossings fall EDGE/2 after each boundary in every run alike
-    since = np.clip((t - began) / EDGE, 0, 1)
-    phi = np.where(running, np.where(phase_b, since, 1 - since), 0.0) * VDD
-    phi[~running & (t >= edges[-1])] = VDD * (len(halves) % 2)
+    # phi idles high and every edge takes EDGE to swing, so crossings fall EDGE/2 after each
+    # boundary in every run alike
+    since = np.clip((t - edges[np.clip(phase, 0, len(halves))]) / EDGE, 0, 1)
+    phi = np.where(phase < 0, 1.0, np.where(phase % 2 == 1, since, 1 - since)) * VDD
     return t, {"v(clkout)": phi, "v(phi)": phi,
                "v(ramp_a)": np.where(running & ~phase_b, ramp, 0.0),
                "v(ramp_b)": np.where(phase_b, ramp, 0.0),
@@ -176,7 +180,7 @@ def write_chopping(folder, on_shift_a, on_shift_b, off_shift=APPLIED / SLOPE, re
     for name, (shift_a, shift_b, offset) in runs.items():
         halves = [base_a + shift_a, base_b + shift_b] * 4
         t, columns = chopping_columns(halves, offset)
-        write(folder / f"{name}.txt", t, columns)
+        write(folder / f"{name}.txt", t, columns, prefix="")
 
 
 def test_chopping_reads_the_offset(tmp_path, capsys):
@@ -212,6 +216,15 @@ def test_chopping_sees_chopping_that_does_not_happen(tmp_path, capsys):
     assert float(printed["shift_ratio"]) > 10
 
 
+def test_chopping_fails_on_a_phase_flip(tmp_path):
+    move = APPLIED / SLOPE
+    write_chopping(tmp_path, move, -move)
+    t, columns = chopping_columns([16e-6] * 8, APPLIED)
+    write(tmp_path / "chopping_1_1.txt", t, columns, shift=1e-6, prefix="")
+    with pytest.raises(MeasureError, match="flip"):
+        bench.chopping(tmp_path, VDD)
+
+
 def test_chopping_without_a_run_fails(tmp_path):
     move = APPLIED / SLOPE
     write_chopping(tmp_path, move, -move)
@@ -239,7 +252,7 @@ def comparator_columns(delay_a, delay_b):
 def test_comparator_delays_in_both_orders(tmp_path, capsys):
     for delay_a, delay_b in ((0.3e-6, 0.6e-6), (0.6e-6, 0.3e-6)):
         t, columns = comparator_columns(delay_a, delay_b)
-        write(tmp_path / "comparator.txt", t, columns)
+        write_plain(tmp_path / "comparator.txt", t, columns)
         bench.comparator(tmp_path, VDD)
         printed = figures(capsys)
         assert float(printed["delay_a_us"]) == pytest.approx(delay_a * 1e6, abs=0.02)
@@ -251,6 +264,6 @@ def test_comparator_delays_in_both_orders(tmp_path, capsys):
 def test_comparator_without_a_decision_fails(tmp_path):
     t, columns = comparator_columns(0.3e-6, 0.6e-6)
     columns["v(cmp)"] = np.zeros_like(t)
-    write(tmp_path / "comparator.txt", t, columns)
+    write_plain(tmp_path / "comparator.txt", t, columns)
     with pytest.raises(MeasureError):
         bench.comparator(tmp_path, VDD)
