@@ -1,9 +1,12 @@
-elvrcclock chopping: a known offset at the core's threshold pins, chopping on and off
+elvrcclock chopping: period and half-periods with a known offset at the core, chopping on and off
 * mid-scale code 32; the blocks are joined as in the top, except that the core's threshold pins
 * get nets of their own, so that vth_n sits at vth + offset and vth_p at vth - offset
 .include ../circuits/elvrcclock.spice
 
-.param offset = 0
+* the offset is three sigma of the comparator's input offset under the kit's mismatch, taken as
+* the comparator deck's DC offset over seeds 1 to 60 at tt (sigma 6.1 mV, mean -1.4 mV)
+.param offset_size = 18m
+.param applied = 0
 .param disable = 0
 
 vdd vdd 0 {vdd}
@@ -38,8 +41,8 @@ cw_tq0 tq0 0 5f
 cw_counter clk 0 5f
 
 * applied offset
-voffset_n vth_n vth {offset}
-voffset_p vth vth_p {offset}
+voffset_n vth_n vth {applied * offset_size}
+voffset_p vth vth_p {applied * offset_size}
 
 * inputs through the source resistance of the always-on domain's drivers
 ven en_in 0 pwl(0 0 1u 0 1.005u {vdd})
@@ -64,19 +67,23 @@ cw_out clk 0 50f
 xload clk 0 0 vddload vddload clkout sky130_fd_sc_hd__buf_2
 cw_user clkout 0 20f
 
+* four runs, chopping on and off, each without and with the offset
 .control
 set numdgt=17
 set wr_singlescale
 set wr_vecnames
-save v(clkout) v(phi) v(ch) v(trip) v(xcore.cmp) v(xcore.inp) v(xcore.inn) v(ramp_a) v(ramp_b) v(vth) v(vth_n) v(vth_p)
+set flips = ( v(phi) v(trip) v(xramp_a.q5) v(xramp_a.q4) v(xramp_a.q3) v(xramp_a.q2) v(xramp_a.q1) v(xramp_a.q0) v(xramp_b.q5) v(xramp_b.q4) v(xramp_b.q3) v(xramp_b.q2) v(xramp_b.q1) v(xramp_b.q0) )
 foreach disable 0 1
-  alterparam disable = $disable
-  alterparam offset = 0
-  reset
-  tran 0.1u 210u 0 0.1u
-  rusage time
-  wrdata probe_{$disable}.txt v(clkout) v(phi) v(ch) v(trip) v(xcore.cmp) v(xcore.inp) v(xcore.inn) v(ramp_a) v(ramp_b) v(vth) v(vth_n) v(vth_p)
-  destroy all
+  foreach applied 0 1
+    alterparam disable = $disable
+    alterparam applied = $applied
+    reset
+    save v(clkout) v(ramp_a) v(ramp_b) v(vth) v(vth_n) v(vth_p) $flips
+    tran 0.1u 140u 0 0.1u
+    rusage time
+    wrdata chopping_{$disable}_{$applied}.txt v(clkout) v(ramp_a) v(ramp_b) v(vth) v(vth_n) v(vth_p) $flips
+    destroy all
+  end
 end
 .endc
 .end
