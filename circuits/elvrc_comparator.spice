@@ -29,8 +29,10 @@ xload2 first load vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218
 * second stage
 * one load unit at the current of one side, so the stage balances with the pair
 xgain second first vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsource1 second pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=20 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xsource2 second pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=20 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+* a small source, about 100 nA, in place of two bias units: with chopping, second rests at vdd
+* for a whole half, and the channel charge of a large source in triode moved pbias, and so vth
+* and the ramp current, by about 10 mV between the halves
+xsource second pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output
 * weak long p and short n set the threshold near 0.65 V, so the rising second stage crosses it
