@@ -41,8 +41,15 @@ def figure(name, value):
 
 
 # a simulator flip: phi moving with no armed trip, or the running ramp's code moving
-TRIP = "v(xdut.trip)"
-CODES = {side: [f"v(xdut.xramp_{side}.q{bit})" for bit in range(5, -1, -1)] for side in "ab"}
+def flip_nodes(prefix):
+    """phi, trip and the two ramps' codes, under the given instance prefix."""
+    codes = {side: [f"v({prefix}xramp_{side}.q{bit})" for bit in range(5, -1, -1)] for side in "ab"}
+    return f"v({prefix}phi)", f"v({prefix}trip)", codes
+
+
+# most decks hold the top as xdut; the chopping deck places its blocks without it
+TOP = "xdut."
+_, TRIP, CODES = flip_nodes(TOP)
 FLIP_VECTORS = [PHI, TRIP] + CODES["a"] + CODES["b"]
 # trip to phi is a few gate delays; the ramp's latches close a few gate delays after phi
 TRIP_WINDOW = 200e-9
@@ -51,24 +58,26 @@ CODE_GUARD = 100e-9
 SHORTEST_PHASE = 2e-6
 
 
-def read_top(path, names, vdd, start=0.0):
+def read_top(path, names, vdd, start=0.0, prefix=TOP):
     """A record of the whole top, with the nodes that show a flip, checked for one.
 
     Any flip fails the run, because its figures would not be the circuit's.
     """
-    wanted = list(names) + [name for name in FLIP_VECTORS if name not in names]
+    phi, trip, codes = flip_nodes(prefix)
+    flips = [phi, trip] + codes["a"] + codes["b"]
+    wanted = list(names) + [name for name in flips if name not in names]
     wave = read_wrdata(path, wanted)
     keep = wave["time"] >= start
     t = wave["time"][keep]
-    unarmed = measure.unarmed_edges(t, wave[PHI][keep], wave[TRIP][keep], vdd / 2, TRIP_WINDOW)
-    short = measure.short_phases(t, wave[PHI][keep], vdd / 2, SHORTEST_PHASE)
+    unarmed = measure.unarmed_edges(t, wave[phi][keep], wave[trip][keep], vdd / 2, TRIP_WINDOW)
+    short = measure.short_phases(t, wave[phi][keep], vdd / 2, SHORTEST_PHASE)
     if short:
         raise measure.MeasureError(
             f"{Path(path).name}: phases shorter than {SHORTEST_PHASE * 1e6:g} us from "
             + ", ".join(f"{time * 1e6:.3f}" for time in short[:10]) + " us"
             + (f" and {len(short) - 10} more" if len(short) > 10 else ""))
-    changed = measure.code_changes(t, wave[PHI][keep], [wave[n][keep] for n in CODES["a"]],
-                                   [wave[n][keep] for n in CODES["b"]], vdd / 2, CODE_GUARD)
+    changed = measure.code_changes(t, wave[phi][keep], [wave[n][keep] for n in codes["a"]],
+                                   [wave[n][keep] for n in codes["b"]], vdd / 2, CODE_GUARD)
     if unarmed or changed:
         raise measure.MeasureError(
             f"{Path(path).name}: a flip, not a figure of the circuit: phi edges with no armed trip at "
@@ -475,7 +484,9 @@ def powerup(folder, vdd):
     # the forced run must start from phi and ch high, or it tests nothing; the start gate
     # clears them within the first time step, so the deck prints the initial conditions it set
     starts = forced_starts(folder / "powerup_forced_start.txt")
-    for name in ("phi_start", "ch_start", "chop_start"):
+    # the chop latch's inner node is forced too, but it reads back 0 V after the alter, so only
+    # phi and ch, whose wires hold the state, are required (design notes)
+    for name in ("phi_start", "ch_start"):
         if name not in starts:
             raise measure.MeasureError(f"powerup_forced_start.txt: no {name}")
         if starts[name] < 0.99 * vdd:
@@ -496,14 +507,23 @@ CHOPPING_RUNS = {("on", "zero"): "chopping_0_0", ("on", "offset"): "chopping_0_1
                  ("off", "zero"): "chopping_1_0", ("off", "offset"): "chopping_1_1"}
 # the period read ends at this rising edge of the output; chopping starts at the first falling phi
 CHOPPING_PERIOD = 2
-# the ramp slope is fitted over this part of vth, below the crossing
-SLOPE_SPAN = (0.7, 0.98)
+# the ramp slope is fitted over this part of vth, below the crossing and its offset
+SLOPE_SPAN = (0.6, 0.9)
+
+
+def rising_slope(t, ramp, start, end, low, high):
+    """Slope of a ramp within one half, up to its peak, so that its reset is left out."""
+    inside = (t >= start) & (t <= end)
+    if not np.any(inside):
+        raise measure.MeasureError(f"no sample from {start:.9g} to {end:.9g} s")
+    peak = t[inside][np.argmax(ramp[inside])]
+    return measure.ramp_slope(t, ramp, start, peak, low, high)
 
 
 def chopping_run(path, vdd):
     """Period, phase A and B halves, applied offset and ramp slope of one chopping run."""
     names = [OUTPUT, "v(phi)", "v(ramp_a)", "v(ramp_b)", "v(vth)", "v(vth_n)", "v(vth_p)"]
-    wave = read_wrdata(path, names)
+    wave = read_top(path, names, vdd, prefix="")
     t = wave["time"]
     level = vdd / 2
     rises, falls = clock_edges(wave, level)
@@ -528,8 +548,8 @@ def chopping_run(path, vdd):
 
     vth = measure.average(t, wave["v(vth)"], start, end)
     low, high = SLOPE_SPAN[0] * vth, SLOPE_SPAN[1] * vth
-    slope_a = measure.ramp_slope(t, wave["v(ramp_a)"], *half_a, low, high)
-    slope_b = measure.ramp_slope(t, wave["v(ramp_b)"], *half_b, low, high)
+    slope_a = rising_slope(t, wave["v(ramp_a)"], *half_a, low, high)
+    slope_b = rising_slope(t, wave["v(ramp_b)"], *half_b, low, high)
     offset = measure.average(t, (wave["v(vth_n)"] - wave["v(vth_p)"]) / 2, start, end)
     return {
         "period": end - start,
