@@ -1,12 +1,14 @@
 elvrcclock sequence: trim and chopping change while the clock runs
-* about 40 periods at typical; the figure is the glitch count of the project's measurement code
-* 0-175 us: code 31, chopping on (enable at 1 us)
-* 175 us: 31 to 32 at the first rise of phi after it, bit 5 at once and bits 4..0 3 ns later,
+* about 22 periods at typical; the figure is the glitch count of the project's measurement code
+* 0-140 us: code 31, chopping on (enable at 1 us)
+* 140 us: 31 to 32 at the first rise of phi after it, bit 5 at once and bits 4..0 3 ns later,
 *         so the rising trim sample is taken in the middle of the write (R5)
-* 310 us: 15; 430 us: 16; 545 us: 0; 655 us: 63; 830 us: 0; 960 us: 32
-* 1075 us: chopping off 1 ns after the next fall of phi, where the chop flip-flop samples (R1)
-* 1185 us: chopping on 2 ns after the next rise of phi
-* each segment lasts the two periods that a new code or mode takes, and two more
+* 275 us: 15; 395 us: 16
+* 510 us: chopping off 1 ns after the next fall of phi, where the chop flip-flop samples (R1)
+* 620 us: chopping on 2 ns after the next rise of phi
+* each segment lasts the two periods that a new code or mode takes, and two more; the steps
+* 16 to 0, 0 to 63, 63 to 0 and 0 to 32 run in the sequence_steps deck, so that neither run
+* takes more than a quarter of an hour
 .include dut.spice
 
 ven en_in 0 pwl(0 0 1u 0 1.005u {vdd})
@@ -15,16 +17,16 @@ ven en_in 0 pwl(0 0 1u 0 1.005u {vdd})
 aphi [xdut.phi] [dphi] tobit
 adphin dphi dphin inv1p
 
-* skewed write, aimed at the first rise of phi after 175 us
-varm1 arm1 0 pwl(0 0 175u 0 175.001u 1)
+* skewed write, aimed at the first rise of phi after 140 us
+varm1 arm1 0 pwl(0 0 140u 0 140.001u 1)
 aarm1 [arm1] [darm1] tobit
 aw1 darm1 dphi null null dw1 null aim
 aw1late dw1 dw1n inv3n
 aw1dac [dw1 dw1n] [s5 s40] todac
 
-* chopping off at the first fall of phi after 1075 us, on again at the first rise after 1185 us
-varm2 arm2 0 pwl(0 0 1075u 0 1075.001u 1)
-varm3 arm3 0 pwl(0 0 1185u 0 1185.001u 1)
+* chopping off at the first fall of phi after 510 us, on again at the first rise after 620 us
+varm2 arm2 0 pwl(0 0 510u 0 510.001u 1)
+varm3 arm3 0 pwl(0 0 620u 0 620.001u 1)
 aarm [arm2 arm3] [darm2 darm3] tobit
 aoff darm2 dphin null null doff null aim
 aon darm3 dphi null null don null aim
@@ -34,20 +36,20 @@ achop [doffd dond] dchop and0
 achopdac [dchop] [chopv] todac
 bchop chop_dis_in 0 v = {vdd}*v(chopv)
 
-* later codes 15, 16, 0, 63, 0, 32, written at once; before 300 us they hold 32, as the skewed
-* write leaves it, so the hand-over at 305 us is continuous
-vp5 p5 0 pwl(0 1 310u 1 310.005u 0 655u 0 655.005u 1 830u 1 830.005u 0 960u 0 960.005u 1)
-vp4 p4 0 pwl(0 0 430u 0 430.005u 1 545u 1 545.005u 0 655u 0 655.005u 1 830u 1 830.005u 0)
-vp3 p3 0 pwl(0 0 310u 0 310.005u 1 430u 1 430.005u 0 655u 0 655.005u 1 830u 1 830.005u 0)
-vp2 p2 0 pwl(0 0 310u 0 310.005u 1 430u 1 430.005u 0 655u 0 655.005u 1 830u 1 830.005u 0)
-vp1 p1 0 pwl(0 0 310u 0 310.005u 1 430u 1 430.005u 0 655u 0 655.005u 1 830u 1 830.005u 0)
-vp0 p0 0 pwl(0 0 310u 0 310.005u 1 430u 1 430.005u 0 655u 0 655.005u 1 830u 1 830.005u 0)
-bt5 t5_in 0 v = {vdd}*(time < 305u ? v(s5) : v(p5))
-bt4 t4_in 0 v = {vdd}*(time < 305u ? v(s40) : v(p4))
-bt3 t3_in 0 v = {vdd}*(time < 305u ? v(s40) : v(p3))
-bt2 t2_in 0 v = {vdd}*(time < 305u ? v(s40) : v(p2))
-bt1 t1_in 0 v = {vdd}*(time < 305u ? v(s40) : v(p1))
-bt0 t0_in 0 v = {vdd}*(time < 305u ? v(s40) : v(p0))
+* later codes 15 and 16, written at once; before 270 us they hold 32, as the skewed write leaves
+* it, so the hand-over at 270 us is continuous
+vp5 p5 0 pwl(0 1 275u 1 275.005u 0)
+vp4 p4 0 pwl(0 0 395u 0 395.005u 1)
+vp3 p3 0 pwl(0 0 275u 0 275.005u 1 395u 1 395.005u 0)
+vp2 p2 0 pwl(0 0 275u 0 275.005u 1 395u 1 395.005u 0)
+vp1 p1 0 pwl(0 0 275u 0 275.005u 1 395u 1 395.005u 0)
+vp0 p0 0 pwl(0 0 275u 0 275.005u 1 395u 1 395.005u 0)
+bt5 t5_in 0 v = {vdd}*(time < 270u ? v(s5) : v(p5))
+bt4 t4_in 0 v = {vdd}*(time < 270u ? v(s40) : v(p4))
+bt3 t3_in 0 v = {vdd}*(time < 270u ? v(s40) : v(p3))
+bt2 t2_in 0 v = {vdd}*(time < 270u ? v(s40) : v(p2))
+bt1 t1_in 0 v = {vdd}*(time < 270u ? v(s40) : v(p1))
+bt0 t0_in 0 v = {vdd}*(time < 270u ? v(s40) : v(p0))
 
 .model tobit adc_bridge(in_low=0.85 in_high=0.95 rise_delay=1e-12 fall_delay=1e-12)
 .model aim d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0 rise_delay=1e-12 fall_delay=1e-12)
@@ -58,7 +60,7 @@ bt0 t0_in 0 v = {vdd}*(time < 305u ? v(s40) : v(p0))
 .model and0 d_and(rise_delay=1e-12 fall_delay=1e-12)
 .model todac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=0.2n t_fall=0.2n)
 
-.tran 0.1u 1300u 0 0.1u
+.tran 0.1u 735u 0 0.1u
 .control
 set numdgt=17
 set wr_singlescale

@@ -180,9 +180,9 @@ def mismatch(folder, vdd):
 
 
 # change times of the sequence deck, in seconds; each segment runs to the next change
-SEQUENCE_CHANGES = [175e-6, 310e-6, 430e-6, 545e-6, 655e-6, 830e-6, 960e-6, 1075e-6, 1185e-6]
-SKEWED_WRITE = 175e-6
-CHOP_OFF, CHOP_ON = 1075e-6, 1185e-6
+SEQUENCE_CHANGES = [140e-6, 275e-6, 395e-6, 510e-6, 620e-6]
+SKEWED_WRITE = 140e-6
+CHOP_OFF, CHOP_ON = 510e-6, 620e-6
 # an output edge matches a phi edge within the two buffers' delay and more
 EDGE_TOLERANCE = 50e-9
 
@@ -191,8 +191,10 @@ EDGE_TOLERANCE = 50e-9
 # and the others are written at once, as (time, code)
 SKEWED_LAST_BIT = 3e-9
 SKEWED_CODE = 32
-SEQUENCE_WRITES = ((310.005e-6, 15), (430.005e-6, 16), (545.005e-6, 0), (655.005e-6, 63),
-                   (830.005e-6, 0), (960.005e-6, 32))
+SEQUENCE_WRITES = ((275.005e-6, 15), (395.005e-6, 16))
+# the code steps deck starts at 16 and writes each code at once
+STEPS_CHANGES = [140e-6, 250e-6, 425e-6, 555e-6]
+STEPS_WRITES = ((140.005e-6, 0), (250.005e-6, 63), (425.005e-6, 0), (555.005e-6, 32))
 
 
 def trim_latency(wave, level, writes):
@@ -227,13 +229,11 @@ def trim_latency(wave, level, writes):
     return worst
 
 
-def sequence(folder, vdd):
-    names = [OUTPUT, PHI, "v(xdut.xlatch.r5)", "v(xdut.xlatch.r4)", "v(xdut.ch)"]
-    wave = read_top(folder / "sequence.txt", names, vdd)
+def glitch_count(wave, level, changes):
+    """Glitches of a record whose clock changes mode at the given times."""
     t = wave["time"]
-    level = vdd / 2
     intervals = measure.half_periods(t, wave[OUTPUT], level)
-    bounds = [0.0] + SEQUENCE_CHANGES + [float(t[-1])]
+    bounds = [0.0] + list(changes) + [float(t[-1])]
 
     segments = []
     for start, end in zip(bounds[:-1], bounds[1:]):
@@ -287,8 +287,17 @@ def sequence(folder, vdd):
         print(f"note: {missed} phi edges missing at the output")
     glitches += missed
 
+    return glitches, len(intervals)
+
+
+def sequence(folder, vdd):
+    names = [OUTPUT, PHI, "v(xdut.xlatch.r5)", "v(xdut.xlatch.r4)", "v(xdut.ch)"]
+    wave = read_top(folder / "sequence.txt", names, vdd)
+    t = wave["time"]
+    level = vdd / 2
+    glitches, halves = glitch_count(wave, level, SEQUENCE_CHANGES)
     figure("glitches", glitches)
-    figure("half_periods", len(intervals))
+    figure("half_periods", halves)
 
     rises = measure.crossings(t, wave[PHI], level, "rise")
     aimed = rises[rises > SKEWED_WRITE]
@@ -308,12 +317,20 @@ def sequence(folder, vdd):
             "the skewed write was not caught in the middle: the rising sample after it "
             f"reads bit 5 at {r5:.2f} V and bit 4 at {r4:.2f} V, where both should be high")
     ch = wave["v(xdut.ch)"]
-    off = (t > CHOP_ON - 30e-6) & (t < CHOP_ON)
+    off = (t > CHOP_ON - 30e-6) & (t < CHOP_ON - 1e-6)
     if np.max(ch[off]) > level:
         raise measure.MeasureError("chopping did not turn off in the chop-off segment")
     on = t > t[-1] - 40e-6
     if np.max(ch[on]) < level:
         raise measure.MeasureError("chopping did not turn on again in the last segment")
+
+
+def sequence_steps(folder, vdd):
+    wave = read_top(folder / "sequence_steps.txt", [OUTPUT, PHI], vdd)
+    glitches, halves = glitch_count(wave, vdd / 2, STEPS_CHANGES)
+    figure("glitches", glitches)
+    figure("half_periods", halves)
+    figure("latency_periods", trim_latency(wave, vdd / 2, list(STEPS_WRITES)))
 
 
 # trim writes of the latch deck as (start, code); the inputs hold 31 before the first, and the
@@ -628,6 +645,7 @@ BENCHES = {
     "headroom": headroom,
     "count": count,
     "sequence": sequence,
+    "sequence_steps": sequence_steps,
     "clock": clock,
     "current": current,
     "settle": settle,

@@ -136,7 +136,7 @@ def steady_halves(t_end, half=15e-6):
 
 
 def test_sequence_steady_clock_has_no_glitch(tmp_path, capsys):
-    t, columns = sequence_columns(steady_halves(1300e-6), 1300e-6)
+    t, columns = sequence_columns(steady_halves(735e-6), 735e-6)
     write(tmp_path / "sequence.txt", t, columns)
     bench.sequence(tmp_path, VDD)
     printed = figures(capsys)
@@ -144,32 +144,32 @@ def test_sequence_steady_clock_has_no_glitch(tmp_path, capsys):
 
 
 def test_sequence_latency_of_the_slowest_write(tmp_path, capsys):
-    halves = steady_halves(1300e-6)
-    t, columns = sequence_columns(halves, 1300e-6)
+    halves = steady_halves(735e-6)
+    t, columns = sequence_columns(halves, 735e-6)
     write(tmp_path / "sequence.txt", t, columns)
     bench.sequence(tmp_path, VDD)
     printed = figures(capsys)
     # the register takes a write 20 us on, and the idle ramp takes it in the middle of the running
-    # ramp's half: for 15 us halves, 1.25 to 1.75 periods to the start of the next half
-    assert 1.25 <= float(printed["latency_periods"]) <= 1.76
+    # ramp's half; the writes fall at the start of a half, so the new code first runs two halves on
+    assert float(printed["latency_periods"]) == pytest.approx(1.0, abs=0.01)
 
 
 def test_sequence_latency_grows_with_a_late_code(tmp_path, capsys):
-    halves = steady_halves(1300e-6)
+    halves = steady_halves(735e-6)
     writes = sequence_writes(halves)
-    # the code of the write at 655 us reaches the register two periods later than the others
-    late = [(time + 60e-6 if code == 63 else time, code) for time, code in writes]
-    t, columns = sequence_columns(halves, 1300e-6, writes=late)
+    # the code of the write at 395 us reaches the register two periods later than the others
+    late = [(time + 60e-6 if code == 16 else time, code) for time, code in writes]
+    t, columns = sequence_columns(halves, 735e-6, writes=late)
     write(tmp_path / "sequence.txt", t, columns)
     bench.sequence(tmp_path, VDD)
     printed = figures(capsys)
-    assert 3.25 <= float(printed["latency_periods"]) <= 3.76
+    assert float(printed["latency_periods"]) == pytest.approx(3.0, abs=0.01)
 
 
 def test_sequence_fails_on_a_code_that_never_runs(tmp_path):
-    halves = steady_halves(1300e-6)
+    halves = steady_halves(735e-6)
     writes = [(time, 5 if code == 16 else code) for time, code in sequence_writes(halves)]
-    t, columns = sequence_columns(halves, 1300e-6, writes=writes)
+    t, columns = sequence_columns(halves, 735e-6, writes=writes)
     write(tmp_path / "sequence.txt", t, columns)
     with pytest.raises(MeasureError, match="never ran"):
         bench.sequence(tmp_path, VDD)
@@ -177,9 +177,9 @@ def test_sequence_fails_on_a_code_that_never_runs(tmp_path):
 
 @pytest.mark.parametrize("factor", [0.5, 1.3])
 def test_sequence_counts_a_short_or_long_half(tmp_path, capsys, factor):
-    halves = steady_halves(1300e-6)
+    halves = steady_halves(735e-6)
     halves[30] *= factor
-    t, columns = sequence_columns(halves, 1300e-6)
+    t, columns = sequence_columns(halves, 735e-6)
     write(tmp_path / "sequence.txt", t, columns)
     bench.sequence(tmp_path, VDD)
     printed = figures(capsys)
@@ -187,8 +187,8 @@ def test_sequence_counts_a_short_or_long_half(tmp_path, capsys, factor):
 
 
 def test_sequence_counts_a_stopped_clock(tmp_path, capsys):
-    halves = steady_halves(1170e-6)
-    t, columns = sequence_columns(halves, 1300e-6)
+    halves = steady_halves(600e-6)
+    t, columns = sequence_columns(halves, 735e-6)
     write(tmp_path / "sequence.txt", t, columns)
     bench.sequence(tmp_path, VDD)
     printed = figures(capsys)
@@ -196,7 +196,7 @@ def test_sequence_counts_a_stopped_clock(tmp_path, capsys):
 
 
 def test_sequence_void_when_the_write_was_not_caught(tmp_path):
-    t, columns = sequence_columns(steady_halves(1300e-6), 1300e-6)
+    t, columns = sequence_columns(steady_halves(735e-6), 735e-6)
     columns["v(xdut.xlatch.r4)"] = np.zeros_like(t)
     write(tmp_path / "sequence.txt", t, columns)
     with pytest.raises(MeasureError):
@@ -505,3 +505,17 @@ def test_clock_fails_on_a_burst_of_short_phases(tmp_path):
     write(tmp_path / "clock.txt", t, {"v(clkout)": v})
     with pytest.raises(MeasureError, match="shorter than"):
         bench.clock(tmp_path, VDD)
+
+
+def test_sequence_steps_steady_clock(tmp_path, capsys):
+    halves = steady_halves(685e-6)
+    wave_t, wave_v = clock_wave(halves)
+    t = np.union1d(wave_t[wave_t <= 685e-6], np.arange(0, 685e-6, 0.2e-6))
+    v = np.interp(t, wave_t, wave_v)
+    columns = {"v(clkout)": v}
+    columns.update(ramp_codes(t, halves, list(bench.STEPS_WRITES)))
+    write(tmp_path / "sequence_steps.txt", t, columns)
+    bench.sequence_steps(tmp_path, VDD)
+    printed = figures(capsys)
+    assert float(printed["glitches"]) == 0
+    assert float(printed["latency_periods"]) < 2
