@@ -1,8 +1,8 @@
 Design review
 =============
 
-The project's table of the findings of the plan's design review (R1 to R12) and of its second
-review (cases 1 to 3), each with the case that fails, its severity, the fix in the circuit, and
+The project's table of the findings of the plan's design review (R1 to R12), of its second
+review (cases 1 to 3) and of the review of the first cut and the revised plan (R13 to R28), each with the case that fails, its severity, the fix in the circuit, and
 the test or run that covers it here. "Row" is a row of ``signoff/elvrcclock.toml`` or of the
 locked limits that it includes; "pending" is a row of ``signoff/pending``.
 
@@ -101,6 +101,99 @@ Findings R1 to R12
      - The sequence bench covers trim and chopping only; cw_counter (5 fF) on clk in the top.
      - count bench.
 
+Findings R13 to R28
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix here
+     - Covered by
+   * - R13
+     - serious
+     - Most of the first cut's devices were kit standard cells with no junction areas; their storage flipped, and the options that held them made CI take 97 minutes.
+     - Every gate inside ``circuits/`` is the project's own (``elvrc_gates.spice``, with ``ad as pd ps`` and ``cw_*`` loads); the kit's buf_2 is only the benches' load. Options ``method=gear reltol=1e-5 trtol=1``, cshunt dropped (design notes, simulator options).
+     - every whole-top bench fails on a flip or on a phase under 2 us; row latch_function; CPU times in the README.
+   * - R14
+     - serious
+     - Trim missed at both passive crossings; RT 0.35 um wide, Cu 1.22% of C0 at cap high.
+     - RT 30 segments of 2.5 by 572.2 um (CD term 0.44%); bank unit 1.186% of the ramp node at cap high; RT shortened 0.49% to centre the crossings.
+     - row trim_accuracy at the three corners; ``make crossings`` (design notes). Trim at ff with passives high is not judged yet (pending crossing_runs).
+   * - R15
+     - serious
+     - No row showed that chopping works.
+     - ``benches/chopping.sp``: vth_n and vth_p at vth + V and vth - V from bench sources, chopping on and off, V = 0 and V.
+     - own rows chopping_suppression and chopping_offset at every corner; planted fault ``chop_enable_inverted``.
+   * - R16
+     - minor
+     - chop_rising_edge is not caught by function_typical.
+     - Stays a listed miss; the patch is rewritten for the project's latch.
+     - pending ``elvrcclock:faults:chop_rising_edge``.
+   * - R17
+     - minor
+     - Half-periods differ by about 1 us at tt with chopping on.
+     - Source named in the design notes from the chopping and comparator decks.
+     - chopping bench (half_difference_on_us, half_difference_off_us); row function_corners.
+   * - R18
+     - minor
+     - Benches simulated more than their figures read; the trim search ran decks in parallel.
+     - Records cut to the periods read; the trim search runs its decks one at a time; the sequence is split in two decks.
+     - CPU time per bench in the README.
+   * - R19
+     - serious
+     - Duty cycle left 45 to 55% under mismatch.
+     - Comparator input pair of six 0.55/2 lvt units a side, loads 0.42/8; the mismatch bench prints each seed's duty cycle.
+     - mismatch bench (duty_pct per seed, design notes); row function_corners.
+   * - R20
+     - serious
+     - Junction areas alone may not let the tolerances relax; the plan checked only tt.
+     - Trials at tt, slow_cold, fast_hot and 1.62 V recorded; the loosest clean options kept.
+     - design notes, simulator options; the flip check of every whole-top bench.
+   * - R21
+     - serious
+     - An offset made by ``alter`` on a device cannot reach the extracted core.
+     - The core takes vth on vth_n and vth_p, joined in the top.
+     - chopping bench.
+   * - R22
+     - minor
+     - The spread margin was misstated.
+     - Margin stated from runs (about 0.7% at each end at the crossings).
+     - design notes, timing capacitance and trim codes.
+   * - R23
+     - minor
+     - vth settling with RT's own capacitance.
+     - 1 pF filter kept against the kick at each phase edge; settling recorded.
+     - design notes (vth within 1% 12 to 24 us after the bias is within 2%).
+   * - R24
+     - minor
+     - An absolute half-period reading of the offset misses by half.
+     - Both chopping figures are read against the run with V = 0.
+     - chopping bench.
+   * - R25
+     - minor
+     - No hysteresis on trip ahead of the arming.
+     - Six-transistor Schmitt trigger ahead of the arming (1.190 V rising, 0.707 V falling at tt).
+     - row latch_function.
+   * - R26
+     - minor
+     - A SPICE patch to a drawn block changes nothing simulated.
+     - Circuit faults stay in schematic blocks (the latch); layout faults come with the drawn core.
+     - pending fault_layout and fault_model.
+   * - R27
+     - minor
+     - Input capacitance budget below 20 fF held against R19.
+     - Budget 50 fF; the comparator deck prints the input capacitance at the trip point.
+     - comparator deck.
+   * - R28
+     - minor
+     - A new trim code took up to 3.4 periods.
+     - The register loads a code at most 1.5 periods after its last bit, and the first half-period at it starts within 2 periods (stated in the latch file).
+     - latch deck (latency_periods), sequence decks (latency_periods).
+
 Second review
 ------------
 
@@ -119,15 +212,18 @@ Second review
        flip-flops, the trim register's validity and both ramps (run_a = go AND NOT phi,
        run_b = go AND phi) in reset until the bias reports ready.
      - own row powerup_en_high (bench powerup: a 100 us supply ramp with en on vdd, every
-       node from 0 V, at least four clock periods in the last 250 us, each corner). Not run:
-       a start forced to phi = ch = 1, which a supply starting at 0 V cannot hold.
+       node from 0 V, at least four clock periods in the last 250 us, each corner), and own
+       row powerup_forced (the deck's second run: supply up from the start, phi and ch set to
+       1 by initial conditions, at least three periods in the last 150 us).
    * - 2
      - Six bits cannot cover RT·C when the passives cross the transistors (ff with res and
        cap high, ss with low): ratio 1.82 against a range of 1.74.
-     - Still open: RT stays 0.35 um wide; the three sign-off corners land on codes 4 to 57.
-     - pending crossing_runs.
+     - RT 2.5 um wide, bank unit 1.186% of the ramp node at cap high, RT centred between
+       the crossings (R14).
+     - ``make crossings``: ss with passives low lands on code 63 at 0.055%. ff with passives
+       high is not judged yet (pending crossing_runs).
    * - 3
      - Every row can pass with chopping inoperative, since no bench applies a known offset.
-     - Not built yet.
-     - pending chopping_offset_bench. The mismatch bench prints the half-period difference
-       of each seed, which the new bench will compare with the offset.
+     - ``benches/chopping.sp`` (R15, R21, R24).
+     - own rows chopping_suppression and chopping_offset; planted fault
+       ``chop_enable_inverted``.
