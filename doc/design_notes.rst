@@ -10,53 +10,110 @@ Timing capacitance and trim codes
 ---------------------------------
 
 The MIM model of the kit is C = ca·(W + dw)·(L + dw), with ca = 2.00, 2.23 and 1.78 fF/um² and
-dw = 0.150, 0.245 and 0.055 um at cap typical, high and low. From the drawn sizes:
+dw = 0.150, 0.245 and 0.055 um at cap typical, high and low. C0 is four 25 um plates a ramp,
+drawn A B B A over B A A B. The bank plates are 5.28, 7.54, 10.71, 15.21, 21.58 and 30.57 um,
+binary at the typical edge term, and the unit is 1.186% of the ramp node at code 0 at cap high.
 
-============  =========  ==========  =======  ================
-cap corner    C0 (4 x    unit Cu     Cu/C0    C(63)/C(0),
-              25 um)     (5.33 um)            bank alone
-============  =========  ==========  =======  ================
-typical       5060 fF    60.1 fF     1.19%    1.747
-high          5685 fF    69.3 fF     1.22%    1.748
-low           4470 fF    51.6 fF     1.15%    1.746
-============  =========  ==========  =======  ================
+RT is 30 segments of res_high_po 2.5 by 572.2 um, 42,915 um² of resistor body, so that the poly CD
+term moves it by 0.44% with the MOS corner. A 1 pF filter sits on vth (see below).
 
-The bank plates (5.33, 7.60, 10.80, 15.34, 21.76 and 30.83 um) hold binary ratios at the typical
-edge term; at cap high the larger plates fall 2.5% short of binary (bit 5 is 31.1 units), at cap
-low 2.8% over (32.9 units), which moves the step between codes 31 and 32 by less than a third of
-a step.
+A fit P = A·(C_MIM + X) to the trim search's codes reproduces the neighbour codes to 0.04%; its
+non-RC part X is 213 to 223 fF, about 4% of C0. Against tt, ss with passives low runs at 0.757 of
+the period at code 0 (0.755 at code 63) and slow_cold at 1.271. The ff with passives high figure
+(1.283) is derived from slow_cold and the model's RT ratio, because no ff run oscillated when the
+crossings were run. The pairings span 1.694 (ff with passives high over ss with passives low) and
+1.665 (slow_cold over fast_hot), against a bank range of 1.699 at cap low and 1.708 at cap high;
+that leaves about 0.7% at each end, the 0.6% window included. More margin is not possible with the
+unit at 1.19% and the 4% non-RC share.
 
 Landing codes and trim error from the trim bench (two probe codes, 16 and 48, then the landing
 code and its neighbours), schematic, 27 C and 1.8 V at each corner's process and passives:
 
-==========  ============  ==========
-corner      landing code  error
-==========  ============  ==========
-tt          25            0.33%
-slow_cold   4             0.02%
-fast_hot    57            0.01%
-==========  ============  ==========
+==================  ============  ==========  ============================================
+corner              landing code  error       run
+==================  ============  ==========  ============================================
+tt                  25            0.395%      ``signoff sim trim --corner tt``, commit b31cb0c
+slow_cold           1             0.085%      same, slow_cold
+fast_hot            63            0.509%      same, fast_hot, commit fa59eab            
+ss, passives low    63            0.055%      ``make crossings``, commit b31cb0c
+ff, passives high   not judged                ``make crossings``: no ff corner oscillated then
+==================  ============  ==========  ============================================
 
-Run: the trim bench of the CI run of commit a16a042 (24 Dec 2026), with the configuration's
-final simulator options (design notes below). Earlier runs with a 200 ns step and without
-``trtol=1`` and the 1 fF node capacitance gave codes 26, 4 and 57.
+The crossings target also ran bias_start (18.4 to 22.2 us at the four crossing corners) and the
+clock deck: slow_cold 40.623 us and ss with passives low 24.396 us, duty 51.1%; at ff at 1.62 V
+and 70 C and at ff with passives high the clock ran at 20 to 25 MHz, the fault of the comparator's
+input swap below. Those two corners and trim at ff with passives high are still to be rerun on
+the final design (pending crossing_runs).
 
-The RT·C product spans codes 4 to 57 of 63 between slow_cold and fast_hot, a period ratio of
-about 1.58 at a fixed code, inside the bank's 1.747. Six codes are left below slow_cold and six
-above fast_hot. The passives-against-transistors crossings (res and cap high with ff, low with
-ss) were not run; the second review's case 2 estimates a ratio of 1.82 there, beyond the range,
-and it stays on the pending list.
-
-Phase latch
+Latch block
 -----------
 
-The architecture asks for a phase SR latch whose set and reset are each armed once trip has been
-low in the present phase. ``elvrc_latch`` builds it as one toggle flip-flop (``dfrtp``, D = NOT
-phi) clocked by a rising trip through a Schmitt trigger: a trip edge sets phi in phase A and
-clears it in phase B, and the next edge can only come after trip has fallen in the new phase,
-which is the arming. With chopping on, trip falls a gate delay after phi changes (ch follows
-phi); with chopping off it falls when the comparator recovers. The start gate go = en AND rdy
-holds the flip-flop, the chop flip-flop and both ramps in reset until the bias is ready.
+Every gate of the IP is the project's own (``circuits/elvrc_gates.spice``), with junction areas
+and perimeters and a wire load on each output. The phase latch is a NOR set-reset latch whose set
+and reset are armed by a transparent latch that follows phi while trip is low. The set and reset
+gates fire only while both the Schmitt trigger's output and its copy two slow inverters later are
+high, and the arming latch is open only while both are low, so the two never overlap by about
+3 ns in either direction whatever the slope of trip. The Schmitt trigger switches at 1.190 V
+rising and 0.707 V falling at tt (482 mV of hysteresis, a slow-ramp probe of the latch block).
+
+The chop flip-flop samples the inverted chop_dis on the falling edge of phi, and both of its
+latches clear while the start gate go = en AND rdy is low, so the first phase after a start is
+unchopped. The trim register takes a rising sample of t5..t0, a falling sample held through the
+next high phase, and loads its output latches in a window after the rising edge when the two
+agree. A code loads at most 1.5 periods after its last bit is written, and the first half-period
+at the new code starts within 2 periods (latch deck: 1.21 periods for every write; sequence decks
+at tt: 1.50 and 1.61 periods).
+
+Duty cycle under mismatch
+-------------------------
+
+The comparator's input pair is six 0.55/2 um lvt units a side and its first-stage loads 0.42/8 um,
+so that its offset moves the edge inside the period by little (input capacitance 23.9 fF at the
+trip point, comparator deck). Over the 30 mismatch seeds at tt (CI run of commit 4c7ab25) the
+duty cycle has a mean of 50.24% and a sigma of 0.72% (48.7 to 51.8%), so its 3-sigma spans 48.1 to
+52.4%, inside 45 to 55% with the systematic part included; the period's sigma over its mean is
+0.79%.
+
+Simulator options
+-----------------
+
+Every trial below ran the clock deck (code 32, chopping on, 140 us, one period skipped and one
+read) with ``signoff sim``, and its record was checked for flips (a phi edge with no armed trip,
+a running ramp's code changing within a half-period). CPU is ngspice's total analysis time. The
+first cut's options are ``method=gear reltol=1e-5 trtol=1 cshunt=1e-15``.
+
+=====================================  ==========================================================
+options                                result
+=====================================  ==========================================================
+first cut's options, kit cells         tt 197 s (commit f0867cd)
+first cut's options, own gates         tt 84 s, period 32.612 us
+gear alone                             tt 19 s, flip at every phi edge
+gear, ``trtol=1``                      tt flip at 45.749, 78.067 and 110.547 us
+gear, ``reltol=1e-4``                  tt flip at 62.342, 78.304 and 110.774 us
+gear, ``reltol=3e-4 trtol=1``          tt flip, 74 s
+gear, ``reltol=1e-4 trtol=1``          tt 55 s and slow_cold 48 s clean; flips at 1.62 V and at
+                                       fast_hot; with a 200 ns maximum step a flip at tt too
+gear, ``reltol=3e-5``                  flip at 1.62 V (44.791, 47.091, 79.465 us)
+gear, ``reltol=1e-5``                  tt 72 s, slow_cold 62 s and 1.62 V 68 s clean; the
+                                       power-up deck at tt flipped at 133.771 us
+gear, ``reltol=1e-5``, 200 ns step     1.62 V clean, 89 s (no gain)
+gear, ``reltol=1e-5 trtol=1``          tt 103 s, 1.62 V 109 s clean; power-up clean
+=====================================  ==========================================================
+
+A flip looks the same in every failing run: the phase latch's two nodes change state in one time
+step of 0.3 to 0.5 ns while its set, reset and stop inputs are all low and the comparator has
+not decided (a probe of the power-up deck at tt with ``reltol=1e-5`` showed phiq going from 0 to
+1.12 V and phib from 1.8 to 0.12 V in one 0.3 ns step at 133.771 us). Nothing in the circuit
+drives the latch there, so it is taken as a numerical flip. The configuration keeps
+``method=gear reltol=1e-5 trtol=1`` with cshunt dropped and a 100 ns maximum step. Without cshunt
+the period at tt is 0.2% shorter (32.544 against 32.612 us). At these options the clock deck takes
+about 100 CPU s at tt (14 s a simulated period), against 197 s for the first cut; the
+looser ``reltol=1e-4`` would halve that again, but flipped at 1.62 V and at fast_hot.
+
+Each record reads the periods its figure needs after start-up. A 400 us clock run at tt with
+``reltol=1e-4 trtol=1`` gave periods of 32.412, 32.542, 32.505 and 32.502 us, so the first period
+is 0.28% short and the third within 0.01% of the final value; the trim search reads the third
+period, the clock, current and mismatch decks the second.
 
 Failures and fixes
 ------------------
@@ -121,6 +178,55 @@ after. The bench now lists the devices whose bias sets the period (bias core, IR
 mirrors, the comparator's tail, input pair and first-stage loads), read where a ramp crosses
 vth; the second stage is saturated only while it switches and is not listed.
 
+**The first arming latch did not hold.** In the first hand-written latch, the set and reset gates
+took the Schmitt trigger's output directly while the arming latch closed on the same edge; with a
+50 ns trip edge in the latch deck, phi changed twice on every trip pulse (17 ns apart). Fix: the
+non-overlapping arming clocks of the latch block above.
+
+**The chop flip-flop's first phase was undefined.** Only its slave cleared with go, so after go
+rose the slave passed the master's power-up state into the first high phase, and at slow_cold the
+first phase ran chopped (latch deck, one chop error). Fix: the master clears with go too.
+
+**The comparator fired again after the input swap at fast_hot.** With chopping on, when the
+inputs swap back at the phase B to A edge, inp steps from vth to the reset ramp; the pair's tail
+and n-well drop by about 0.5 V and pull the first stage down, so cmp was wrongly high from about
+15 to 100 ns after the edge. The phase flipped back every time, and the clock ran at about 24 MHz
+(clock deck at fast_hot: period 0.041 us, duty 65%). The flip check did not catch it, since
+every trip was armed. Fix: the output chopper holds trip low for a few hundred ns after ch falls,
+until a 7 by 7 um MIM node charges through an inverter whose current is limited by pbias; clock
+deck at fast_hot 24.762 us, duty 50.05%. Every whole-top record now also fails on a phase shorter
+than 2 us.
+
+**pbias moved between the chopped halves.** With chopping on, the second stage of the comparator
+sits at vdd for the whole of phase B, and its two large sources in triode moved pbias by about
+10 mV, which moved vth from 0.46 V in phase A to 0.43 V in phase B and made the half-periods
+differ by 0.84 us at tt. Fix: one 0.42/7 source of about 105 nA. This names the source of the
+review's 1.0 us difference (R17): the remaining -0.25 us at tt is mostly the comparator's unequal
+rise and fall delays (0.395 and 0.556 us in the comparator deck, -0.16 us); its systematic offset
+(-0.13 mV) adds under 0.01 us.
+
+**Cu too large and the landing codes off centre.** The bank unit was 1.21% of the ramp node at cap
+high, and both cap-high corners landed at code 0 or 1 with about 0.3% to spare. The bank plates
+were scaled by 0.9917 (5.28, 7.54, 10.71, 15.21, 21.58 and 30.57 um; 1.186% at cap high) and RT
+shortened by 0.49% (segments of 572.2 um) to centre the passive crossings.
+
+**vth kicked at each phase edge.** Without a filter capacitor vth dropped by 20 mV at ff when the
+comparator's inputs swapped, because RT's own capacitance is spread along its length. A 1 pF
+filter (22 by 22 um MIM) is back and brings the kick down to a few mV. vth is then within 1% 12
+to 24 us after the bias current is within 2% (ff at 1.62 V and 70 C, tt, slow_cold), within 50 us
+as the plan asks; within 0.1% it takes 70 to 107 us, trailing the bias current's own 0.1% point by
+6 to 11 us.
+
+**The trim search lost its load buffer.** It took the buffer from the sign-off netlist, which holds
+no kit cell once the IP's logic is the project's own; it now copies it from the kit, and reads
+its records through the flip check.
+
+**The forced power-up run could not start from a 1 with the supply at 0 V.** A storage node set to
+1.8 V while the supply starts at 0 V shares its charge and drains into the unpowered n-well, and
+the run repeated the plain one to the ns. The forced run now starts with the supply up, phi and ch
+set to 1 by initial conditions on their wires; the chop latch's inner node reads back 0 V after
+its ``alter``, so the run relies on ch's wire for the chop state.
+
 Bench failures
 --------------
 
@@ -136,20 +242,17 @@ Bench failures
 Open points
 -----------
 
-- With the chop flip-flop clocked on the rising edge of phi (review finding R1, planted as the
-  fault ``chop_rising_edge``), turning chopping off gives a 0.19 ns pulse on ch at the next rising
-  edge (sequence bench at tt on a patched copy, 23 Dec 2026). The trip dip that it makes does not
-  pass the Schmitt trigger ahead of the phase flip-flop, so the clock goes on without a glitch
-  and the fault is not caught by function_typical. The falling-edge flip-flop stays, as the
-  review asks; the planted fault stays in as a listed miss.
-
-- The comparator has a systematic offset: with chopping on, the half-periods at tt are 16.7 and
-  15.6 us (duty 51.6% at the load buffer's output, ``signoff sim clock --corner tt``). The
-  period cancels it, but the duty cycle margin to 55% shrinks at the corners.
+- With the chop flip-flop sampling on the rising edge of phi (review finding R1, planted as the
+  fault ``chop_rising_edge``), the sequence deck at tt on a patched copy counts no glitch, so
+  function_typical does not catch it; the latch deck does (two chop errors at tt), and the fault
+  ``chop_rising_edge_latch`` names that row. The function_typical case stays a listed miss.
 - ``ich`` rises towards vdd while neither ramp runs (a few ns at each phase edge), and its
   charge goes into the new ramp. It moves both halves alike and is inside the trim.
 - With en low the comparator's second-stage node floats for a short time while pbias rises,
   drawing about 4 uA for under a microsecond.
-- The CPU cost per simulated microsecond of the whole top is about ten times the architecture's
-  estimate (about 3 CPU seconds a period): the kit's flip-flops of the latch block make up most
-  of the 1,100 transistors, and ``reltol=1e-5`` doubles the time.
+- The chopping bench's suppression ratio at fast_hot is 0.073 against 0.1 (the period moves
+  -0.25% with chopping on there), the least margin of its rows.
+- The comparator's offset over 60 seeds at tt is 6.1 mV sigma (mean -1.4 mV, comparator deck DC
+  sweep, before the second-stage change, which leaves the first stage as it was); the chopping
+  bench applies 18 mV, about 3 sigma. Six of the 60 seeds read within 0.1 mV, more than chance
+  would give; mismatch was applied at those seeds.
