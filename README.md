@@ -90,7 +90,7 @@ loads a new code within 1.5 periods of its last bit, and the first half-period a
 starts within 2 periods (1.50 and 1.61 in the two sequence decks).
 
 CI wall time: the spec group of the CI run took 2509 s (42 minutes) on 8 cores, over the
-30-minute aim, before the planted faults' reruns (pending ci_time). The clock deck costs about
+30-minute aim; with the planted faults' reruns the whole `.ci/run` took 3504 s (58 minutes) and ended with SIGNOFF FAIL, exit 2, on the rows now listed in `signoff/pending` (pending ci_time). The clock deck costs about
 100 CPU s at tt (14 s a simulated period), against 197 s for the first cut; a sequence deck
 about 15 minutes, the trim search 10 to 13 minutes a corner, the chopping bench 6 to 10.
 
