@@ -43,13 +43,13 @@ alter @c.xdut.xlatch.cw_phiq[ic] = $level
 alter @c.xdut.xlatch.cw_phi[ic] = $level
 alter @c.xdut.cw_phi[ic] = $level
 alter @c.xdut.cw_ch[ic] = $level
+alter @c.xdut.xlatch.xchopm.cw_x[ic] = $level
+alter @c.xdut.xlatch.xchops.cw_x[ic] = $level
 let phi_start = @c.xdut.xlatch.cw_phiq[ic]
 let ch_start = @c.xdut.cw_ch[ic]
 let chop_start = @c.xdut.xlatch.xchops.cw_x[ic]
 print phi_start ch_start chop_start > powerup_forced_start.txt
-alter @c.xdut.xlatch.xchopm.cw_x[ic] = $level
-alter @c.xdut.xlatch.xchops.cw_x[ic] = $level
-tran 0.1u 250u 0 0.1u uic
+tran 0.1u 300u 0 0.1u uic
 rusage time
 wrdata powerup_forced.txt v(clkout) v(vdd) v(xdut.ch) $flips
 .endc

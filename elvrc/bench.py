@@ -466,9 +466,19 @@ POWERUP_WINDOW = 250e-6
 # the deck's supply reaches its final value here; flips are looked for from then on
 SUPPLY_SETTLED = 110e-6
 # the forced run: the start gate clears phi and ch within a few ns of the start; its periods are
-# counted in the last 150 us of 250 us
+# counted in the last 150 us of 300 us
 FORCED_CLEARED = 1e-6
 FORCED_WINDOW = 150e-6
+
+
+def late_periods(wave, vdd, window, prefix):
+    """Prints the whole periods in the last window of a power-up record, and its first edge."""
+    t = wave["time"]
+    rises = measure.crossings(t, wave[OUTPUT], vdd / 2, "rise")
+    late = rises[rises > t[-1] - window]
+    figure(f"{prefix}periods", max(len(late) - 1, 0))
+    if len(rises):
+        figure(f"{prefix}first_edge_us", rises[0] * 1e6)
 
 
 def forced_starts(path):
@@ -491,19 +501,12 @@ def forced_starts(path):
 
 def powerup(folder, vdd):
     wave = read_top(folder / "powerup.txt", [OUTPUT, "v(vdd)"], vdd, start=SUPPLY_SETTLED)
-    t = wave["time"]
-    rises = measure.crossings(t, wave[OUTPUT], vdd / 2, "rise")
-    late = rises[rises > t[-1] - POWERUP_WINDOW]
-    figure("periods", max(len(late) - 1, 0))
-    if len(rises):
-        figure("first_edge_us", rises[0] * 1e6)
+    late_periods(wave, vdd, POWERUP_WINDOW, "")
 
     # the forced run must start from phi and ch high, or it tests nothing; the start gate
     # clears them within the first time step, so the deck prints the initial conditions it set
     starts = forced_starts(folder / "powerup_forced_start.txt")
-    # the chop latch's inner node is forced too, but it reads back 0 V after the alter, so only
-    # phi and ch, whose wires hold the state, are required (design notes)
-    for name in ("phi_start", "ch_start"):
+    for name in ("phi_start", "ch_start", "chop_start"):
         if name not in starts:
             raise measure.MeasureError(f"powerup_forced_start.txt: no {name}")
         if starts[name] < 0.99 * vdd:
@@ -511,12 +514,7 @@ def powerup(folder, vdd):
                 f"powerup_forced_start.txt: {name} is {starts[name]:.4g} V, not at 1")
     wave = read_top(folder / "powerup_forced.txt", [OUTPUT, "v(vdd)", "v(xdut.ch)"], vdd,
                     start=FORCED_CLEARED)
-    t = wave["time"]
-    rises = measure.crossings(t, wave[OUTPUT], vdd / 2, "rise")
-    late = rises[rises > t[-1] - FORCED_WINDOW]
-    figure("forced_periods", max(len(late) - 1, 0))
-    if len(rises):
-        figure("forced_first_edge_us", rises[0] * 1e6)
+    late_periods(wave, vdd, FORCED_WINDOW, "forced_")
 
 
 # the chopping deck's runs, by chopping mode and offset applied

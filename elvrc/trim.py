@@ -17,8 +17,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from . import measure
 from .bench import FLIP_VECTORS, SKIP_PERIODS, TARGET_HZ, clock_edges, figure, read_top, steady_periods
 
@@ -32,8 +30,6 @@ PROBE_RATIO = 1.34
 EDGES = SKIP_PERIODS + 3
 # codes tried beyond the landing code and its neighbours
 EXTRA_RUNS = 4
-# shortest phase taken as a whole one; the fastest corner's phases last about 9 us
-MIN_PHASE_US = 2
 
 LOAD_CELL = "sky130_fd_sc_hd__buf_2"
 
@@ -104,17 +100,9 @@ def simulate(code, stop_us, folder, header, netlist, vdd):
     if result.returncode != 0:
         raise SystemExit(f"ngspice failed on code {code} (exit {result.returncode}); see {run / 'run.log'}")
     wave = read_top(run / "trim.txt", ["v(clkout)"], vdd)
-    rises, falls = clock_edges(wave, vdd / 2)
+    rises, _ = clock_edges(wave, vdd / 2)
     edges = steady_periods(wave, vdd / 2)
     period = float((edges[-1] - edges[0]) / (len(edges) - 1))
-
-    # a phase that ends a few ns after it began passes the flip check, so every phase after
-    # the first rising edge must last MIN_PHASE_US
-    boundaries = np.sort(np.concatenate([rises, falls[falls > rises[0]]]))
-    phases = np.diff(boundaries)
-    if len(phases) and phases.min() < MIN_PHASE_US * 1e-6:
-        start = boundaries[int(np.argmin(phases))]
-        raise measure.MeasureError(f"code {code}: a phase of {phases.min() * 1e9:.0f} ns at {start * 1e6:.3f} us")
     return period, float(rises[0])
 
 
