@@ -26,7 +26,7 @@ asout [dsout dtclk] [sout tclk] todac
 .model todac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n)
 .model counter d_cosim simulation="$ROOT/build/cosim/elvrc_cosim.so"
 
-.tran 0.1u 620u 0 0.1u
+.tran 0.1u 800u 0 0.1u
 .control
 set numdgt=17
 set wr_singlescale

@@ -20,7 +20,7 @@ set flips = ( v(xdut.phi) v(xdut.trip) v(xdut.xramp_a.q5) v(xdut.xramp_a.q4) v(x
 save v(clkout) $flips
 foreach celsius 0 27 70
   option temp=$celsius
-  tran 0.1u 140u 0 0.1u
+  tran 0.1u 165u 0 0.1u
   rusage time
   wrdata temp{$celsius}.txt v(clkout) $flips
   destroy all

@@ -223,12 +223,26 @@ its records through the flip check.
 
 **The forced power-up run could not start from a 1 with the supply at 0 V.** A storage node set to
 1.8 V while the supply starts at 0 V shares its charge and drains into the unpowered n-well, and
-the run repeated the plain one to the ns. The forced run now starts with the supply up, phi and ch
-set to 1 by initial conditions on their wires; the chop latch's inner node reads back 0 V after
-its ``alter``, so the run relies on ch's wire for the chop state.
+the run repeated the plain one to the ns. The forced run now starts with the supply up, and phi,
+ch and both chop latches set to 1 by initial conditions on their wires and storage nodes; the deck
+prints the initial conditions it set, and the measurement fails unless all three read 1.
 
 Bench failures
 --------------
+
+- The power-up deck first printed its initial conditions before it set the chop latches', so the
+  chop latch read 0 V and looked unforced; the print now follows every ``alter``.
+- In the CI run of commit 4c7ab25 three records were too short: at slow_cold the temperature
+  deck's 27 C and 70 C runs start later (first edges 58 and 68 us against 53 us at 0 C) and held
+  two rising edges in 140 us, the forced power-up run held two whole periods in its last 150 us
+  of 250 us, and the count deck's 620 us ended before the counter sent its frame (sout stayed
+  low): its oscillator domain leaves reset and sees tclk alive only a few clock edges after the
+  first, and the 16-period window and the 13-bit frame follow, which the first cut's 800 us held
+  and the shortening of commit f0867cd cut off. The records are now 165, 300 and 800 us, so the
+  count deck takes about 17 CPU minutes, over the 15 minutes aimed at for one run.
+- A sequence deck of 1300 us took about 21 CPU minutes at tt, over the 15 minutes that one run
+  may take in CI; it is split in two decks (sequence and sequence_steps) of about 15 and 13 CPU
+  minutes.
 
 - The first sequence deck switched its trim sources from the skewed write to the later codes at
   299 us with a step in value; ngspice stopped with "timestep too small". The hand-over now
