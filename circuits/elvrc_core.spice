@@ -2,7 +2,7 @@
 
 xchopper_in vdd vss vth_n vth_p ramp_a ramp_b phi ch inp inn elvrc_chopper_in
 xcomparator vdd vss pbias inp inn cmp elvrc_comparator
-xchopper_out vdd vss pbias cmp ch trip elvrc_chopper_out
+xchopper_out vdd vss pbias cmp ch phi trip elvrc_chopper_out
 
 * timing capacitors C0A and C0B
 * plates in two rows, A B B A over B A A B, so both capacitors share one centroid

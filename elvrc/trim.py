@@ -1,8 +1,11 @@
 """Trim search of elvrcclock, the command bench `trim`.
 
 The period is linear in the code, C(code) = C0 + code*Cu, so two codes give the landing code
-for 32.768 kHz; the landing code and its two neighbours are then simulated, and the best of
-them is the trimmed frequency (R6). Every simulation is a deck written here around
+for 32.768 kHz. The landing code is simulated, then the next code towards the target, until two
+adjacent codes tried bracket it (or the end of the range is reached); since the period rises
+with the code, the better of the two is the best code, and its error is the trimmed figure (R6).
+The bracket rests on a period that rises with the code, which the full sweep of design review R6
+is to show (pending sweep_full). Every simulation is a deck written here around
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST, run by ngspice on one thread in a folder of its own, one
 deck at a time. A simulation that fails, or a waveform that cannot be read, ends the bench with
 an error.
@@ -28,7 +31,7 @@ FIRST_STOP_US = 200
 PROBE_RATIO = 1.34
 # rising edges that the figure reads, after those left out
 EDGES = SKIP_PERIODS + 3
-# codes tried beyond the landing code and its neighbours
+# codes tried beyond the landing code, towards the target
 EXTRA_RUNS = 4
 
 LOAD_CELL = "sky130_fd_sc_hd__buf_2"
@@ -143,21 +146,33 @@ def main():
     run_code(low, FIRST_STOP_US)
     run_code(high, record_us(PROBE_RATIO * periods[low]))
     landing = measure.landing_code(low, periods[low], high, periods[high], target)
-    for code in (landing - 1, landing, landing + 1):
-        if 0 <= code <= measure.CODE_MAX and code not in periods:
-            run_code(code, record_us(1.02 * expected(code)))
+    if landing not in periods:
+        run_code(landing, record_us(1.02 * expected(landing)))
 
     def best_code():
         return min(periods, key=lambda code: abs(1 / periods[code] - TARGET_HZ))
 
-    # a best code whose neighbour is untried may hide a better one beyond it
+    def bracketed():
+        """Two adjacent codes tried, the shorter period at or below the target, the other above."""
+        return any(code + 1 in periods and periods[code] <= target < periods[code + 1]
+                   for code in periods)
+
+    # step from the best code towards the target until the target is bracketed or the range ends
     for _ in range(EXTRA_RUNS):
-        best = best_code()
-        untried = [code for code in (best - 1, best + 1)
-                   if 0 <= code <= measure.CODE_MAX and code not in periods]
-        if not untried:
+        if bracketed():
             break
-        run_code(untried[0], record_us(1.02 * expected(untried[0])))
+        best = best_code()
+        code = best + 1 if periods[best] < target else best - 1
+        if not 0 <= code <= measure.CODE_MAX:
+            break
+        if code in periods:
+            raise measure.MeasureError(
+                f"the period does not rise with the code between codes {min(best, code)} and "
+                f"{max(best, code)}")
+        run_code(code, record_us(1.02 * expected(code)))
+    else:
+        if not bracketed():
+            raise measure.MeasureError(f"the target is not bracketed after {EXTRA_RUNS} codes")
     best = best_code()
 
     errors = {code: measure.error_pct(1 / period, TARGET_HZ) for code, period in periods.items()}
