@@ -19,15 +19,20 @@ term moves it by 0.44% with the MOS corner. A 1 pF filter sits on vth (see below
 
 A fit P = A·(C_MIM + X) to the trim search's codes reproduces the neighbour codes to 0.04%; its
 non-RC part X is 213 to 223 fF, about 4% of C0. Against tt, ss with passives low runs at 0.757 of
-the period at code 0 (0.755 at code 63) and slow_cold at 1.271. The ff with passives high figure
-(1.283) is derived from slow_cold and the model's RT ratio, because no ff run oscillated when the
-crossings were run. The pairings span 1.694 (ff with passives high over ss with passives low) and
-1.665 (slow_cold over fast_hot), against a bank range of 1.699 at cap low and 1.708 at cap high;
-that leaves about 0.7% at each end, the 0.6% window included. More margin is not possible with the
-unit at 1.19% and the 4% non-RC share.
+the period at code 0 (0.755 at code 63) and slow_cold at 1.271. Before the ff crossings
+oscillated, the ff with passives high figure (1.283) was derived from slow_cold and the model's RT
+ratio, and the pairings were taken to span 1.694 (ff with passives high over ss with passives low)
+and 1.665 (slow_cold over fast_hot), against a bank range of 1.699 at cap low and 1.708 at cap high,
+about 0.7% at each end. The clock deck at code 32 (``make crossings`` and ``signoff sim clock``,
+commit 7588bb5) gives 24.262 us for ss with passives low, 40.804 us for ff with passives high,
+40.406 us at slow_cold and 24.757 us at fast_hot: spans of 1.682 and 1.632, so the crossings leave
+more margin than the derived figure said. More margin is not possible with the unit at 1.19% and
+the 4% non-RC share.
 
 Landing codes and trim error from the trim bench (two probe codes, 16 and 48, then the landing
-code and its neighbours), schematic, 27 C and 1.8 V at each corner's process and passives:
+code and the next codes towards the target until two adjacent codes bracket it; before commit
+7588bb5 the landing code and both its neighbours), schematic, 27 C and 1.8 V at each corner's
+process and passives:
 
 ==================  ============  ==========  ============================================
 corner              landing code  error       run
@@ -35,15 +40,20 @@ corner              landing code  error       run
 tt                  25            0.395%      ``signoff sim trim --corner tt``, commit b31cb0c
 slow_cold           1             0.085%      same, slow_cold
 fast_hot            63            0.509%      same, fast_hot, commit fa59eab            
-ss, passives low    63            0.055%      ``make crossings``, commit b31cb0c
-ff, passives high   not judged                ``make crossings``: no ff corner oscillated then
+ss, passives low    63            0.349%      ``make crossings``, commit 7588bb5
+ff, passives high   2             0.359%      ``make crossings``, commit 7588bb5
 ==================  ============  ==========  ============================================
 
-The crossings target also ran bias_start (18.4 to 22.2 us at the four crossing corners) and the
-clock deck: slow_cold 40.623 us and ss with passives low 24.396 us, duty 51.1%; at ff at 1.62 V
-and 70 C and at ff with passives high the clock ran at 20 to 25 MHz, the fault of the comparator's
-input swap below. Those two corners and trim at ff with passives high are still to be rerun on
-the final design (pending crossing_runs).
+At ss with passives low the target lies beyond the range: code 63 runs at 32.882 kHz, 0.349% fast,
+inside the 0.6% window. At ff with passives high codes 1 and 2 bracket it (33.021 and 32.650 kHz).
+An earlier run of the crossings (commit b31cb0c) had code 63 at 0.055% at ss with passives low and
+no ff corner oscillating, the fault of the comparator's input swap below.
+
+The crossings target on commit 7588bb5 also ran bias_start (settled within 2% in 18.4 to 22.1 us
+at the four crossing corners) and the clock deck at code 32: slow_cold 40.406 us, duty 50.29%; ff
+at 1.62 V and 70 C 24.703 us, 49.91%; ss with passives low 24.262 us, 50.24%; ff with passives
+high 40.804 us, 50.33%. Its runs took 2,011 CPU s in all (trim 737 s at ff with passives high and
+632 s at ss with passives low), made as four streams side by side, one a corner.
 
 Latch block
 -----------
@@ -98,6 +108,13 @@ gear, ``reltol=1e-5``                  tt 72 s, slow_cold 62 s and 1.62 V 68 s c
                                        power-up deck at tt flipped at 133.771 us
 gear, ``reltol=1e-5``, 200 ns step     1.62 V clean, 89 s (no gain)
 gear, ``reltol=1e-5 trtol=1``          tt 103 s, 1.62 V 109 s clean; power-up clean
+gear, ``reltol=1e-4 trtol=1``, later   flips at every corner on commit 0695b83: tt short
+                                       phases from 46.771 us (the phase latch took its other
+                                       state in one step of 0.53 ns after steps of 11 to 18 ns,
+                                       with set, reset, stop and cmp low), slow_cold at
+                                       93.285 us, fast_hot phi edges with no armed trip, tt at
+                                       1.62 V nine short phases; 107 to 223 CPU s, no saving,
+                                       since the flips add edges
 =====================================  ==========================================================
 
 A flip looks the same in every failing run: the phase latch's two nodes change state in one time
@@ -109,6 +126,15 @@ drives the latch there, so it is taken as a numerical flip. The configuration ke
 the period at tt is 0.2% shorter (32.544 against 32.612 us). At these options the clock deck takes
 about 100 CPU s at tt (14 s a simulated period), against 197 s for the first cut; the
 looser ``reltol=1e-4`` would halve that again, but flipped at 1.62 V and at fast_hot.
+
+Where the time goes: in the clock deck at fast_hot (15,418 time points in 140 us) a quiet 5 us
+holds 50 points at the 100 ns maximum step, and each phase edge about 1,300 to 1,650, spent in
+the comparator's decision, the Schmitt trigger, the two slow inverters of the arming clocks, the
+phase latch, the chopper's switch drive, the trim register's window and the load buffer, with
+steps of 5 to 20 ps while gates switch. About 90% of the points lie within a microsecond of an
+edge, so a deck costs about 15 CPU s a phase edge, and the CI budget is counted in edges. CPU
+seconds also depend on the machine's load: the clock deck at slow_cold took 110 s with two other
+runs beside it and 164 s with six (9,390 and 9,517 time points).
 
 Each record reads the periods its figure needs after start-up. A 400 us clock run at tt with
 ``reltol=1e-4 trtol=1`` gave periods of 32.412, 32.542, 32.505 and 32.502 us, so the first period
@@ -196,6 +222,19 @@ every trip was armed. Fix: the output chopper holds trip low for a few hundred n
 until a 7 by 7 um MIM node charges through an inverter whose current is limited by pbias; clock
 deck at fast_hot 24.762 us, duty 50.05%. Every whole-top record now also fails on a phase shorter
 than 2 us.
+
+**The comparator's output rose again after every phase edge, not only after ch fell.** A probe
+of the clock deck at fast_hot (commit 0695b83, every node saved, 60 us) showed cmp high again
+from 1.5 ns after the trip that moved phi up (ch low, no input swap by the chopper) for 110 ns,
+while the new ramp was still near zero: the input step from vth to the other ramp kicks the first
+stage at every edge. The phase latch ignored it only because its arming stays closed until trip
+and its delayed copy are both low, and it reopened 6 ns after that pulse ended; a pulse that began
+a few ns later would have fired the other phase, as at the ch edge before. Fix (commit 7588bb5):
+the output chopper blanks trip after each edge of phi, from two starved inverters and 7 by 7 um
+MIM nodes, one for each direction; the windows last 650 to 680 ns at fast_hot, where every trip
+is now a single pulse of about 6 ns. The clock deck gave 32.114, 40.406 and 24.757 us and duty
+cycles of 50.34, 50.29 and 50.04% at tt, slow_cold and fast_hot (``signoff sim clock``, commit
+7588bb5's circuits), against 24.762 us and 50.05% at fast_hot before.
 
 **pbias moved between the chopped halves.** With chopping on, the second stage of the comparator
 sits at vdd for the whole of phase B, and its two large sources in triode moved pbias by about

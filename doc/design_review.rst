@@ -62,7 +62,9 @@ Findings R1 to R12
        costs 300k points.
      - About 40 periods of directed cases in CI; every .tran of the whole top has a 100 ns
        maximum step (at 200 ns the kit's flip-flops changed state numerically, design notes);
-       the trim search measures two codes, the landing code and its neighbours.
+       the trim search measures two codes, the landing code and the next code towards
+       the target, until two adjacent codes bracket it (four decks where the target lies
+       inside the range).
      - README: CI wall time and each bench's CPU time. The full sweep is pending
        (sweep_full).
    * - R7
@@ -195,7 +197,7 @@ Findings R13 to R28
      - latch deck (latency_periods), sequence decks (latency_periods).
 
 Second review
-------------
+-------------
 
 .. list-table::
    :header-rows: 1
