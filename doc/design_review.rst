@@ -72,8 +72,8 @@ Findings R1 to R12
      - The trim budget left out the MIM edge term and the poly CD term.
      - C0 as four 25 um plates a capacitor, each bank bit one plate, sides set from the
        typical edge term; RT 0.35 um wide. Spread and landing codes in the design notes.
-     - row trim_accuracy at the three corners; the crossing runs are pending
-       (crossing_runs).
+     - row trim_accuracy at the three corners; ``make crossings`` at the passive crossings
+       (design notes).
    * - R8
      - minor
      - res_generic_po in RT raises the temperature drift.
@@ -124,7 +124,7 @@ Findings R13 to R28
      - serious
      - Trim missed at both passive crossings; RT 0.35 um wide, Cu 1.22% of C0 at cap high.
      - RT 30 segments of 2.5 by 572.2 um (CD term 0.44%); bank unit 1.186% of the ramp node at cap high; RT shortened 0.49% to centre the crossings.
-     - row trim_accuracy at the three corners; ``make crossings`` (design notes). Trim at ff with passives high is not judged yet (pending crossing_runs).
+     - row trim_accuracy at the three corners; ``make crossings`` on commit 7588bb5 (design notes): ss with passives low code 63 at 0.349%, ff with passives high code 2 at 0.359%.
    * - R15
      - serious
      - No row showed that chopping works.
@@ -163,7 +163,7 @@ Findings R13 to R28
    * - R22
      - minor
      - The spread margin was misstated.
-     - Margin stated from runs (about 0.7% at each end at the crossings).
+     - Margin stated from runs: the crossings span 1.682 of the period against a bank range of about 1.70 (design notes).
      - design notes, timing capacitance and trim codes.
    * - R23
      - minor
@@ -222,8 +222,8 @@ Second review
        cap high, ss with low): ratio 1.82 against a range of 1.74.
      - RT 2.5 um wide, bank unit 1.186% of the ramp node at cap high, RT centred between
        the crossings (R14).
-     - ``make crossings``: ss with passives low lands on code 63 at 0.055%. ff with passives
-       high is not judged yet (pending crossing_runs).
+     - ``make crossings`` on commit 7588bb5: ss with passives low lands on code 63 at
+       0.349%, ff with passives high on code 2 at 0.359%.
    * - 3
      - Every row can pass with chopping inoperative, since no bench applies a known offset.
      - ``benches/chopping.sp`` (R15, R21, R24).
