@@ -37,15 +37,20 @@ process and passives:
 ==================  ============  ==========  ============================================
 corner              landing code  error       run
 ==================  ============  ==========  ============================================
-tt                  25            0.395%      ``signoff sim trim --corner tt``, commit b31cb0c
-slow_cold           1             0.085%      same, slow_cold
-fast_hot            63            0.509%      same, fast_hot, commit fa59eab            
+tt                  26            0.068%      CI run of commit 8507658
+slow_cold           1             0.487%      same
+fast_hot            63            0.525%      same
 ss, passives low    63            0.349%      ``make crossings``, commit 7588bb5
 ff, passives high   2             0.359%      ``make crossings``, commit 7588bb5
 ==================  ============  ==========  ============================================
 
-At ss with passives low the target lies beyond the range: code 63 runs at 32.882 kHz, 0.349% fast,
-inside the 0.6% window. At ff with passives high codes 1 and 2 bracket it (33.021 and 32.650 kHz).
+At slow_cold codes 1 and 2 bracket the target (32.928 and 32.559 kHz), at tt codes 26 and 27
+(32.790 and 32.509 kHz); at fast_hot code 63 runs at 32.940 kHz, so the target lies just beyond
+the range there. An earlier search on the circuits of commits b31cb0c and fa59eab had code 25
+at 0.395% at tt, code 1 at 0.085% at slow_cold and code 63 at 0.509% at fast_hot. At ss with
+passives low the target lies beyond the range as well: code 63 runs at 32.882 kHz, 0.349% fast,
+inside the 0.6% window. With a step of 0.95% a bracketed target is met within about half a step
+(0.48%); the fast end of the range leaves the least margin, 0.075% at fast_hot. At ff with passives high codes 1 and 2 bracket it (33.021 and 32.650 kHz).
 An earlier run of the crossings (commit b31cb0c) had code 63 at 0.055% at ss with passives low and
 no ff corner oscillating, the fault of the comparator's input swap below.
 
@@ -79,10 +84,10 @@ Duty cycle under mismatch
 
 The comparator's input pair is six 0.55/2 um lvt units a side and its first-stage loads 0.42/8 um,
 so that its offset moves the edge inside the period by little (input capacitance 23.9 fF at the
-trip point, comparator deck). Over the 30 mismatch seeds at tt (CI run of commit 4c7ab25) the
-duty cycle has a mean of 50.24% and a sigma of 0.72% (48.7 to 51.8%), so its 3-sigma spans 48.1 to
+trip point, comparator deck). Over the 30 mismatch seeds at tt (CI run of commit 8507658) the
+duty cycle has a mean of 50.23% and a sigma of 0.72% (48.7 to 51.8%), so its 3-sigma spans 48.1 to
 52.4%, inside 45 to 55% with the systematic part included; the period's sigma over its mean is
-0.79%.
+0.79% (0.79% and a duty mean of 50.24% in the CI run of commit 4c7ab25, before the blanking).
 
 Simulator options
 -----------------
@@ -140,6 +145,29 @@ Each record reads the periods its figure needs after start-up. A 400 us clock ru
 ``reltol=1e-4 trtol=1`` gave periods of 32.412, 32.542, 32.505 and 32.502 us, so the first period
 is 0.28% short and the third within 0.01% of the final value; the trim search reads the third
 period, the clock, current and mismatch decks the second.
+
+CI time
+-------
+
+The issue asks for the whole ``.ci/run`` within 30 minutes on 8 cores, about 200 CPU minutes. It
+is not met. Attempts, each with its CI run or trial:
+
+1. Hand-written gates in place of the kit's cells, cshunt dropped: the clock deck at tt went from
+   197 to about 100 CPU s, and the CI run of commit 4c7ab25 took 3504 s (58 minutes), with three
+   records too short (bench failures below).
+2. ``reltol=1e-4 trtol=1`` on commit 0695b83 (table above): flips at every corner and no saving.
+3. A trim search of four decks instead of five, and trip blanked after every phase edge, which
+   removed the comparator's repeated trip pulses after each edge (about 2% fewer time points in
+   the clock deck at fast_hot): the CI run of commit 8507658 took 3710 s (62 minutes), 2687 s
+   for the rows and 1008 s for the faults' reruns, 341 and 49 CPU minutes. The records lengthened
+   in commit 0695b83 (temperature 165 us, forced power-up 300 us, count 800 us) cost more than the
+   trim search saved.
+
+Since about 90% of a deck's time points lie within a microsecond of a phase edge, the CPU time
+follows the number of edges simulated: at about 15 CPU s an edge (the clock deck at fast_hot),
+the rows' 341 CPU minutes stand for some 1,400 edges. Halving it needs either fewer edges per figure (a deck that stops when its
+figure's edges are recorded, rather than at the slowest corner's time) or cheaper edges (logic
+whose storage holds at looser tolerances). Neither is built; pending ci_time.
 
 Failures and fixes
 ------------------
@@ -277,8 +305,10 @@ Bench failures
   of 250 us, and the count deck's 620 us ended before the counter sent its frame (sout stayed
   low): its oscillator domain leaves reset and sees tclk alive only a few clock edges after the
   first, and the 16-period window and the 13-bit frame follow, which the first cut's 800 us held
-  and the shortening of commit f0867cd cut off. The records are now 165, 300 and 800 us, so the
-  count deck takes about 17 CPU minutes, over the 15 minutes aimed at for one run.
+  and the shortening of commit f0867cd cut off. The records are now 165, 300 and 800 us; in the
+  CI run of commit 8507658 all three rows were met (temperature drift 2.17% at slow_cold, three
+  forced periods, a count 0.57 off), and the count deck took 18 CPU minutes, over the 15 minutes
+  aimed at for one run.
 - A sequence deck of 1300 us took about 21 CPU minutes at tt, over the 15 minutes that one run
   may take in CI; it is split in two decks (sequence and sequence_steps) of about 15 and 13 CPU
   minutes.
@@ -303,8 +333,17 @@ Open points
   charge goes into the new ramp. It moves both halves alike and is inside the trim.
 - With en low the comparator's second-stage node floats for a short time while pbias rises,
   drawing about 4 uA for under a microsecond.
-- The chopping bench's suppression ratio at fast_hot is 0.073 against 0.1 (the period moves
-  -0.25% with chopping on there), the least margin of its rows.
+- The chopping bench's suppression ratio at fast_hot is 0.081 against 0.1 (the period moves
+  -0.28% with chopping on there, CI run of commit 8507658), the least margin of its rows.
+- The supply current at tt rose from 0.98 uA (CI run of commit 4c7ab25) to 1.09 uA (CI run of
+  commit 8507658), under the 1.5 uA limit. The blanking windows now open at every phase edge
+  instead of once every second period, and each window's NOR gate sees its MIM node rise slowly
+  through the switching point; how much of the 0.11 uA each accounts for has not been measured
+  apart. A Schmitt input on the two blanking gates would cut such crowbar current.
+- The forced power-up run at tt and slow_cold gives three periods in its last 150 us against a
+  minimum of three (CI run of commit 8507658), no margin: at slow_cold the first edge comes at
+  52 us and the period is 40 us.
+- Trim at fast_hot lands on the last code at 0.525%, 0.075% inside the window.
 - The comparator's offset over 60 seeds at tt is 6.1 mV sigma (mean -1.4 mV, comparator deck DC
   sweep, before the second-stage change, which leaves the first stage as it was); the chopping
   bench applies 18 mV, about 3 sigma. Six of the 60 seeds read within 0.1 mV, more than chance

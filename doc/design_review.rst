@@ -154,7 +154,9 @@ Findings R13 to R28
      - serious
      - Junction areas alone may not let the tolerances relax; the plan checked only tt.
      - Trials at tt, slow_cold, fast_hot and 1.62 V recorded; the loosest clean options kept.
-     - design notes, simulator options; the flip check of every whole-top bench.
+     - design notes, simulator options and CI time; the flip check of every whole-top bench.
+       The CI budget is not met: 62 minutes and 390 CPU minutes in the CI run of commit
+       8507658 (pending ci_time).
    * - R21
      - serious
      - An offset made by ``alter`` on a device cannot reach the extracted core.

@@ -2,7 +2,8 @@
 
 Every deck and the trim search's decks end their analyses with `rusage time`, which prints
 "Total analysis time (seconds) = N" into the run's log. This sums those lines per bench and
-corner folder under the run's output folder and prints a table. A log without the line is
+corner folder under the run's output folder and prints a table; a planted fault's reruns are
+listed apart, under the bench's name and the fault's. A log without the line is
 listed as unread, not as zero.
 """
 import re
@@ -28,7 +29,11 @@ def main(argv):
         index = parts.index("spec")
         if len(parts) < index + 4:
             continue
-        key = (parts[index + 1], parts[index + 2])
+        bench = parts[index + 1]
+        # a planted fault's rerun lies under faults/NAME/run/spec/...; it is kept apart
+        if "faults" in parts[:index]:
+            bench = f"{bench} (fault {parts[parts.index('faults') + 1]})"
+        key = (bench, parts[index + 2])
         if not times:
             unread.append(str(log))
             continue

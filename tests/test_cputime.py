@@ -1,0 +1,24 @@
+"""The CPU table of a sign-off run keeps a planted fault's reruns apart from the bench's own."""
+from elvrc import cputime
+
+
+def write_log(path, seconds):
+    path.parent.mkdir(parents=True)
+    path.write_text(f"No. of Data Rows : 10\nTotal analysis time (seconds) = {seconds}\n")
+
+
+def test_fault_reruns_are_listed_apart(tmp_path, capsys):
+    write_log(tmp_path / "spec" / "clock" / "tt" / "run.log", 10)
+    write_log(tmp_path / "faults" / "slip" / "run" / "spec" / "clock" / "tt" / "run.log", 5)
+    cputime.main(["cputime", str(tmp_path)])
+    out = capsys.readouterr().out
+    assert "| clock | tt | 10 |" in out
+    assert "| clock (fault slip) | tt | 5 |" in out
+
+
+def test_a_log_without_the_time_is_listed_as_unread(tmp_path, capsys):
+    write_log(tmp_path / "spec" / "clock" / "tt" / "run.log", 10)
+    (tmp_path / "spec" / "clock" / "fast_hot").mkdir()
+    (tmp_path / "spec" / "clock" / "fast_hot" / "run.log").write_text("ngspice stopped\n")
+    cputime.main(["cputime", str(tmp_path)])
+    assert "unread:" in capsys.readouterr().out

@@ -50,7 +50,7 @@ Every block is on transistors; nothing is drawn yet.
 | IR and IC mirrors, RT, vth filter | `circuits/elvrc_threshold.spice` |
 | logic gates and latches of the IP | `circuits/elvrc_gates.spice` |
 | steering, reset, six-bit bank, code latches (two instances) | `circuits/elvrc_ramp.spice` |
-| C0A and C0B, choppers and comparator, core ports `vth_n vth_p` joined in the top | `circuits/elvrc_core.spice`, `elvrc_comparator.spice`, `elvrc_chopper_in.spice`, `elvrc_chopper_out.spice` |
+| C0A and C0B, choppers and comparator, trip blanked after each phase edge, core ports `vth_n vth_p` joined in the top | `circuits/elvrc_core.spice`, `elvrc_comparator.spice`, `elvrc_chopper_in.spice`, `elvrc_chopper_out.spice` |
 | phase latch with armed set and reset, Schmitt trigger, chop flip-flop, trim register, start gate, driver | `circuits/elvrc_latch.spice` |
 | test counter and its d_cosim wrapper | `rtl/elvrc_counter.sv`, `rtl/elvrc_cosim.v` |
 | benches (plain ngspice decks) | `benches/*.sp`, shared load `benches/dut.spice` |
@@ -59,40 +59,72 @@ Every block is on transistors; nothing is drawn yet.
 ## Results
 
 Figures of the schematic (no layout yet). Unless another run is named, each comes from the
-sign-off run that `.ci/run` started on a clean clone of commit 4c7ab25 on 24 Dec 2026 ("CI
+sign-off run that `.ci/run` started on a clean clone of commit 8507658 on 24 Dec 2026 ("CI
 run"); corners are those of the locked limits (tt; slow_cold = ss, 1.62 V, 0 C, res and cap
 high; fast_hot = ff, 1.98 V, 70 C, res and cap low). Simulator options `method=gear reltol=1e-5
 trtol=1`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| trim_accuracy (best code) | at most 0.6% | 0.395% (code 25) | 0.085% (code 1) | 0.509% (code 63) | `signoff sim trim`: tt and slow_cold commit b31cb0c, fast_hot commit fa59eab |
-| temperature_drift, 0 to 70 C | at most 2.5% | 2.15% | not measured (record too short, pending) | 2.16% | CI run |
-| supply_drift, 1.62 to 1.98 V | at most 0.5% | 0.025% | 0.011% | 0.115% | CI run |
+| trim_accuracy (best code) | at most 0.6% | 0.068% (code 26) | 0.487% (code 1) | 0.525% (code 63) | CI run |
+| temperature_drift, 0 to 70 C | at most 2.5% | 2.17% | 2.17% | 2.16% | CI run |
+| temperature_drift_stretch | at most 1.5% (stretch) | 2.17%, missed | 2.17%, missed | 2.16%, missed | CI run |
+| supply_drift, 1.62 to 1.98 V | at most 0.5% | 0.023% | 0.013% | 0.114% | CI run |
 | mismatch_sigma, 30 seeds | at most 1.5% | 0.79% | | | CI run |
-| supply_current | at most 1.5 uA | 0.98 uA | | | CI run |
+| supply_current | at most 1.5 uA | 1.09 uA | | | CI run |
 | settling | at most 1 ms | 0.046 ms | 0.052 ms | 0.037 ms | CI run |
-| function_corners, duty cycle | 45 to 55% | 50.36% | 50.30% | 50.05% | CI run |
+| bias_startup | at most 200 us | 20.2 us | 22.1 us | 18.3 us | CI run |
+| bias_stability, loop gain | at most 0.8 | 0.43 | 0.44 | 0.42 | CI run |
+| function_corners, duty cycle | 45 to 55% | 50.34% | 50.29% | 50.04% | CI run |
 | function_typical, glitches (trim and chopping changes) | 0 | 0 (47 half-periods) | | | CI run |
 | function_steps (own row), glitches (trim steps) | 0 | 0 (43 half-periods) | | | CI run |
-| chopping_suppression (own row) | at most 0.1 | 0.0020 | 0.0031 | 0.081 | CI run |
+| test_count | at most 2 counts | 0.57 (514 against 513.43) | | | CI run |
+| chopping_suppression (own row) | at most 0.1 | 0.0022 | 0.0030 | 0.081 | CI run |
 | chopping_offset (own row), 18 mV applied | at most 20% | 3.5% | 2.5% | 6.0% | CI run |
 | latch_function (own row), errors | 0 | 0 | 0 | 0 | CI run |
 | headroom (own row) | at least 50 mV | | 64 mV | | CI run |
 | powerup_en_high (own row) | at least 4 periods | 6 | 5 | 9 | CI run |
-| powerup_forced (own row) | at least 3 periods | 4 | 2, missed (pending) | 5 | CI run |
-| test_count | at most 2 counts | not measured (pending) | | | CI run |
+| powerup_forced (own row) | at least 3 periods | 3 | 3 | 5 | CI run |
 | model_agreement, logic_bench, logic_reset, flow_* | | not built yet | | | pending |
 
-Frequency at code 32 (clock bench, CI run): 31.1 kHz at tt, 24.7 kHz at slow_cold and 40.4 kHz at
-fast_hot. Duty cycle over the 30 mismatch seeds at tt (CI run): mean 50.24%, sigma 0.72%, 48.7 to 51.8%, so its 3-sigma spans 48.1 to 52.4%. The trim register
-loads a new code within 1.5 periods of its last bit, and the first half-period at the new code
-starts within 2 periods (1.50 and 1.61 in the two sequence decks).
+Frequency at code 32 (clock bench, CI run): 31.14 kHz at tt, 24.75 kHz at slow_cold and 40.39 kHz
+at fast_hot. At the passive crossings (`make crossings`, commit 7588bb5) trim lands on code 63 at
+0.349% with ss and passives low and on code 2 at 0.359% with ff and passives high (design notes).
+Duty cycle over the 30 mismatch seeds at tt (CI run): mean 50.23%, sigma 0.72%, 48.7 to 51.8%, so
+its 3-sigma spans 48.1 to 52.4%. The trim register loads a new code within 1.5 periods of its last
+bit, and the first half-period at the new code starts within 2 periods (1.50 and 1.61 in the two
+sequence decks, 1.21 in the latch deck).
 
-CI wall time: the spec group of the CI run took 2509 s (42 minutes) on 8 cores, over the
-30-minute aim; with the planted faults' reruns the whole `.ci/run` took 3504 s (58 minutes) and ended with SIGNOFF FAIL, exit 2, on the rows now listed in `signoff/pending` (pending ci_time). The clock deck costs about
-100 CPU s at tt (14 s a simulated period), against 197 s for the first cut; a sequence deck
-about 15 minutes, the trim search 10 to 13 minutes a corner, the chopping bench 6 to 10.
+CI wall time: the whole `.ci/run` of commit 8507658 took 3710 s (62 minutes) on 8 cores and
+ended with SIGNOFF OPEN, exit 0: every item that failed is in `signoff/pending` (the model, logic
+and flow rows not built yet, and the listed miss chop_rising_edge). Its spec group took 2687 s and
+the planted faults' reruns 1008 s. That is twice the 30-minute aim (pending ci_time). The runs
+took 341 CPU minutes for the rows and 49 for the faults, against the 200 aimed at; six runs took
+over 15 CPU minutes each. CPU seconds of each bench run in that CI run (ngspice's total analysis
+time, `python3 -m elvrc.cputime`; a deck's CPU seconds grow with the machine's load, by up to
+about 1.7 times between the runs of the design notes and this one):
+
+| Bench | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| clock | 138 | 117 | 203 |
+| current | 157 | | |
+| settle | 367 | 277 | 479 |
+| temperature | 1094 | 848 | 1478 |
+| supply | 324 | 279 | 454 |
+| mismatch (30 seeds, 128 to 192 s each) | 4763 | | |
+| trim | 724 | 652 | 678 |
+| headroom | | 100 | |
+| bias_start | 3 | 3 | 3 |
+| bias_loop | 0 | 0 | 0 |
+| latch | 157 | 147 | 164 |
+| powerup | 683 | 540 | 998 |
+| chopping | 475 | 400 | 650 |
+| sequence | 1066 | | |
+| sequence_steps | 975 | | |
+| count | 1088 | | |
+| chopping, fault chop_enable_inverted | 483 | 439 | 552 |
+| latch, fault chop_rising_edge_latch | 171 | 161 | 193 |
+| sequence, fault chop_rising_edge | 933 | | |
 
 ## Commands
 
