@@ -132,14 +132,16 @@ the period at tt is 0.2% shorter (32.544 against 32.612 us). At these options th
 about 100 CPU s at tt (14 s a simulated period), against 197 s for the first cut; the
 looser ``reltol=1e-4`` would halve that again, but flipped at 1.62 V and at fast_hot.
 
-Where the time goes: in the clock deck at fast_hot (15,418 time points in 140 us) a quiet 5 us
-holds 50 points at the 100 ns maximum step, and each phase edge about 1,300 to 1,650, spent in
-the comparator's decision, the Schmitt trigger, the two slow inverters of the arming clocks, the
-phase latch, the chopper's switch drive, the trim register's window and the load buffer, with
-steps of 5 to 20 ps while gates switch. About 90% of the points lie within a microsecond of an
-edge, so a deck costs about 15 CPU s a phase edge, and the CI budget is counted in edges. CPU
-seconds also depend on the machine's load: the clock deck at slow_cold took 110 s with two other
-runs beside it and 164 s with six (9,390 and 9,517 time points).
+Where the time goes: in the clock deck at fast_hot (15,418 time points in 140 us, commit 0695b83)
+a quiet 5 us holds 50 points at the 100 ns maximum step, and a 5 us span with a phase edge 1,200
+to 1,700. A probe of the same deck with every node saved puts about 1,650 points on each phase
+edge, spent in the comparator's decision, the Schmitt trigger, the two slow inverters of the
+arming clocks, the phase latch, the chopper's switch drive, the trim register's window and the
+load buffer, with steps of 5 to 20 ps while gates switch. About 90% of the points lie within a
+microsecond of an edge, so the deck costs about 15 CPU s a phase edge, and the CI budget is
+counted in edges. CPU seconds also depend on the machine's load: the clock deck at slow_cold took
+110 s in one run and 164 s in another made with five other simulations beside it, for 9,390 and
+9,517 time points.
 
 Each record reads the periods its figure needs after start-up. A 400 us clock run at tt with
 ``reltol=1e-4 trtol=1`` gave periods of 32.412, 32.542, 32.505 and 32.502 us, so the first period
@@ -160,8 +162,8 @@ is not met. Attempts, each with its CI run or trial:
    removed the comparator's repeated trip pulses after each edge (about 2% fewer time points in
    the clock deck at fast_hot): the CI run of commit 8507658 took 3710 s (62 minutes), 2687 s
    for the rows and 1008 s for the faults' reruns, 341 and 49 CPU minutes. The records lengthened
-   in commit 0695b83 (temperature 165 us, forced power-up 300 us, count 800 us) cost more than the
-   trim search saved.
+   in commit 0695b83 (temperature 140 to 165 us, forced power-up 250 to 300 us, count 620 to
+   800 us) added more simulated time than the trim search's fifth deck had cost.
 
 Since about 90% of a deck's time points lie within a microsecond of a phase edge, the CPU time
 follows the number of edges simulated: at about 15 CPU s an edge (the clock deck at fast_hot),
@@ -260,7 +262,8 @@ and its delayed copy are both low, and it reopened 6 ns after that pulse ended; 
 a few ns later would have fired the other phase, as at the ch edge before. Fix (commit 7588bb5):
 the output chopper blanks trip after each edge of phi, from two starved inverters and 7 by 7 um
 MIM nodes, one for each direction; the windows last 650 to 680 ns at fast_hot, where every trip
-is now a single pulse of about 6 ns. The clock deck gave 32.114, 40.406 and 24.757 us and duty
+after start-up is now a single pulse of about 6 ns (a probe of 65 us; before go rises, trip is
+high for 254 ns at 1.3 us, while the start gate holds the latch). The clock deck gave 32.114, 40.406 and 24.757 us and duty
 cycles of 50.34, 50.29 and 50.04% at tt, slow_cold and fast_hot (``signoff sim clock``, commit
 7588bb5's circuits), against 24.762 us and 50.05% at fast_hot before.
 

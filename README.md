@@ -101,8 +101,8 @@ and flow rows not built yet, and the listed miss chop_rising_edge). Its spec gro
 the planted faults' reruns 1008 s. That is twice the 30-minute aim (pending ci_time). The runs
 took 341 CPU minutes for the rows and 49 for the faults, against the 200 aimed at; six runs took
 over 15 CPU minutes each. CPU seconds of each bench run in that CI run (ngspice's total analysis
-time, `python3 -m elvrc.cputime`; a deck's CPU seconds grow with the machine's load, by up to
-about 1.7 times between the runs of the design notes and this one):
+time, `python3 -m elvrc.cputime`; a deck's CPU seconds grow with the machine's load, about 1.5
+times between two runs of the clock deck at slow_cold in the design notes):
 
 | Bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
