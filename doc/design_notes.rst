@@ -164,6 +164,7 @@ is not met. Attempts, each with its CI run or trial:
    for the rows and 1008 s for the faults' reruns, 341 and 49 CPU minutes. The records lengthened
    in commit 0695b83 (temperature 140 to 165 us, forced power-up 250 to 300 us, count 620 to
    800 us) added more simulated time than the trim search's fifth deck had cost.
+   The CI run of commit 5cbd9ac, after the review mends, took 3733 s with the same figures.
 
 Since about 90% of a deck's time points lie within a microsecond of a phase edge, the CPU time
 follows the number of edges simulated: at about 15 CPU s an edge (the clock deck at fast_hot),

@@ -59,9 +59,10 @@ Every block is on transistors; nothing is drawn yet.
 ## Results
 
 Figures of the schematic (no layout yet). Unless another run is named, each comes from the
-sign-off run that `.ci/run` started on a clean clone of commit 8507658 on 24 Dec 2026 ("CI
-run"); corners are those of the locked limits (tt; slow_cold = ss, 1.62 V, 0 C, res and cap
-high; fast_hot = ff, 1.98 V, 70 C, res and cap low). Simulator options `method=gear reltol=1e-5
+sign-off run that `.ci/run` started on a clean clone of commit 5cbd9ac on 24 Dec 2026 ("CI
+run"; the CI run of commit 8507658, before the review mends, gave the same figures); corners
+are those of the locked limits (tt; slow_cold = ss, 1.62 V, 0 C, res and cap high; fast_hot =
+ff, 1.98 V, 70 C, res and cap low). Simulator options `method=gear reltol=1e-5
 trtol=1`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Run |
@@ -95,36 +96,37 @@ its 3-sigma spans 48.1 to 52.4%. The trim register loads a new code within 1.5 p
 bit, and the first half-period at the new code starts within 2 periods (1.50 and 1.61 in the two
 sequence decks, 1.21 in the latch deck).
 
-CI wall time: the whole `.ci/run` of commit 8507658 took 3710 s (62 minutes) on 8 cores and
+CI wall time: the whole `.ci/run` of commit 5cbd9ac took 3733 s (62 minutes) on 8 cores and
 ended with SIGNOFF OPEN, exit 0: every item that failed is in `signoff/pending` (the model, logic
-and flow rows not built yet, and the listed miss chop_rising_edge). Its spec group took 2687 s and
-the planted faults' reruns 1008 s. That is twice the 30-minute aim (pending ci_time). The runs
-took 341 CPU minutes for the rows and 49 for the faults, against the 200 aimed at; six runs took
-over 15 CPU minutes each. CPU seconds of each bench run in that CI run (ngspice's total analysis
+and flow rows not built yet, and the listed miss chop_rising_edge). Its spec group took 2705 s and
+the planted faults' reruns 1008 s. That is twice the 30-minute aim (pending ci_time; the CI run
+of commit 8507658 took 3710 s). The runs took 351 CPU minutes for the rows and 48 for the
+faults, against the 200 aimed at; five runs for the rows and one fault's rerun took over 15 CPU
+minutes each. CPU seconds of each bench run in that CI run (ngspice's total analysis
 time, `python3 -m elvrc.cputime`; a deck's CPU seconds grow with the machine's load, about 1.5
 times between two runs of the clock deck at slow_cold in the design notes):
 
 | Bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| clock | 138 | 117 | 203 |
-| current | 157 | | |
-| settle | 367 | 277 | 479 |
-| temperature | 1094 | 848 | 1478 |
-| supply | 324 | 279 | 454 |
-| mismatch (30 seeds, 128 to 192 s each) | 4763 | | |
-| trim | 724 | 652 | 678 |
-| headroom | | 100 | |
-| bias_start | 3 | 3 | 3 |
+| clock | 115 | 106 | 230 |
+| current | 162 |  |  |
+| settle | 354 | 254 | 512 |
+| temperature | 1324 | 1072 | 1751 |
+| supply | 369 | 324 | 458 |
+| mismatch (30 seeds, 117 to 208 s each) | 4575 |  |  |
+| trim | 785 | 799 | 763 |
+| headroom |  | 103 |  |
+| bias_start | 2 | 2 | 3 |
 | bias_loop | 0 | 0 | 0 |
-| latch | 157 | 147 | 164 |
-| powerup | 683 | 540 | 998 |
-| chopping | 475 | 400 | 650 |
-| sequence | 1066 | | |
-| sequence_steps | 975 | | |
-| count | 1088 | | |
-| chopping, fault chop_enable_inverted | 483 | 439 | 552 |
-| latch, fault chop_rising_edge_latch | 171 | 161 | 193 |
-| sequence, fault chop_rising_edge | 933 | | |
+| latch | 184 | 147 | 147 |
+| powerup | 776 | 561 | 877 |
+| chopping | 443 | 383 | 581 |
+| sequence | 1061 |  |  |
+| sequence_steps | 834 |  |  |
+| count | 1000 |  |  |
+| chopping, fault chop_enable_inverted | 443 | 377 | 597 |
+| latch, fault chop_rising_edge_latch | 162 | 151 | 150 |
+| sequence, fault chop_rising_edge | 1002 |  |  |
 
 ## Commands
 
