@@ -1,6 +1,6 @@
 elvrc_core: decision delay of the comparator core in both chopper states
-* phi and ch low with ramp A running, then both high with ramp B running; each ramp crosses vth
-* about 16 us after it starts at the slope of code 32
+* ramp A runs with phi and ch low, and ramp B with both high after the phase edge at 18 us.
+* Each starts from 0 V at the slope of code 32 and crosses vth about 16 us later.
 .include ../circuits/elvrc_gates.spice
 
 .param level = 0.45
