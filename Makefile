@@ -5,9 +5,18 @@ SHELL := /bin/bash
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-all: cosim
+# the klayout Python module draws the core
+PYTHON_EXE ?= python3
+
+all: cosim layout
 
 cosim: build/cosim/elvrc_cosim.so
+
+layout: build/layout/elvrc_core.gds
+
+build/layout/elvrc_core.gds: layout/elvrc_core.py
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/elvrc_core.py $@
 
 # ngspice exits with 0 even when Verilator fails, so the old library is
 # removed first and the new one checked for afterwards.
@@ -18,11 +27,11 @@ build/cosim/elvrc_cosim.so: rtl/elvrc_cosim.v rtl/elvrc_counter.sv
 	test -f $@
 
 # the oscillator at typical: prints its frequency and supply current
-sim: cosim
+sim: cosim layout
 	signoff sim signoff/elvrcclock.toml current --corner tt
 
 # the tests: pytest, then signoff run on every configuration; signoff exits 1 on SIGNOFF FAIL
-test: cosim
+test: cosim layout
 	python3 -m pytest -q tests
 	mkdir -p build
 	set -e; for config in $(CONFIGS); do \
@@ -39,7 +48,7 @@ TRIM_CROSSINGS := ss_passives_low ff_passives_high
 
 # every run keeps its own folder under build/crossings, and every result is printed, a failed
 # run with the lines that say why
-crossings:
+crossings: cosim layout
 	mkdir -p build/crossings
 	status=0; \
 	run() { \
@@ -57,4 +66,4 @@ crossings:
 clean:
 	rm -rf build
 
-.PHONY: all cosim sim test crossings clean
+.PHONY: all cosim layout sim test crossings clean

@@ -6,21 +6,12 @@ xchopper_out vdd vss pbias cmp ch phi trip elvrc_chopper_out
 
 * timing capacitors C0A and C0B
 * plates in two rows, A B B A over B A A B, so both capacitors share one centroid
-xc0a1 ramp_a vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xc0b1 ramp_b vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xc0b2 ramp_b vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xc0a2 ramp_a vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xc0b3 ramp_b vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xc0a3 ramp_a vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xc0a4 ramp_a vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xc0b4 ramp_b vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-
-* wire loads
-cw_ramp_a ramp_a vss 20f
-cw_ramp_b ramp_b vss 20f
-cw_vth_n vth_n vss 5f
-cw_vth_p vth_p vss 5f
-cw_inp inp vss 2f
-cw_inn inn vss 2f
-cw_cmp cmp vss 2f
+xc0a1 ramp_a vss sky130_fd_pr__cap_mim_m3_1 w=24.34 l=24.34
+xc0b1 ramp_b vss sky130_fd_pr__cap_mim_m3_1 w=24.34 l=24.34
+xc0b2 ramp_b vss sky130_fd_pr__cap_mim_m3_1 w=24.34 l=24.34
+xc0a2 ramp_a vss sky130_fd_pr__cap_mim_m3_1 w=24.34 l=24.34
+xc0b3 ramp_b vss sky130_fd_pr__cap_mim_m3_1 w=24.34 l=24.34
+xc0a3 ramp_a vss sky130_fd_pr__cap_mim_m3_1 w=24.34 l=24.34
+xc0a4 ramp_a vss sky130_fd_pr__cap_mim_m3_1 w=24.34 l=24.34
+xc0b4 ramp_b vss sky130_fd_pr__cap_mim_m3_1 w=24.34 l=24.34
 .ends
