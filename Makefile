@@ -30,14 +30,16 @@ build/cosim/elvrc_cosim.so: rtl/elvrc_cosim.v rtl/elvrc_counter.sv
 sim: cosim layout
 	signoff sim signoff/elvrcclock.toml current --corner tt
 
-# the tests: pytest, then signoff run on every configuration; signoff exits 1 on SIGNOFF FAIL
+# the tests: pytest, then signoff run on every configuration, each run to its end; signoff exits
+# 1 on SIGNOFF FAIL
 test: cosim layout
 	python3 -m pytest -q tests
 	mkdir -p build
-	set -e; for config in $(CONFIGS); do \
-	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
-	done
-	python3 -m elvrc.cputime build/signoff/elvrcclock
+	status=0; for config in $(CONFIGS); do \
+	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log || status=1; \
+	done; \
+	python3 -m elvrc.cputime build/signoff/elvrcclock || status=1; \
+	exit $$status
 
 # each block's shortest bench once at the crossings of process, supply, temperature and the
 # passives, outside CI; the corners beyond the locked three are added by a configuration of

@@ -17,11 +17,12 @@ vt0 t0_in 0 0
 set numdgt=17
 set wr_singlescale
 set wr_vecnames
-* bias core, threshold mirrors, and the comparator's tail, input pair and loads; its second
-* stage slews between the rails and is saturated only while it switches, so it is not listed
-set nmos = ( xdut.xbias.x1.xm1 xdut.xbias.x1.xm2a xdut.xbias.x1.xm2b xdut.xbias.x1.xm2c xdut.xbias.x1.xm2d xdut.xcore.xcomparator.xload1 xdut.xcore.xcomparator.xload2 )
-set pmos = ( xdut.xbias.x1.xm3 xdut.xbias.x1.xm4 xdut.xthreshold.xma1 xdut.xthreshold.xma2 xdut.xthreshold.xma3 xdut.xthreshold.xma4 xdut.xthreshold.xmb1 xdut.xthreshold.xmb2 xdut.xthreshold.xmb3 xdut.xthreshold.xmb4 xdut.xcore.xcomparator.xtail1 xdut.xcore.xcomparator.xtail2 xdut.xcore.xcomparator.xtail3 xdut.xcore.xcomparator.xtail4 )
-set lvt = ( xdut.xcore.xcomparator.xin1a xdut.xcore.xcomparator.xin1b xdut.xcore.xcomparator.xin1c xdut.xcore.xcomparator.xin1d xdut.xcore.xcomparator.xin1e xdut.xcore.xcomparator.xin1f xdut.xcore.xcomparator.xin2a xdut.xcore.xcomparator.xin2b xdut.xcore.xcomparator.xin2c xdut.xcore.xcomparator.xin2d xdut.xcore.xcomparator.xin2e xdut.xcore.xcomparator.xin2f )
+* bias core and threshold mirrors by name; the comparator's tail, input pair and loads are read
+* from the show tables at two decisions, since the drawn core's devices are renumbered in its
+* extraction. Its second stage slews between the rails and is saturated only while it switches,
+* so it is not listed.
+set nmos = ( xdut.xbias.x1.xm1 xdut.xbias.x1.xm2a xdut.xbias.x1.xm2b xdut.xbias.x1.xm2c xdut.xbias.x1.xm2d )
+set pmos = ( xdut.xbias.x1.xm3 xdut.xbias.x1.xm4 xdut.xthreshold.xma1 xdut.xthreshold.xma2 xdut.xthreshold.xma3 xdut.xthreshold.xma4 xdut.xthreshold.xmb1 xdut.xthreshold.xmb2 xdut.xthreshold.xmb3 xdut.xthreshold.xmb4 )
 set vectors = ( v(xdut.ramp_a) v(xdut.ramp_b) v(xdut.vth) v(xdut.phi) v(xdut.trip) v(xdut.xramp_a.q5) v(xdut.xramp_a.q4) v(xdut.xramp_a.q3) v(xdut.xramp_a.q2) v(xdut.xramp_a.q1) v(xdut.xramp_a.q0) v(xdut.xramp_b.q5) v(xdut.xramp_b.q4) v(xdut.xramp_b.q3) v(xdut.xramp_b.q2) v(xdut.xramp_b.q1) v(xdut.xramp_b.q0) )
 foreach device $nmos
   set vectors = ( $vectors @m.{$device}.msky130_fd_pr__nfet_01v8[vds] @m.{$device}.msky130_fd_pr__nfet_01v8[vdsat] )
@@ -29,11 +30,21 @@ end
 foreach device $pmos
   set vectors = ( $vectors @m.{$device}.msky130_fd_pr__pfet_01v8[vds] @m.{$device}.msky130_fd_pr__pfet_01v8[vdsat] )
 end
-foreach device $lvt
-  set vectors = ( $vectors @m.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds] @m.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat] )
-end
 save $vectors
+
+* the run pauses just after each ramp crosses vth, once the clock has settled
+stop when v(xdut.ramp_a) > v(xdut.vth) when time > 60u
 run
+echo "headroom show ramp_a"
+show m : vds vdsat
+delete all
+stop when v(xdut.ramp_b) > v(xdut.vth) when time > 60u
+resume
+echo "headroom show ramp_b"
+show m : vds vdsat
+delete all
+resume
+echo "headroom show end"
 rusage time
 wrdata headroom.txt $vectors
 .endc

@@ -1,12 +1,10 @@
 .subckt elvrc_comparator vdd vss pbias inp inn out
 
-* tail, eight 50 nA units drawn as four double-width devices
-* twice the first cut's current, because the drawn core's wiring on first and load slowed the
-* decision from 0.53 to 0.90 us with ch high
-xtail1 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xtail2 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xtail3 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xtail4 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* tail, four 50 nA units
+xtail1 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=20 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xtail2 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=20 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xtail3 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=20 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xtail4 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=20 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 
 * input pair, six units a side, n-well on the common source
 * lvt keeps the tail 0.25 V at slow_cold; the 0.55 um units use the kit's smaller lvt mismatch

@@ -458,8 +458,83 @@ def headroom(folder, vdd):
         room = min(abs(np.interp(at, t, wave[vds])) - abs(np.interp(at, t, wave[vdsat])) for at in instants)
         if worst is None or room < worst[0]:
             worst = (room, device)
+    for device, room in core_rooms(folder).items():
+        if room < worst[0]:
+            worst = (room, device)
     print(f"note: the least room is in {worst[1]}")
     figure("margin_mv", worst[0] * 1e3)
+
+
+def core_devices(netlist):
+    """The comparator's tail units, input pair and mirror loads in the core's netlist, found by
+    their nets, so that an extraction's renumbered devices are found too; dummies are left out."""
+    lines, inside = [], False
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == "elvrc_core"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xX" and len(words) > 5 and "fet" in words[5]:
+            lines.append(words)
+    if any(words[5] == "elvrc_comparator" or not words[5].startswith("sky130") for words in lines):
+        raise measure.MeasureError("the core is hierarchical here; its devices are read from its extraction")
+    devices = {}
+    for name, drain, gate, source, _, model in (words[:6] for words in lines):
+        nets = {drain, source}
+        if drain == gate == source:
+            continue
+        if model.endswith("pfet_01v8") and "xcomparator_tail" in nets and gate == "pbias":
+            devices[name.lower()] = "tail"
+        elif model.endswith("pfet_01v8_lvt") and "xcomparator_tail" in nets:
+            devices[name.lower()] = "input pair"
+        elif model.endswith("nfet_01v8") and gate == "xcomparator_load":
+            devices[name.lower()] = "mirror load"
+    if sorted(devices.values()).count("input pair") != 12 or "tail" not in devices.values() \
+            or sorted(devices.values()).count("mirror load") != 2:
+        raise measure.MeasureError(f"the core's tail, twelve pair devices and two loads were not all found: {devices}")
+    return devices
+
+
+def show_tables(log):
+    """vds and vdsat of every MOS in each `show` table of the log, by its printed (truncated) name."""
+    tables, current, names = [], None, []
+    for line in log.splitlines():
+        words = line.split()
+        if line.startswith("headroom show"):
+            current = {} if words[2] != "end" else None
+            if current is not None:
+                tables.append(current)
+        elif current is not None and words[:1] == ["device"]:
+            names = words[1:]
+            for name in names:
+                current[name] = {}
+        elif current is not None and words[:1] in (["vds"], ["vdsat"]):
+            for name, value in zip(names, words[1:]):
+                current[name][words[0]] = float(value)
+    return tables
+
+
+def core_rooms(folder):
+    """Least VDS - VDS,sat of each of the core's listed devices over the two decisions."""
+    devices = core_devices((folder / "cells.spice").read_text())
+    tables = show_tables((folder / "run.log").read_text())
+    if len(tables) != 2:
+        raise measure.MeasureError(f"the log holds {len(tables)} show tables at decisions, not two")
+    rooms = {}
+    for name, role in devices.items():
+        full = f"m.xdut.xcore.{name}."
+        for table in tables:
+            shown = [key for key in table if full.startswith(key) or key.startswith(full)]
+            if len(shown) != 1 or set(table[shown[0]]) != {"vds", "vdsat"}:
+                raise measure.MeasureError(f"{full} is not in one show table entry: {shown}")
+            values = table[shown[0]]
+            room = abs(values["vds"]) - abs(values["vdsat"])
+            key = f"xdut.xcore.{name} ({role})"
+            rooms[key] = min(room, rooms.get(key, room))
+    return rooms
 
 
 POWERUP_WINDOW = 250e-6

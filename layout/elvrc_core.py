@@ -309,7 +309,7 @@ def comparator_bias():
     # second stage and output first, so their tracks stay short; the tail's units after them
     prow = [pfet("cmp", "slow", "vdd", 0.84, 0.15), pfet("slow", "second", "vdd", 0.42, 1),
             pfet("second", "pbias", "vdd", 0.42, 7)]
-    prow += [pfet("tail", "pbias", "vdd", 2.5, 20) for _ in range(4)]
+    prow += [pfet("tail", "pbias", "vdd", 1.25, 20) for _ in range(4)]
     nrow = [nfet("cmp", "slow", "vss", 0.42, 0.15), nfet("slow", "second", "vss", 0.42, 0.3),
             nfet("second", "first", "vss", 0.42, 8)]
     tracks = ["vss", "first", "vss", "second", "vdd", "slow", "vss", "cmp", "vdd", "pbias", "tail"]
