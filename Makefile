@@ -27,6 +27,10 @@ build/cosim/elvrc_cosim.so: rtl/elvrc_cosim.v rtl/elvrc_counter.sv
 	test -f $@
 
 # the oscillator at typical: prints its frequency and supply current
+# the layout plot of the datasheet, from the GDS
+doc/elvrc_core_layout.png: build/layout/elvrc_core.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
+
 sim: cosim layout
 	signoff sim signoff/elvrcclock.toml current --corner tt
 

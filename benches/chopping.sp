@@ -4,8 +4,8 @@ elvrcclock chopping: period and half-periods with a known offset at the core, ch
 .include ../circuits/elvrcclock.spice
 
 * the offset is three sigma of the comparator's input offset under the kit's mismatch, taken as
-* the comparator deck's DC offset over seeds 1 to 60 at tt (sigma 6.1 mV, mean -1.4 mV)
-.param offset_size = 18m
+* the comparator deck's DC offset over seeds 1 to 30 at tt (sigma 12.2 mV with the 0.42/1.5 loads)
+.param offset_size = 36m
 .param applied = 0
 .param disable = 0
 

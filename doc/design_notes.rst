@@ -89,6 +89,41 @@ duty cycle has a mean of 50.23% and a sigma of 0.72% (48.7 to 51.8%), so its 3-s
 52.4%, inside 45 to 55% with the systematic part included; the period's sigma over its mean is
 0.79% (0.79% and a duty mean of 50.24% in the CI run of commit 4c7ab25, before the blanking).
 
+Drawn core
+----------
+
+``layout/elvrc_core.py`` draws elvrc_core as klayout.db shapes on the kit's layers (``make
+layout`` writes ``build/layout/elvrc_core.gds``; ``make doc/elvrc_core_layout.png`` plots it with
+``layout/plot.py``). The trim banks, the threshold, the bias and the latch block stay schematic.
+
+The devices stand in row pairs: an n-row at the bottom, a channel of horizontal met1 tracks, and a
+p-row in its n-well above, each device a single finger with a vertical gate, its gate contacted at
+the channel's end and its source and drain stacked up to met2 wires that drop into the channel.
+Each net has one track in its row pair's channel. A net that leaves its row pair also has a
+vertical met3 spine at the core's left edge, where the ports are labelled (vth_n and vth_p on
+spines of their own). From the bottom the row pairs hold the input chopper, its switches next to
+the spines; the comparator's input pair with its mirror loads under it; the tail, the second
+stage and the output stage; and the output chopper with the blanking windows, whose 7 by 7 um
+MIM capacitors lie right of its rows. The comparator's channels have a 1 um track pitch and vdd
+or vss tracks between their signals.
+
+The input pair is A B B A A B B A A B B A between two dummies, in an n-well of its own on tail
+under lvtn, so both halves share one centroid. The two mirror loads sit between two dummies
+under the pair, and every device of the core has the same orientation. C0A and C0B lie below
+the rows on one met3 bottom plate (vss), as 24.56 um plates in A B B A over B A A B. The corner
+plates join their met4 buses straight (ramp_a below the array, ramp_b above it); the B plates of
+the lower row run up the two outer gaps and the A plates of the upper row down two lines in the
+middle gap, so that each capacitor has two direct joints and two gap lines of equal length.
+
+Magic's C-only extraction (``signoff extract`` on commit COMMIT_CORE) gives 1,044 fF of wiring
+capacitance in all, of which the timing nodes take most: ramp_a 266 fF and ramp_b 267 fF (252 and
+249 fF of it to vss), with 13 fF between the two ramps. The comparator's nodes carry inp 20.0 fF,
+inn 20.4 fF, first 15.3 fF, load 11.4 fF, second 6.0 fF and tail 43 fF; pbias carries 52 fF, phi
+47 fF and ch 50 fF. Magic puts about 63 fF on the top of each 24.56 um plate, because the MIM
+layer takes the place of metal3 in its planes, so the plate's area, edge and sidewall to the
+surrounding bottom plate count as wiring on the top plate's net. That part follows no cap
+corner, and it narrows the RC spread between the corners a little.
+
 Simulator options
 -----------------
 
@@ -297,6 +332,54 @@ its records through the flip check.
 the run repeated the plain one to the ns. The forced run now starts with the supply up, and phi,
 ch and both chop latches set to 1 by initial conditions on their wires and storage nodes; the deck
 prints the initial conditions it set, and the measurement fails unless all three read 1.
+
+**Long tracks coupled the comparator's stages.** In the first drawing the second stage and the
+output stage stood at the far end of the 90 um tail row, and their tracks ran side by side for
+the whole row: second and slow coupled by 23 fF, cmp and slow by 23 fF, and in the core bench at
+tt trip first rose 18 us after the ramp crossed vth. Fix: those stages come first in their row,
+next to the spines, the mirror loads and the gain device sit under the devices they join, and the
+comparator's channels have a 1 um pitch with supply tracks between the signals.
+
+**The extraction slowed the comparator two to three times.** With the first cut's sizes (tail of
+four 50 nA units, loads and gain device 0.42/8) the core bench gave a decision 0.38 us (ch low)
+and 0.53 us (ch high) after the crossing at tt on the schematic, and 0.57 and 0.90 us on the
+extraction; 0.70 and 0.94 us at slow_cold. Cause: about 15 fF of wiring on first and 11 fF on
+load at 50 nA a side. With ch high, first rests near 0.1 V, where the gain device's gate adds
+little, so the wiring sets that node's capacitance. Trials in the core bench at tt (ch low and
+ch high, extracted): doubling the tail alone left the 48 nA source against a gain device that
+mirrored 100 nA, so second no longer balanced with the pair, and at fast_hot no decision came
+within 0.9 us of the crossing; doubling the source as well gave 0.50 and 0.78 us. Shorter loads
+and gain device with four units gave 0.47 and 0.64 us at 0.42/3 and 0.42 and 0.52 us at 0.42/1.5;
+six units with a 0.63/7 source gave 0.40 and 0.47 us at 0.42/1.5 and 0.40 and 0.49 us at 0.42/1.
+Eight units, a 0.84/7 source and 0.42/1.5 loads gave 0.37 and 0.44 us (0.41 and 0.42 us at
+slow_cold, 0.31 and 0.40 us at fast_hot) and were kept; on the schematic the same circuit takes
+0.17 and 0.14 us. The supply current
+at tt rose from 1.09 to 1.28 uA (current bench, ``signoff sim``), and the comparator's offset
+sigma over 30 seeds from 6.1 to 12.2 mV (comparator deck), so the chopping bench now applies
+36 mV. With 0.42/3 loads and eight units the offset would be lower, but the decision took 0.54 us
+at tt and slow_cold.
+
+**The extraction lengthened the period by 8.7%.** The first extracted clock deck at tt and code
+32 ran at 34.92 us against 32.11 us on the schematic. Cause: Magic's wiring on the ramp nodes
+(about 260 fF each, mostly on the MIM plates' tops) and the slower comparator. Fix: with the
+faster comparator, the period at code 32 was 31.53 us at tt, 39.44 us at slow_cold and 24.54 us
+at fast_hot with 24.34 um plates; C0's plates were set to 24.56 um and the bank's sides scaled
+by 0.982 in all, which centres the geometric mean of slow_cold and fast_hot where the schematic
+had it (31.63 us). The spread between those corners narrowed from 1.632 to 1.607.
+
+**The core's logic carried wire loads.** The choppers used the IP's gates, each with a 0.5 fF
+wire load on its output, and LVS refuses an ideal capacitor that no layout draws. Fix: the
+core's logic is written out transistor by transistor in the chopper files, without loads; the
+extraction gives its wiring.
+
+**The headroom bench lost the core's devices.** It read the comparator's devices by their
+schematic names, which the extraction renumbers. Fix: the deck pauses just after each ramp
+crosses vth and prints a ``show`` table of every MOS, and the measurement finds the tail, the
+twelve pair devices and the two loads in the run's netlist by their nets.
+
+**make test stopped at the first configuration.** Its loop ran under ``set -e``, so the core's
+``SIGNOFF FAIL`` (before its row was listed) kept the oscillator's configuration from running.
+Fix: every configuration runs to its end and the target fails afterwards.
 
 Bench failures
 --------------

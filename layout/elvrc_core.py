@@ -299,8 +299,8 @@ def input_pair():
     prow.append(pfet_lvt("tail", "tail", "tail", 0.55, 2))
 
     # mirror load between dummies, under the pair
-    nrow = [nfet("vss", "vss", "vss", 0.42, 8), nfet("load", "load", "vss", 0.42, 8),
-            nfet("first", "load", "vss", 0.42, 8), nfet("vss", "vss", "vss", 0.42, 8)]
+    nrow = [nfet("vss", "vss", "vss", 0.42, 1.5), nfet("load", "load", "vss", 0.42, 1.5),
+            nfet("first", "load", "vss", 0.42, 1.5), nfet("vss", "vss", "vss", 0.42, 1.5)]
     tracks = ["vss", "first", "load", "vss", "inp", "inn", "tail"]
     return prow, nrow, tracks
 
@@ -308,10 +308,10 @@ def input_pair():
 def comparator_bias():
     # second stage and output first, so their tracks stay short; the tail's units after them
     prow = [pfet("cmp", "slow", "vdd", 0.84, 0.15), pfet("slow", "second", "vdd", 0.42, 1),
-            pfet("second", "pbias", "vdd", 0.42, 7)]
-    prow += [pfet("tail", "pbias", "vdd", 1.25, 20) for _ in range(4)]
+            pfet("second", "pbias", "vdd", 0.84, 7)]
+    prow += [pfet("tail", "pbias", "vdd", 2.5, 20) for _ in range(4)]
     nrow = [nfet("cmp", "slow", "vss", 0.42, 0.15), nfet("slow", "second", "vss", 0.42, 0.3),
-            nfet("second", "first", "vss", 0.42, 8)]
+            nfet("second", "first", "vss", 0.42, 1.5)]
     tracks = ["vss", "first", "vss", "second", "vdd", "slow", "vss", "cmp", "vdd", "pbias", "tail"]
     return prow, nrow, tracks
 
@@ -349,9 +349,9 @@ def chopper_out():
     return prow, nrow, tracks
 
 
-# timing capacitors: 24.34 um plates on one met3 bottom plate (vss); the tops on met4
+# timing capacitors: 24.56 um plates on one met3 bottom plate (vss); the tops on met4
 
-PLATE = 24.34
+PLATE = 24.56
 GAP = 4.0
 
 

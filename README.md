@@ -16,7 +16,16 @@ SPICE on the SkyWater SKY130 kit (sky130_fd_pr devices); its logic is the projec
 transistor gates with junction areas and wire loads (`circuits/elvrc_gates.spice`), and the
 kit's standard cells appear only as the user's load buffer in the benches.
 
-Every block is on transistors; nothing is drawn yet.
+Every block is on transistors. The core (the comparator, its choppers and the timing capacitors
+C0A and C0B) is drawn by a klayout.db script, and every bench of the oscillator simulates its
+C-only extraction by Magic; the bias, threshold, ramp banks and latch block stay schematic.
+
+![layout of elvrc_core](doc/elvrc_core_layout.png)
+
+The core's layout (`make doc/elvrc_core_layout.png`): the timing capacitors at the bottom in A B B
+A over B A A B, the row pairs of the input chopper, the comparator's input pair and loads, its
+tail and output stages and the output chopper above them, and the met3 spines with the ports on
+the left.
 
 ## Block diagram
 
@@ -51,6 +60,7 @@ Every block is on transistors; nothing is drawn yet.
 | logic gates and latches of the IP | `circuits/elvrc_gates.spice` |
 | steering, reset, six-bit bank, code latches (two instances) | `circuits/elvrc_ramp.spice` |
 | C0A and C0B, choppers and comparator, trip blanked after each phase edge, core ports `vth_n vth_p` joined in the top | `circuits/elvrc_core.spice`, `elvrc_comparator.spice`, `elvrc_chopper_in.spice`, `elvrc_chopper_out.spice` |
+| the core's layout (klayout.db script) and its plot | `layout/elvrc_core.py`, `layout/plot.py` |
 | phase latch with armed set and reset, Schmitt trigger, chop flip-flop, trim register, start gate, driver | `circuits/elvrc_latch.spice` |
 | test counter and its d_cosim wrapper | `rtl/elvrc_counter.sv`, `rtl/elvrc_cosim.v` |
 | benches (plain ngspice decks) | `benches/*.sp`, shared load `benches/dut.spice` |
