@@ -79,7 +79,9 @@ foreach disable 0 1
     alterparam applied = $applied
     reset
     save v(clkout) v(ramp_a) v(ramp_b) v(vth) v(vth_n) v(vth_p) $flips
-    tran 0.1u 140u 0 0.1u
+    * 150 us: at slow_cold the third rising edge of the run with 36 mV and chopping off comes
+    * near 137 us, after 140 us had cut it
+    tran 0.1u 150u 0 0.1u
     rusage time
     wrdata chopping_{$disable}_{$applied}.txt v(clkout) v(ramp_a) v(ramp_b) v(vth) v(vth_n) v(vth_p) $flips
     destroy all

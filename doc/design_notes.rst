@@ -3,16 +3,20 @@ Design notes
 
 Each design failure met while building elvrcclock, with its cause and its fix, and the sizing
 figures that the trim depends on. A figure names the run that made it: ``signoff sim BENCH
---corner C`` is the project's configuration ``signoff/elvrcclock.toml`` simulated on the
-schematic, and "CI" is the sign-off run of ``.ci/run`` recorded in the README.
+--corner C`` is the project's configuration ``signoff/elvrcclock.toml`` simulated with the
+drawn core's extraction (the schematic before commit 9821017, or where ``--schematic`` is
+named), "CI" is the sign-off run of ``.ci/run`` recorded in the README, and "the sign-off run of
+commit 23e95fe" is ``make test`` on a clean clone of that commit.
 
 Timing capacitance and trim codes
 ---------------------------------
 
 The MIM model of the kit is C = ca·(W + dw)·(L + dw), with ca = 2.00, 2.23 and 1.78 fF/um² and
-dw = 0.150, 0.245 and 0.055 um at cap typical, high and low. C0 is four 25 um plates a ramp,
-drawn A B B A over B A A B. The bank plates are 5.28, 7.54, 10.71, 15.21, 21.58 and 30.57 um,
-binary at the typical edge term, and the unit is 1.186% of the ramp node at code 0 at cap high.
+dw = 0.150, 0.245 and 0.055 um at cap typical, high and low. C0 is four 24.56 um plates a ramp,
+drawn A B B A over B A A B. The bank plates are 5.19, 7.41, 10.52, 14.94, 21.20 and 30.03 um,
+binary at the typical edge term. At cap high the unit is 66 fF, about 1.14% of the ramp node at
+code 0 (5.49 pF of C0 and about 0.27 pF of extracted wiring). Before the core was drawn, C0 was
+four 25 um plates and the bank 5.28 to 30.57 um, with the unit at 1.186% of the node.
 
 RT is 30 segments of res_high_po 2.5 by 572.2 um, 42,915 um² of resistor body, so that the poly CD
 term moves it by 0.44% with the MOS corner. A 1 pF filter sits on vth (see below).
@@ -31,20 +35,28 @@ the 4% non-RC share.
 
 Landing codes and trim error from the trim bench (two probe codes, 16 and 48, then the landing
 code and the next codes towards the target until two adjacent codes bracket it; before commit
-7588bb5 the landing code and both its neighbours), schematic, 27 C and 1.8 V at each corner's
-process and passives:
+7588bb5 the landing code and both its neighbours), 27 C and 1.8 V at each corner's process and
+passives:
 
 ==================  ============  ==========  ============================================
 corner              landing code  error       run
 ==================  ============  ==========  ============================================
-tt                  26            0.068%      CI run of commit 8507658
+tt                  26            0.100%      sign-off run of commit 23e95fe (extracted)
+slow_cold           1             0.041%      same
+fast_hot            63            0.437%      same
+tt                  26            0.068%      CI run of commit 8507658 (schematic)
 slow_cold           1             0.487%      same
 fast_hot            63            0.525%      same
-ss, passives low    63            0.349%      ``make crossings``, commit 7588bb5
-ff, passives high   2             0.359%      ``make crossings``, commit 7588bb5
+ss, passives low    63            0.349%      ``make crossings``, commit 7588bb5 (schematic)
+ff, passives high   2             0.359%      same
 ==================  ============  ==========  ============================================
 
-At slow_cold codes 1 and 2 bracket the target (32.928 and 32.559 kHz), at tt codes 26 and 27
+On the extracted core, codes 1 and 2 bracket the target at slow_cold (32.781 and 32.431 kHz) and
+codes 25 and 26 at tt (33.013 and 32.735 kHz); at fast_hot code 63 runs at 32.911 kHz, 0.437%
+fast, so the target lies just beyond the range there, 0.16% inside the window. The step is 0.91
+to 0.92%.
+
+The rest of this section holds the schematic's figures, before the core was drawn. At slow_cold codes 1 and 2 bracket the target (32.928 and 32.559 kHz), at tt codes 26 and 27
 (32.790 and 32.509 kHz); at fast_hot code 63 runs at 32.940 kHz, so the target lies just beyond
 the range there. An earlier search on the circuits of commits b31cb0c and fa59eab had code 25
 at 0.395% at tt, code 1 at 0.085% at slow_cold and code 63 at 0.509% at fast_hot. At ss with
@@ -82,12 +94,14 @@ at tt: 1.50 and 1.61 periods).
 Duty cycle under mismatch
 -------------------------
 
-The comparator's input pair is six 0.55/2 um lvt units a side and its first-stage loads 0.42/8 um,
-so that its offset moves the edge inside the period by little (input capacitance 23.9 fF at the
-trip point, comparator deck). Over the 30 mismatch seeds at tt (CI run of commit 8507658) the
-duty cycle has a mean of 50.23% and a sigma of 0.72% (48.7 to 51.8%), so its 3-sigma spans 48.1 to
-52.4%, inside 45 to 55% with the systematic part included; the period's sigma over its mean is
-0.79% (0.79% and a duty mean of 50.24% in the CI run of commit 4c7ab25, before the blanking).
+The comparator's input pair is six 0.55/2 um lvt units a side and its first-stage loads 0.42/1.5
+um (0.42/8 before the core was drawn, see the failures below), so that its offset moves the edge
+inside the period by little (input capacitance 17.7 to 18.2 fF at the trip point over 30 seeds,
+comparator deck). Over the 30 mismatch seeds at tt on the extracted core (sign-off run of commit
+23e95fe) the duty cycle has a mean of 49.83% and a sigma of 1.38% (47.5 to 53.6%), so its 3-sigma
+spans 45.7 to 54.0%, inside 45 to 55% with the systematic part included; the period's sigma over
+its mean is 0.78%. With the 0.42/8 loads on the schematic (CI run of commit 8507658) the duty
+cycle had a mean of 50.23% and a sigma of 0.72%, and the period 0.79%.
 
 Drawn core
 ----------
@@ -115,7 +129,8 @@ plates join their met4 buses straight (ramp_a below the array, ramp_b above it);
 the lower row run up the two outer gaps and the A plates of the upper row down two lines in the
 middle gap, so that each capacitor has two direct joints and two gap lines of equal length.
 
-Magic's C-only extraction (``signoff extract`` on commit COMMIT_CORE) gives 1,044 fF of wiring
+The core takes 17,194 um² (signoff's area figure in the sign-off run of commit 23e95fe).
+Magic's C-only extraction (``signoff extract`` on commit 23e95fe) gives 1,044 fF of wiring
 capacitance in all, of which the timing nodes take most: ramp_a 266 fF and ramp_b 267 fF (252 and
 249 fF of it to vss), with 13 fF between the two ramps. The comparator's nodes carry inp 20.0 fF,
 inn 20.4 fF, first 15.3 fF, load 11.4 fF, second 6.0 fF and tail 43 fF; pbias carries 52 fF, phi
@@ -123,6 +138,27 @@ inn 20.4 fF, first 15.3 fF, load 11.4 fF, second 6.0 fF and tail 43 fF; pbias ca
 layer takes the place of metal3 in its planes, so the plate's area, edge and sidewall to the
 surrounding bottom plate count as wiring on the top plate's net. That part follows no cap
 corner, and it narrows the RC spread between the corners a little.
+
+What the extraction moves, at tt on the same circuit:
+
+======================================  ===========  ===========  ==========================================
+figure                                  schematic    extracted    runs
+======================================  ===========  ===========  ==========================================
+period at code 32                       30.337 us    32.103 us    clock deck, ``signoff sim --schematic``;
+                                                                  sign-off run of commit 23e95fe
+duty cycle at code 32                   50.08%       50.22%       same
+decision, ch low and ch high            0.17, 0.14   0.37, 0.44   core bench, ``signoff sim``
+                                        us           us
+======================================  ===========  ===========  ==========================================
+
+The period grows by 5.8%, mostly from the ramps' wiring; C0 and the bank were sized on the
+extraction (failures below). The core's own row holds the decision within 0.46 us, 3% of a
+half-period: 0.436 us at tt, 0.418 us at slow_cold and 0.399 us at fast_hot (``signoff/
+elvrc_core.toml``, sign-off run of commit 23e95fe), where the core bench drives the core's pins
+from a 50 nA pbias diode, vth through 5 kohm and the ramps through 10 kohm, and loads trip with a
+copy of the latch block's Schmitt trigger. LVS matches the layout to the core's schematic, the
+KLayout deck and Magic find no DRC error, and the planted fault ``pair_pattern_slip`` (one letter
+of the pair's pattern slipped, so seven devices sit on inn) fails LVS.
 
 Simulator options
 -----------------

@@ -148,7 +148,7 @@ Findings R13 to R28
    * - R19
      - serious
      - Duty cycle left 45 to 55% under mismatch.
-     - Comparator input pair of six 0.55/2 lvt units a side, loads 0.42/8; the mismatch bench prints each seed's duty cycle.
+     - Comparator input pair of six 0.55/2 lvt units a side; the mismatch bench prints each seed's duty cycle. The loads are 0.42/1.5 since the core was drawn (offset sigma 12.2 mV against 6.1 mV at 0.42/8), for the decision delay on the extraction.
      - mismatch bench (duty_pct per seed, design notes); row function_corners.
    * - R20
      - serious
@@ -160,8 +160,8 @@ Findings R13 to R28
    * - R21
      - serious
      - An offset made by ``alter`` on a device cannot reach the extracted core.
-     - The core takes vth on vth_n and vth_p, joined in the top.
-     - chopping bench.
+     - The core takes vth on vth_n and vth_p, joined in the top; both ports are labelled on spines of their own in the layout.
+     - chopping bench, on the extracted core.
    * - R22
      - minor
      - The spread margin was misstated.
@@ -185,8 +185,8 @@ Findings R13 to R28
    * - R26
      - minor
      - A SPICE patch to a drawn block changes nothing simulated.
-     - Circuit faults stay in schematic blocks (the latch); layout faults come with the drawn core.
-     - pending fault_layout and fault_model.
+     - Circuit faults stay in schematic blocks (the latch); the drawn core's fault is a patch to its layout script.
+     - fault ``pair_pattern_slip`` of ``signoff/elvrc_core.toml`` (one letter of the input pair's pattern, caught by LVS); pending fault_model.
    * - R27
      - minor
      - Input capacitance budget below 20 fF held against R19.

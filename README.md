@@ -68,43 +68,46 @@ the left.
 
 ## Results
 
-Figures of the schematic (no layout yet). Unless another run is named, each comes from the
-sign-off run that `.ci/run` started on a clean clone of commit 5cbd9ac on 24 Dec 2026 ("CI
-run"; the CI run of commit 8507658, before the review mends, gave the same figures); corners
-are those of the locked limits (tt; slow_cold = ss, 1.62 V, 0 C, res and cap high; fast_hot =
-ff, 1.98 V, 70 C, res and cap low). Simulator options `method=gear reltol=1e-5
-trtol=1`.
+Figures of the drawn core's C-only extraction, with the other blocks on their schematics
+("extracted core" below), unless the row names another netlist. Unless another run is named,
+each comes from the sign-off run of `make test` on a clean clone of commit 23e95fe on 24 Dec 2026
+("sign-off run"); corners are those of the locked limits (tt; slow_cold = ss, 1.62 V, 0 C, res
+and cap high; fast_hot = ff, 1.98 V, 70 C, res and cap low). Simulator options `method=gear
+reltol=1e-5 trtol=1`.
 
-| Row | Limit | tt | slow_cold | fast_hot | Run |
-|---|---|---|---|---|---|
-| trim_accuracy (best code) | at most 0.6% | 0.068% (code 26) | 0.487% (code 1) | 0.525% (code 63) | CI run |
-| temperature_drift, 0 to 70 C | at most 2.5% | 2.17% | 2.17% | 2.16% | CI run |
-| temperature_drift_stretch | at most 1.5% (stretch) | 2.17%, missed | 2.17%, missed | 2.16%, missed | CI run |
-| supply_drift, 1.62 to 1.98 V | at most 0.5% | 0.023% | 0.013% | 0.114% | CI run |
-| mismatch_sigma, 30 seeds | at most 1.5% | 0.79% | | | CI run |
-| supply_current | at most 1.5 uA | 1.09 uA | | | CI run |
-| settling | at most 1 ms | 0.046 ms | 0.052 ms | 0.037 ms | CI run |
-| bias_startup | at most 200 us | 20.2 us | 22.1 us | 18.3 us | CI run |
-| bias_stability, loop gain | at most 0.8 | 0.43 | 0.44 | 0.42 | CI run |
-| function_corners, duty cycle | 45 to 55% | 50.34% | 50.29% | 50.04% | CI run |
-| function_typical, glitches (trim and chopping changes) | 0 | 0 (47 half-periods) | | | CI run |
-| function_steps (own row), glitches (trim steps) | 0 | 0 (43 half-periods) | | | CI run |
-| test_count | at most 2 counts | 0.57 (514 against 513.43) | | | CI run |
-| chopping_suppression (own row) | at most 0.1 | 0.0022 | 0.0030 | 0.081 | CI run |
-| chopping_offset (own row), 18 mV applied | at most 20% | 3.5% | 2.5% | 6.0% | CI run |
-| latch_function (own row), errors | 0 | 0 | 0 | 0 | CI run |
-| headroom (own row) | at least 50 mV | | 64 mV | | CI run |
-| powerup_en_high (own row) | at least 4 periods | 6 | 5 | 9 | CI run |
-| powerup_forced (own row) | at least 3 periods | 3 | 3 | 5 | CI run |
-| model_agreement, logic_bench, logic_reset, flow_* | | not built yet | | | pending |
+| Row | Limit | tt | slow_cold | fast_hot | Netlist | Run |
+|---|---|---|---|---|---|---|
+| trim_accuracy (best code) | at most 0.6% | 0.100% (code 26) | 0.041% (code 1) | 0.437% (code 63) | extracted core | sign-off run |
+| temperature_drift, 0 to 70 C | at most 2.5% | 2.19% | 2.20% | 2.17% | extracted core | sign-off run |
+| temperature_drift_stretch | at most 1.5% (stretch) | 2.19%, missed | 2.20%, missed | 2.17%, missed | extracted core | sign-off run |
+| supply_drift, 1.62 to 1.98 V | at most 0.5% | 0.027% | 0.049% | 0.010% | extracted core | sign-off run |
+| mismatch_sigma, 30 seeds | at most 1.5% | 0.78% | | | extracted core | sign-off run |
+| supply_current | at most 1.5 uA | 1.27 uA | | | extracted core | sign-off run |
+| settling | at most 1 ms | 0.044 ms | 0.051 ms | 0.035 ms | extracted core | sign-off run |
+| bias_startup | at most 200 us | 20.2 us | 22.1 us | 18.3 us | bias schematic | sign-off run |
+| bias_stability, loop gain | at most 0.8 | 0.43 | 0.44 | 0.42 | bias schematic | sign-off run |
+| function_corners, duty cycle | 45 to 55% | 50.22% | 50.15% | 50.26% | extracted core | sign-off run |
+| function_typical, glitches (trim and chopping changes) | 0 | 0 (47 half-periods) | | | extracted core | sign-off run |
+| function_steps (own row), glitches (trim steps) | 0 | 0 (43 half-periods) | | | extracted core | sign-off run |
+| test_count | at most 2 counts | 0.75 (514 against 513.25) | | | extracted core | sign-off run |
+| chopping_suppression (own row) | at most 0.1 | CHOP_S_TT | CHOP_S_SC | CHOP_S_FH | extracted core | CHOP_RUN |
+| chopping_offset (own row), 36 mV applied | at most 20% | CHOP_O_TT | CHOP_O_SC | CHOP_O_FH | extracted core | CHOP_RUN |
+| latch_function (own row), errors | 0 | 0 | 0 | 0 | latch schematic | sign-off run |
+| headroom (own row) | at least 50 mV | | 152 mV | | extracted core | sign-off run |
+| powerup_en_high (own row) | at least 4 periods | 6 | 5 | 9 | extracted core | sign-off run |
+| powerup_forced (own row) | at least 3 periods | 3 | 3 | 5 | extracted core | sign-off run |
+| comparator_delay (own row, `signoff/elvrc_core.toml`) | at most 0.46 us | 0.436 us | 0.418 us | 0.399 us | core extracted alone | sign-off run |
+| model_agreement, logic_bench, logic_reset, flow_* | | not built yet | | | | pending |
 
-Frequency at code 32 (clock bench, CI run): 31.14 kHz at tt, 24.75 kHz at slow_cold and 40.39 kHz
-at fast_hot. At the passive crossings (`make crossings`, commit 7588bb5) trim lands on code 63 at
-0.349% with ss and passives low and on code 2 at 0.359% with ff and passives high (design notes).
-Duty cycle over the 30 mismatch seeds at tt (CI run): mean 50.23%, sigma 0.72%, 48.7 to 51.8%, so
-its 3-sigma spans 48.1 to 52.4%. The trim register loads a new code within 1.5 periods of its last
-bit, and the first half-period at the new code starts within 2 periods (1.50 and 1.61 in the two
-sequence decks, 1.21 in the latch deck).
+The core (`signoff/elvrc_core.toml`, sign-off run): no DRC error in the KLayout deck or Magic,
+LVS matched, 17,194 um² and 1,044 fF of extracted wiring capacitance; the planted layout fault
+`pair_pattern_slip` fails its LVS. Frequency at code 32 (clock bench, sign-off run): 31.15 kHz at
+tt, 24.92 kHz at slow_cold and 40.05 kHz at fast_hot; the same circuit on the schematic runs at
+32.96 kHz at tt (`signoff sim clock --schematic`). Duty cycle over the 30 mismatch seeds at tt
+(sign-off run): mean 49.83%, sigma 1.38%, 47.5 to 53.6%, so its 3-sigma spans 45.7 to 54.0%. The
+trim register loads a new code within 1.5 periods of its last bit, and the first half-period at
+the new code starts within 2 periods (1.50 and 1.61 in the two sequence decks, 1.21 in the latch
+deck). CROSSINGS_LINE
 
 CI wall time: the whole `.ci/run` of commit 5cbd9ac took 3733 s (62 minutes) on 8 cores and
 ended with SIGNOFF OPEN, exit 0: every item that failed is in `signoff/pending` (the model, logic
