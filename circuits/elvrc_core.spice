@@ -6,12 +6,12 @@ xchopper_out vdd vss pbias cmp ch phi trip elvrc_chopper_out
 
 * timing capacitors C0A and C0B
 * plates in two rows, A B B A over B A A B, so both capacitors share one centroid
-xc0a1 ramp_a vss sky130_fd_pr__cap_mim_m3_1 w=24.56 l=24.56
-xc0b1 ramp_b vss sky130_fd_pr__cap_mim_m3_1 w=24.56 l=24.56
-xc0b2 ramp_b vss sky130_fd_pr__cap_mim_m3_1 w=24.56 l=24.56
-xc0a2 ramp_a vss sky130_fd_pr__cap_mim_m3_1 w=24.56 l=24.56
-xc0b3 ramp_b vss sky130_fd_pr__cap_mim_m3_1 w=24.56 l=24.56
-xc0a3 ramp_a vss sky130_fd_pr__cap_mim_m3_1 w=24.56 l=24.56
-xc0a4 ramp_a vss sky130_fd_pr__cap_mim_m3_1 w=24.56 l=24.56
-xc0b4 ramp_b vss sky130_fd_pr__cap_mim_m3_1 w=24.56 l=24.56
+xc0a1 ramp_a vss sky130_fd_pr__cap_mim_m3_1 w=24.65 l=24.65
+xc0b1 ramp_b vss sky130_fd_pr__cap_mim_m3_1 w=24.65 l=24.65
+xc0b2 ramp_b vss sky130_fd_pr__cap_mim_m3_1 w=24.65 l=24.65
+xc0a2 ramp_a vss sky130_fd_pr__cap_mim_m3_1 w=24.65 l=24.65
+xc0b3 ramp_b vss sky130_fd_pr__cap_mim_m3_1 w=24.65 l=24.65
+xc0a3 ramp_a vss sky130_fd_pr__cap_mim_m3_1 w=24.65 l=24.65
+xc0a4 ramp_a vss sky130_fd_pr__cap_mim_m3_1 w=24.65 l=24.65
+xc0b4 ramp_b vss sky130_fd_pr__cap_mim_m3_1 w=24.65 l=24.65
 .ends

@@ -19,13 +19,13 @@ xl0 tq0 hold run q0 qn0 vdd vss elvrc_dlat
 * binary bank, one plate a bit
 * sides hold (side + dw)^2 binary at the typical edge term dw = 0.15 um, unit 57 fF
 * the unit stays under 1.19% of the ramp node at code 0 at cap high, where the edge term is
-* largest; the sides were scaled by 0.982 with C0 when the drawn core's wiring joined the node
-xc5 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=30.03 l=30.03
-xc4 ramp b4 sky130_fd_pr__cap_mim_m3_1 w=21.20 l=21.20
-xc3 ramp b3 sky130_fd_pr__cap_mim_m3_1 w=14.94 l=14.94
-xc2 ramp b2 sky130_fd_pr__cap_mim_m3_1 w=10.52 l=10.52
-xc1 ramp b1 sky130_fd_pr__cap_mim_m3_1 w=7.41 l=7.41
-xc0 ramp b0 sky130_fd_pr__cap_mim_m3_1 w=5.19 l=5.19
+* largest; the sides were scaled by 0.986 with C0 when the drawn core's wiring joined the node
+xc5 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=30.14 l=30.14
+xc4 ramp b4 sky130_fd_pr__cap_mim_m3_1 w=21.28 l=21.28
+xc3 ramp b3 sky130_fd_pr__cap_mim_m3_1 w=15.00 l=15.00
+xc2 ramp b2 sky130_fd_pr__cap_mim_m3_1 w=10.56 l=10.56
+xc1 ramp b1 sky130_fd_pr__cap_mim_m3_1 w=7.44 l=7.44
+xc0 ramp b0 sky130_fd_pr__cap_mim_m3_1 w=5.21 l=5.21
 
 * bottom-plate switches
 * at 57 nA the drop across the bit 5 switch stays near 0.3 mV, so wider is not needed

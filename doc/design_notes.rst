@@ -12,10 +12,10 @@ Timing capacitance and trim codes
 ---------------------------------
 
 The MIM model of the kit is C = ca·(W + dw)·(L + dw), with ca = 2.00, 2.23 and 1.78 fF/um² and
-dw = 0.150, 0.245 and 0.055 um at cap typical, high and low. C0 is four 24.56 um plates a ramp,
-drawn A B B A over B A A B. The bank plates are 5.19, 7.41, 10.52, 14.94, 21.20 and 30.03 um,
+dw = 0.150, 0.245 and 0.055 um at cap typical, high and low. C0 is four 24.65 um plates a ramp,
+drawn A B B A over B A A B. The bank plates are 5.21, 7.44, 10.56, 15.00, 21.28 and 30.14 um,
 binary at the typical edge term. At cap high the unit is 66 fF, about 1.14% of the ramp node at
-code 0 (5.49 pF of C0 and about 0.27 pF of extracted wiring). Before the core was drawn, C0 was
+code 0 (5.53 pF of C0 and about 0.27 pF of extracted wiring). Before the core was drawn, C0 was
 four 25 um plates and the bank 5.28 to 30.57 um, with the unit at 1.186% of the node.
 
 RT is 30 segments of res_high_po 2.5 by 572.2 um, 42,915 um² of resistor body, so that the poly CD
@@ -124,17 +124,17 @@ or vss tracks between their signals.
 The input pair is A B B A A B B A A B B A between two dummies, in an n-well of its own on tail
 under lvtn, so both halves share one centroid. The two mirror loads sit between two dummies
 under the pair, and every device of the core has the same orientation. C0A and C0B lie below
-the rows on one met3 bottom plate (vss), as 24.56 um plates in A B B A over B A A B. The corner
+the rows on one met3 bottom plate (vss), as 24.65 um plates in A B B A over B A A B. The corner
 plates join their met4 buses straight (ramp_a below the array, ramp_b above it); the B plates of
 the lower row run up the two outer gaps and the A plates of the upper row down two lines in the
 middle gap, so that each capacitor has two direct joints and two gap lines of equal length.
 
-The core takes 17,194 um² (signoff's area figure in the sign-off run of commit 23e95fe).
-Magic's C-only extraction (``signoff extract`` on commit 23e95fe) gives 1,044 fF of wiring
-capacitance in all, of which the timing nodes take most: ramp_a 266 fF and ramp_b 267 fF (252 and
-249 fF of it to vss), with 13 fF between the two ramps. The comparator's nodes carry inp 20.0 fF,
+The core takes AREA_FINAL um² (signoff's area figure in the CI run recorded in the README).
+Magic's C-only extraction (``signoff extract`` on the commit of that run) gives 1,047 fF of
+wiring capacitance in all, of which the timing nodes take most: ramp_a 267 fF and ramp_b 268 fF
+(253 and 251 fF of it to vss), with 13 fF between the two ramps. The comparator's nodes carry inp 20.0 fF,
 inn 20.4 fF, first 15.3 fF, load 11.4 fF, second 6.0 fF and tail 43 fF; pbias carries 52 fF, phi
-47 fF and ch 50 fF. Magic puts about 63 fF on the top of each 24.56 um plate, because the MIM
+47 fF and ch 50 fF. Magic puts about 63 fF on the top of each plate, because the MIM
 layer takes the place of metal3 in its planes, so the plate's area, edge and sidewall to the
 surrounding bottom plate count as wiring on the top plate's net. That part follows no cap
 corner, and it narrows the RC spread between the corners a little.
@@ -242,6 +242,12 @@ follows the number of edges simulated: at about 15 CPU s an edge (the clock deck
 the rows' 341 CPU minutes stand for some 1,400 edges. Halving it needs either fewer edges per figure (a deck that stops when its
 figure's edges are recorded, rather than at the slowest corner's time) or cheaper edges (logic
 whose storage holds at looser tolerances). Neither is built; pending ci_time.
+
+The drawn core's extraction adds 352 coupling and ground capacitors to the core's nets and the
+core's own configuration (DRC, LVS, extraction, its row and its fault, under a minute). ``make
+test`` on a clean clone of commit 23e95fe took 3928 s, 2911 s for the rows and 989 s for the
+faults' reruns, 394 CPU minutes in all; the temperature deck took 1432, 1036 and 1936 CPU s at
+tt, slow_cold and fast_hot against 1324, 1072 and 1751 s on the schematic.
 
 Failures and fixes
 ------------------
@@ -403,6 +409,14 @@ at fast_hot with 24.34 um plates; C0's plates were set to 24.56 um and the bank'
 by 0.982 in all, which centres the geometric mean of slow_cold and fast_hot where the schematic
 had it (31.63 us). The spread between those corners narrowed from 1.632 to 1.607.
 
+**Trim missed at ss with passives low on the extracted core.** With 24.56 um plates (commit
+d75d340, ``make crossings`` run as four streams) code 63 ran at 33.129 kHz at ss with passives
+low, 1.10% fast, while ff with passives high had codes 0 and 1 at 32.953 and 32.590 kHz (best
+0.542%), slow_cold code 1 at 0.041% and fast_hot code 63 at 0.437%. Cause: C0 was centred on
+slow_cold and fast_hot alone, and the crossings span more. Fix: every MIM area raised by 0.75%
+(C0 24.65 um, bank sides by 0.986 of the schematic's), which moves every frequency down by about
+0.7% and brings both crossings and both corners inside the window (figures in the table above).
+
 **The core's logic carried wire loads.** The choppers used the IP's gates, each with a 0.5 fF
 wire load on its output, and LVS refuses an ideal capacitor that no layout draws. Fix: the
 core's logic is written out transistor by transistor in the chopper files, without loads; the
@@ -456,18 +470,25 @@ Open points
   charge goes into the new ramp. It moves both halves alike and is inside the trim.
 - With en low the comparator's second-stage node floats for a short time while pbias rises,
   drawing about 4 uA for under a microsecond.
-- The chopping bench's suppression ratio at fast_hot is 0.081 against 0.1 (the period moves
-  -0.28% with chopping on there, CI run of commit 8507658), the least margin of its rows.
+- The chopping bench's suppression ratio at fast_hot was 0.081 against 0.1 on the schematic (CI
+  run of commit 8507658); on the extracted core with 36 mV applied it is 0.0079 (``signoff sim
+  chopping``, commit d75d340).
 - The supply current at tt rose from 0.98 uA (CI run of commit 4c7ab25) to 1.09 uA (CI run of
-  commit 8507658), under the 1.5 uA limit. The blanking windows now open at every phase edge
+  commit 8507658), and to 1.27 uA with the drawn core's faster comparator (sign-off run of commit
+  23e95fe), under the 1.5 uA limit. The blanking windows now open at every phase edge
   instead of once every second period, and each window's NOR gate sees its MIM node rise slowly
   through the switching point; how much of the 0.11 uA each accounts for has not been measured
   apart. A Schmitt input on the two blanking gates would cut such crowbar current.
 - The forced power-up run at tt and slow_cold gives three periods in its last 150 us against a
-  minimum of three (CI run of commit 8507658), no margin: at slow_cold the first edge comes at
+  minimum of three (CI run of commit 8507658, and again in the sign-off run of commit 23e95fe), no
+  margin: at slow_cold the first edge comes at
   52 us and the period is 40 us.
-- Trim at fast_hot lands on the last code at 0.525%, 0.075% inside the window.
-- The comparator's offset over 60 seeds at tt is 6.1 mV sigma (mean -1.4 mV, comparator deck DC
-  sweep, before the second-stage change, which leaves the first stage as it was); the chopping
-  bench applies 18 mV, about 3 sigma. Six of the 60 seeds read within 0.1 mV, more than chance
-  would give; mismatch was applied at those seeds.
+- Trim at fast_hot lands on the last code at 0.437% on the extracted core (0.525% on the
+  schematic), 0.16% inside the window; slow_cold lands on code 1 at 0.041%.
+- The comparator's offset over 30 seeds at tt is 12.2 mV sigma with the 0.42/1.5 loads
+  (comparator deck DC sweep, ``signoff sim comparator --samples 30``, on the schematic
+  comparator); the chopping bench applies 36 mV, about 3 sigma. With the 0.42/8 loads it was
+  6.1 mV over 60 seeds.
+- The core's logic is drawn at its own size with single-finger devices and one met1 track a net,
+  so its min-size gates carry about 0.22 um² of drain area each (0.12 um² in the schematic's
+  estimate); the extraction counts it.

@@ -349,9 +349,9 @@ def chopper_out():
     return prow, nrow, tracks
 
 
-# timing capacitors: 24.56 um plates on one met3 bottom plate (vss); the tops on met4
+# timing capacitors: 24.65 um plates on one met3 bottom plate (vss); the tops on met4
 
-PLATE = 24.56
+PLATE = 24.65
 GAP = 4.0
 
 

@@ -90,8 +90,8 @@ reltol=1e-5 trtol=1`.
 | function_typical, glitches (trim and chopping changes) | 0 | 0 (47 half-periods) | | | extracted core | sign-off run |
 | function_steps (own row), glitches (trim steps) | 0 | 0 (43 half-periods) | | | extracted core | sign-off run |
 | test_count | at most 2 counts | 0.75 (514 against 513.25) | | | extracted core | sign-off run |
-| chopping_suppression (own row) | at most 0.1 | CHOP_S_TT | CHOP_S_SC | CHOP_S_FH | extracted core | CHOP_RUN |
-| chopping_offset (own row), 36 mV applied | at most 20% | CHOP_O_TT | CHOP_O_SC | CHOP_O_FH | extracted core | CHOP_RUN |
+| chopping_suppression (own row) | at most 0.1 | 0.00005 | 0.00075 | 0.0079 | extracted core | `signoff sim chopping`, commit d75d340 |
+| chopping_offset (own row), 36 mV applied | at most 20% | 1.7% | 1.4% | 2.8% | extracted core | `signoff sim chopping`, commit d75d340 |
 | latch_function (own row), errors | 0 | 0 | 0 | 0 | latch schematic | sign-off run |
 | headroom (own row) | at least 50 mV | | 152 mV | | extracted core | sign-off run |
 | powerup_en_high (own row) | at least 4 periods | 6 | 5 | 9 | extracted core | sign-off run |
@@ -152,8 +152,13 @@ Run the tests (pytest on the measurement code, then `signoff run` on every confi
 
     make test
 
-`.ci/run` installs what the tests use, builds the counter's d_cosim library and runs
-`make test`, then prints `signoff/pending`.
+Draw the core (`build/layout/elvrc_core.gds`, never committed) and plot it:
+
+    make layout
+    make doc/elvrc_core_layout.png
+
+`.ci/run` installs what the tests use, builds the counter's d_cosim library and the core's GDS
+and runs `make test`, then prints `signoff/pending`.
 
 Rerun each block's shortest bench at the crossings of process, supply, temperature and the
 passives (outside CI, about 40 minutes):
@@ -166,13 +171,15 @@ The project needs **signoff**, its sign-off tool, on PATH (`signoff help`). It j
 project built against the locked limits in `signoff/elvrcclock.limits.toml`; only its last line
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
 list `signoff/pending`, which CI prints. It also needs ngspice 45 with XSPICE and `vlnggen`,
-Verilator, GNU make and Python 3 with NumPy and pytest; the SkyWater SKY130 kit under
-`$PDK_ROOT` (sky130A).
+Verilator, GNU make and Python 3 with NumPy and pytest, and the klayout Python module for the
+layout script (`$PYTHON_EXE`, or installed by `.ci/run`); the SkyWater SKY130 kit under
+`$PDK_ROOT` (sky130A). signoff runs the core's DRC (KLayout and Magic), LVS (netgen) and
+extraction (Magic) itself.
 
 ## Documents
 
-- `doc/design_review.rst`: the review findings R1 to R12 and the second review's cases, with
+- `doc/design_review.rst`: the review findings R1 to R28 and the second review's cases, with
   their fixes and the tests that cover them.
-- `doc/design_notes.rst`: design failures met here with cause and fix, the drawn capacitor
-  sizes, the RT·C spread and the landing codes.
+- `doc/design_notes.rst`: design failures met here with cause and fix, the drawn core and what
+  its extraction moves, the capacitor sizes, the RT·C spread and the landing codes.
 - `signoff/pending`: every figure not met yet and every part not built yet.
