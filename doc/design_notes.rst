@@ -39,11 +39,13 @@ code and the next codes towards the target until two adjacent codes bracket it; 
 passives:
 
 ==================  ============  ==========  ============================================
-corner              landing code  error       run
+corner              best code     error       run
 ==================  ============  ==========  ============================================
-tt                  26            0.100%      sign-off run of commit 23e95fe (extracted)
-slow_cold           1             0.041%      same
-fast_hot            63            0.437%      same
+tt                  25            0.032%      CI run of commit 8f64ede (extracted)
+slow_cold           0             0.441%      same
+fast_hot            63            0.283%      same
+ss, passives low    63            0.380%      trim bench at the crossing, commit 8f64ede (extracted)
+ff, passives high   0             0.141%      same
 tt                  26            0.068%      CI run of commit 8507658 (schematic)
 slow_cold           1             0.487%      same
 fast_hot            63            0.525%      same
@@ -51,10 +53,15 @@ ss, passives low    63            0.349%      ``make crossings``, commit 7588bb5
 ff, passives high   2             0.359%      same
 ==================  ============  ==========  ============================================
 
-On the extracted core, codes 1 and 2 bracket the target at slow_cold (32.781 and 32.431 kHz) and
-codes 25 and 26 at tt (33.013 and 32.735 kHz); at fast_hot code 63 runs at 32.911 kHz, 0.437%
-fast, so the target lies just beyond the range there, 0.16% inside the window. The step is 0.91
-to 0.92%.
+On the extracted core (commit 8f64ede), codes 0 and 1 bracket the target at slow_cold (32.913
+and 32.553 kHz), codes 25 and 26 at tt (32.779 and 32.502 kHz) and codes 62 and 63 at fast_hot
+(32.878 and 32.675 kHz). At ss with passives low
+code 63 runs at 32.892 kHz and at ff with passives high code 0 at 32.722 kHz, so there the target
+lies just beyond the range, 0.22% and 0.46% inside the window. The step is 0.91 to 0.92%. The
+crossings' clock decks at code 32 (commit d75d340, 0.75% less capacitance) ran at 24.967 us, duty
+50.29%, for ff at 1.62 V and 70 C; 24.282 us, 50.12%, for ss with passives low; 40.860 us, 50.30%,
+for ff with passives high; 40.126 us, 50.15%, at slow_cold; bias_start settled within 2% in 18.4
+to 22.1 us at the four.
 
 The rest of this section holds the schematic's figures, before the core was drawn. At slow_cold codes 1 and 2 bracket the target (32.928 and 32.559 kHz), at tt codes 26 and 27
 (32.790 and 32.509 kHz); at fast_hot code 63 runs at 32.940 kHz, so the target lies just beyond
@@ -97,9 +104,9 @@ Duty cycle under mismatch
 The comparator's input pair is six 0.55/2 um lvt units a side and its first-stage loads 0.42/1.5
 um (0.42/8 before the core was drawn, see the failures below), so that its offset moves the edge
 inside the period by little (input capacitance 17.7 to 18.2 fF at the trip point over 30 seeds,
-comparator deck). Over the 30 mismatch seeds at tt on the extracted core (sign-off run of commit
-23e95fe) the duty cycle has a mean of 49.83% and a sigma of 1.38% (47.5 to 53.6%), so its 3-sigma
-spans 45.7 to 54.0%, inside 45 to 55% with the systematic part included; the period's sigma over
+comparator deck). Over the 30 mismatch seeds at tt on the extracted core (CI run of commit
+8f64ede) the duty cycle has a mean of 49.86% and a sigma of 1.44% (47.6 to 53.6%), so its 3-sigma
+spans 45.6 to 54.2%, inside 45 to 55% with the systematic part included; the period's sigma over
 its mean is 0.78%. With the 0.42/8 loads on the schematic (CI run of commit 8507658) the duty
 cycle had a mean of 50.23% and a sigma of 0.72%, and the period 0.79%.
 
@@ -129,8 +136,8 @@ plates join their met4 buses straight (ramp_a below the array, ramp_b above it);
 the lower row run up the two outer gaps and the A plates of the upper row down two lines in the
 middle gap, so that each capacitor has two direct joints and two gap lines of equal length.
 
-The core takes AREA_FINAL um² (signoff's area figure in the CI run recorded in the README).
-Magic's C-only extraction (``signoff extract`` on the commit of that run) gives 1,047 fF of
+The core takes 17,265 um² (signoff's area figure in the CI run of commit 8f64ede).
+Magic's C-only extraction (``signoff extract`` on commit 8f64ede) gives 1,047 fF of
 wiring capacitance in all, of which the timing nodes take most: ramp_a 267 fF and ramp_b 268 fF
 (253 and 251 fF of it to vss), with 13 fF between the two ramps. The comparator's nodes carry inp 20.0 fF,
 inn 20.4 fF, first 15.3 fF, load 11.4 fF, second 6.0 fF and tail 43 fF; pbias carries 52 fF, phi
@@ -154,7 +161,7 @@ decision, ch low and ch high            0.17, 0.14   0.37, 0.44   core bench, ``
 The period grows by 5.8%, mostly from the ramps' wiring; C0 and the bank were sized on the
 extraction (failures below). The core's own row holds the decision within 0.46 us, 3% of a
 half-period: 0.436 us at tt, 0.418 us at slow_cold and 0.399 us at fast_hot (``signoff/
-elvrc_core.toml``, sign-off run of commit 23e95fe), where the core bench drives the core's pins
+elvrc_core.toml``, CI run of commit 8f64ede), where the core bench drives the core's pins
 from a 50 nA pbias diode, vth through 5 kohm and the ramps through 10 kohm, and loads trip with a
 copy of the latch block's Schmitt trigger. LVS matches the layout to the core's schematic, the
 KLayout deck and Magic find no DRC error, and the planted fault ``pair_pattern_slip`` (one letter
@@ -244,10 +251,11 @@ figure's edges are recorded, rather than at the slowest corner's time) or cheape
 whose storage holds at looser tolerances). Neither is built; pending ci_time.
 
 The drawn core's extraction adds 352 coupling and ground capacitors to the core's nets and the
-core's own configuration (DRC, LVS, extraction, its row and its fault, under a minute). ``make
-test`` on a clean clone of commit 23e95fe took 3928 s, 2911 s for the rows and 989 s for the
-faults' reruns, 394 CPU minutes in all; the temperature deck took 1432, 1036 and 1936 CPU s at
-tt, slow_cold and fast_hot against 1324, 1072 and 1751 s on the schematic.
+core's own configuration (DRC, LVS, extraction, its row and its fault, under a minute). The CI
+run of commit 8f64ede took 3933 s, 2862 s for the rows and 1043 s for the faults' reruns, 418 CPU
+minutes in all; the temperature deck took 1295, 1008 and 1770 CPU s at tt, slow_cold and
+fast_hot against 1324, 1072 and 1751 s on the schematic, and the 30 mismatch seeds 5315 against
+4575 s.
 
 Failures and fixes
 ------------------
@@ -474,13 +482,13 @@ Open points
   run of commit 8507658); on the extracted core with 36 mV applied it is 0.0079 (``signoff sim
   chopping``, commit d75d340).
 - The supply current at tt rose from 0.98 uA (CI run of commit 4c7ab25) to 1.09 uA (CI run of
-  commit 8507658), and to 1.27 uA with the drawn core's faster comparator (sign-off run of commit
-  23e95fe), under the 1.5 uA limit. The blanking windows now open at every phase edge
+  commit 8507658), and to 1.27 uA with the drawn core's faster comparator (CI run of commit
+  8f64ede), under the 1.5 uA limit. The blanking windows now open at every phase edge
   instead of once every second period, and each window's NOR gate sees its MIM node rise slowly
   through the switching point; how much of the 0.11 uA each accounts for has not been measured
   apart. A Schmitt input on the two blanking gates would cut such crowbar current.
 - The forced power-up run at tt and slow_cold gives three periods in its last 150 us against a
-  minimum of three (CI run of commit 8507658, and again in the sign-off run of commit 23e95fe), no
+  minimum of three (CI run of commit 8507658, and again in the CI run of commit 8f64ede), no
   margin: at slow_cold the first edge comes at
   52 us and the period is 40 us.
 - Trim at fast_hot lands on the last code at 0.437% on the extracted core (0.525% on the

@@ -123,8 +123,8 @@ Findings R13 to R28
    * - R14
      - serious
      - Trim missed at both passive crossings; RT 0.35 um wide, Cu 1.22% of C0 at cap high.
-     - RT 30 segments of 2.5 by 572.2 um (CD term 0.44%); bank unit 1.186% of the ramp node at cap high; RT shortened 0.49% to centre the crossings.
-     - row trim_accuracy at the three corners; ``make crossings`` on commit 7588bb5 (design notes): ss with passives low code 63 at 0.349%, ff with passives high code 2 at 0.359%.
+     - RT 30 segments of 2.5 by 572.2 um (CD term 0.44%); bank unit 1.186% of the ramp node at cap high (about 1.15% with the extracted core's wiring); RT shortened 0.49% to centre the crossings, and C0 recentred on the extracted core.
+     - row trim_accuracy at the three corners; ``make crossings`` on commit 7588bb5 (design notes): ss with passives low code 63 at 0.349%, ff with passives high code 2 at 0.359%; on the extracted core (commit 8f64ede) code 63 at 0.380% and code 0 at 0.141%.
    * - R15
      - serious
      - No row showed that chopping works.
@@ -155,8 +155,8 @@ Findings R13 to R28
      - Junction areas alone may not let the tolerances relax; the plan checked only tt.
      - Trials at tt, slow_cold, fast_hot and 1.62 V recorded; the loosest clean options kept.
      - design notes, simulator options and CI time; the flip check of every whole-top bench.
-       The CI budget is not met: 62 minutes and 390 CPU minutes in the CI run of commit
-       8507658 (pending ci_time).
+       The CI budget is not met: 66 minutes and 418 CPU minutes in the CI run of commit
+       8f64ede, with the drawn core extracted (pending ci_time).
    * - R21
      - serious
      - An offset made by ``alter`` on a device cannot reach the extracted core.
@@ -165,7 +165,7 @@ Findings R13 to R28
    * - R22
      - minor
      - The spread margin was misstated.
-     - Margin stated from runs: the crossings span 1.682 of the period against a bank range of about 1.70 (design notes).
+     - Margin stated from runs: the crossings span 1.682 of the period against a bank range of about 1.70 (design notes). On the extracted core C0 was centred from the crossing runs (24.65 um plates).
      - design notes, timing capacitance and trim codes.
    * - R23
      - minor
@@ -224,8 +224,9 @@ Second review
        cap high, ss with low): ratio 1.82 against a range of 1.74.
      - RT 2.5 um wide, bank unit 1.186% of the ramp node at cap high, RT centred between
        the crossings (R14).
-     - ``make crossings`` on commit 7588bb5: ss with passives low lands on code 63 at
-       0.349%, ff with passives high on code 2 at 0.359%.
+     - ``make crossings`` on commit 7588bb5 (schematic): ss with passives low lands on code 63
+       at 0.349%, ff with passives high on code 2 at 0.359%. On the extracted core (trim bench
+       at the crossings, commit 8f64ede): code 63 at 0.380% and code 0 at 0.141%.
    * - 3
      - Every row can pass with chopping inoperative, since no bench applies a known offset.
      - ``benches/chopping.sp`` (R15, R21, R24).

@@ -69,77 +69,84 @@ the left.
 ## Results
 
 Figures of the drawn core's C-only extraction, with the other blocks on their schematics
-("extracted core" below), unless the row names another netlist. Unless another run is named,
-each comes from the sign-off run of `make test` on a clean clone of commit 23e95fe on 24 Dec 2026
-("sign-off run"); corners are those of the locked limits (tt; slow_cold = ss, 1.62 V, 0 C, res
-and cap high; fast_hot = ff, 1.98 V, 70 C, res and cap low). Simulator options `method=gear
-reltol=1e-5 trtol=1`.
+("extracted core" below), unless the row names another netlist. Each comes from the sign-off run
+that `.ci/run` started on a clean clone of commit 8f64ede on 25 Dec 2026 ("CI run"); corners are
+those of the locked limits (tt; slow_cold = ss, 1.62 V, 0 C, res and cap high; fast_hot = ff,
+1.98 V, 70 C, res and cap low). Simulator options `method=gear reltol=1e-5 trtol=1`. signoff's
+own table marks these rows "schematic", since blocks other than the core are simulated from
+their SPICE; each run's netlist holds the core's extraction.
 
-| Row | Limit | tt | slow_cold | fast_hot | Netlist | Run |
-|---|---|---|---|---|---|---|
-| trim_accuracy (best code) | at most 0.6% | 0.100% (code 26) | 0.041% (code 1) | 0.437% (code 63) | extracted core | sign-off run |
-| temperature_drift, 0 to 70 C | at most 2.5% | 2.19% | 2.20% | 2.17% | extracted core | sign-off run |
-| temperature_drift_stretch | at most 1.5% (stretch) | 2.19%, missed | 2.20%, missed | 2.17%, missed | extracted core | sign-off run |
-| supply_drift, 1.62 to 1.98 V | at most 0.5% | 0.027% | 0.049% | 0.010% | extracted core | sign-off run |
-| mismatch_sigma, 30 seeds | at most 1.5% | 0.78% | | | extracted core | sign-off run |
-| supply_current | at most 1.5 uA | 1.27 uA | | | extracted core | sign-off run |
-| settling | at most 1 ms | 0.044 ms | 0.051 ms | 0.035 ms | extracted core | sign-off run |
-| bias_startup | at most 200 us | 20.2 us | 22.1 us | 18.3 us | bias schematic | sign-off run |
-| bias_stability, loop gain | at most 0.8 | 0.43 | 0.44 | 0.42 | bias schematic | sign-off run |
-| function_corners, duty cycle | 45 to 55% | 50.22% | 50.15% | 50.26% | extracted core | sign-off run |
-| function_typical, glitches (trim and chopping changes) | 0 | 0 (47 half-periods) | | | extracted core | sign-off run |
-| function_steps (own row), glitches (trim steps) | 0 | 0 (43 half-periods) | | | extracted core | sign-off run |
-| test_count | at most 2 counts | 0.75 (514 against 513.25) | | | extracted core | sign-off run |
-| chopping_suppression (own row) | at most 0.1 | 0.00005 | 0.00075 | 0.0079 | extracted core | `signoff sim chopping`, commit d75d340 |
-| chopping_offset (own row), 36 mV applied | at most 20% | 1.7% | 1.4% | 2.8% | extracted core | `signoff sim chopping`, commit d75d340 |
-| latch_function (own row), errors | 0 | 0 | 0 | 0 | latch schematic | sign-off run |
-| headroom (own row) | at least 50 mV | | 152 mV | | extracted core | sign-off run |
-| powerup_en_high (own row) | at least 4 periods | 6 | 5 | 9 | extracted core | sign-off run |
-| powerup_forced (own row) | at least 3 periods | 3 | 3 | 5 | extracted core | sign-off run |
-| comparator_delay (own row, `signoff/elvrc_core.toml`) | at most 0.46 us | 0.436 us | 0.418 us | 0.399 us | core extracted alone | sign-off run |
-| model_agreement, logic_bench, logic_reset, flow_* | | not built yet | | | | pending |
+| Row | Limit | tt | slow_cold | fast_hot | Netlist |
+|---|---|---|---|---|---|
+| trim_accuracy (best code) | at most 0.6% | 0.032% (code 25) | 0.441% (code 0) | 0.283% (code 63) | extracted core |
+| temperature_drift, 0 to 70 C | at most 2.5% | 2.19% | 2.20% | 2.17% | extracted core |
+| temperature_drift_stretch | at most 1.5% (stretch) | 2.19%, missed | 2.20%, missed | 2.17%, missed | extracted core |
+| supply_drift, 1.62 to 1.98 V | at most 0.5% | 0.026% | 0.049% | 0.010% | extracted core |
+| mismatch_sigma, 30 seeds | at most 1.5% | 0.78% | | | extracted core |
+| supply_current | at most 1.5 uA | 1.27 uA | | | extracted core |
+| settling | at most 1 ms | 0.044 ms | 0.051 ms | 0.035 ms | extracted core |
+| bias_startup | at most 200 us | 20.2 us | 22.1 us | 18.3 us | bias schematic |
+| bias_stability, loop gain | at most 0.8 | 0.43 | 0.44 | 0.42 | bias schematic |
+| function_corners, duty cycle | 45 to 55% | 50.22% | 50.15% | 50.26% | extracted core |
+| function_typical, glitches (trim and chopping changes) | 0 | 0 (46 half-periods) | | | extracted core |
+| function_steps (own row), glitches (trim steps) | 0 | 0 (43 half-periods) | | | extracted core |
+| test_count | at most 2 counts | 0.11 (517 against 516.89) | | | extracted core |
+| chopping_suppression (own row) | at most 0.1 | 0.00014 | 0.00072 | 0.0080 | extracted core |
+| chopping_offset (own row), 36 mV applied | at most 20% | 1.7% | 1.3% | 2.8% | extracted core |
+| latch_function (own row), errors | 0 | 0 | 0 | 0 | latch schematic |
+| headroom (own row) | at least 50 mV | | 143 mV | | extracted core |
+| powerup_en_high (own row) | at least 4 periods | 6 | 5 | 9 | extracted core |
+| powerup_forced (own row) | at least 3 periods | 3 | 3 | 5 | extracted core |
+| comparator_delay (own row, `signoff/elvrc_core.toml`) | at most 0.46 us | 0.436 us | 0.418 us | 0.399 us | core extracted alone |
+| model_agreement, logic_bench, logic_reset, flow_* | | not built yet | | | pending |
 
-The core (`signoff/elvrc_core.toml`, sign-off run): no DRC error in the KLayout deck or Magic,
-LVS matched, 17,194 um² and 1,044 fF of extracted wiring capacitance; the planted layout fault
-`pair_pattern_slip` fails its LVS. Frequency at code 32 (clock bench, sign-off run): 31.15 kHz at
-tt, 24.92 kHz at slow_cold and 40.05 kHz at fast_hot; the same circuit on the schematic runs at
-32.96 kHz at tt (`signoff sim clock --schematic`). Duty cycle over the 30 mismatch seeds at tt
-(sign-off run): mean 49.83%, sigma 1.38%, 47.5 to 53.6%, so its 3-sigma spans 45.7 to 54.0%. The
-trim register loads a new code within 1.5 periods of its last bit, and the first half-period at
-the new code starts within 2 periods (1.50 and 1.61 in the two sequence decks, 1.21 in the latch
-deck). CROSSINGS_LINE
+The core (`signoff/elvrc_core.toml`, CI run): SIGNOFF PASS, with no DRC error in the KLayout
+deck or Magic, LVS matched, 17,265 um² and 1,047 fF of extracted wiring capacitance; the planted
+layout fault `pair_pattern_slip` fails its LVS. Frequency at code 32 (clock bench, CI run):
+30.93 kHz at tt, 24.75 kHz at slow_cold and 39.76 kHz at fast_hot. On commit 23e95fe, with 0.75%
+less timing capacitance, the clock ran at 32.103 us at tt on the extraction and at 30.337 us on
+the schematic (design notes, drawn core). Duty cycle over the 30 mismatch seeds at tt (CI run):
+mean 49.86%, sigma 1.44%, 47.6 to 53.6%, so its 3-sigma spans 45.6 to 54.2%. The trim register
+loads a new code within 1.5 periods of its last bit, and the first half-period at the new code
+starts within 2 periods (1.50 and 1.68 in the two sequence decks, 1.21 in the latch deck). At the
+passive crossings on the extracted core (`signoff sim trim` with the crossings' configuration,
+commit 8f64ede) trim lands on code 63 at 0.380% with ss and passives low and on code 0 at 0.141%
+with ff and passives high (design notes).
 
-CI wall time: the whole `.ci/run` of commit 5cbd9ac took 3733 s (62 minutes) on 8 cores and
-ended with SIGNOFF OPEN, exit 0: every item that failed is in `signoff/pending` (the model, logic
-and flow rows not built yet, and the listed miss chop_rising_edge). Its spec group took 2705 s and
-the planted faults' reruns 1008 s. That is twice the 30-minute aim (pending ci_time; the CI run
-of commit 8507658 took 3710 s). The runs took 351 CPU minutes for the rows and 48 for the
-faults, against the 200 aimed at; five runs for the rows and one fault's rerun took over 15 CPU
-minutes each. CPU seconds of each bench run in that CI run (ngspice's total analysis
-time, `python3 -m elvrc.cputime`; a deck's CPU seconds grow with the machine's load, about 1.5
-times between two runs of the clock deck at slow_cold in the design notes):
+CI wall time: the whole `.ci/run` of commit 8f64ede took 3933 s (66 minutes) on 8 cores and
+ended with SIGNOFF PASS for the core (`signoff/elvrc_core.toml`) and SIGNOFF OPEN, exit 0, for
+the oscillator: every item that failed is in `signoff/pending` (the model, logic and flow rows not
+built yet, and the listed miss chop_rising_edge). The oscillator's spec group took 2862 s and the
+planted faults' reruns 1043 s. That is over twice the 30-minute aim (pending ci_time; the CI run
+of commit 5cbd9ac, on the schematic, took 3733 s). The runs took 369 CPU minutes for the rows and
+49 for the faults, against the 200 aimed at. CPU seconds of each bench run in that CI run
+(ngspice's total analysis time, `python3 -m elvrc.cputime`; a deck's CPU seconds grow with the
+machine's load):
 
 | Bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| clock | 115 | 106 | 230 |
-| current | 162 |  |  |
-| settle | 354 | 254 | 512 |
-| temperature | 1324 | 1072 | 1751 |
-| supply | 369 | 324 | 458 |
-| mismatch (30 seeds, 117 to 208 s each) | 4575 |  |  |
-| trim | 785 | 799 | 763 |
-| headroom |  | 103 |  |
-| bias_start | 2 | 2 | 3 |
+| clock | 164 | 136 | 241 |
+| current | 158 |  |  |
+| settle | 366 | 286 | 422 |
+| temperature | 1295 | 1008 | 1770 |
+| supply | 377 | 326 | 467 |
+| mismatch (30 seeds, 148 to 213 s each) | 5315 |  |  |
+| trim | 897 | 887 | 947 |
+| headroom |  | 126 |  |
+| bias_start | 3 | 4 | 3 |
 | bias_loop | 0 | 0 | 0 |
-| latch | 184 | 147 | 147 |
-| powerup | 776 | 561 | 877 |
-| chopping | 443 | 383 | 581 |
-| sequence | 1061 |  |  |
-| sequence_steps | 834 |  |  |
-| count | 1000 |  |  |
-| chopping, fault chop_enable_inverted | 443 | 377 | 597 |
-| latch, fault chop_rising_edge_latch | 162 | 151 | 150 |
-| sequence, fault chop_rising_edge | 1002 |  |  |
+| latch | 149 | 153 | 165 |
+| powerup | 699 | 588 | 874 |
+| chopping | 503 | 372 | 536 |
+| sequence | 1002 |  |  |
+| sequence_steps | 891 |  |  |
+| count | 1009 |  |  |
+| chopping, fault chop_enable_inverted | 467 | 346 | 645 |
+| latch, fault chop_rising_edge_latch | 143 | 133 | 143 |
+| sequence, fault chop_rising_edge | 1036 |  |  |
+
+The core's own configuration (DRC, LVS, extraction, its core bench at three corners and its
+layout fault) takes under a minute.
 
 ## Commands
 
