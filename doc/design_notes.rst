@@ -442,6 +442,17 @@ Fix: every configuration runs to its end and the target fails afterwards.
 Bench failures
 --------------
 
+- With 36 mV applied and chopping off, the chopping deck's record of 140 us held only two rising
+  edges at slow_cold (sign-off run of commit 23e95fe): the offset lengthens that run's period by
+  8.7%, and its third edge comes near 137 us. The record is now 150 us.
+- The core bench, written against the schematic with a fixed phase edge at 18 us, measured no
+  decision at fast_hot when the tail was doubled alone (trip rose only at 34 us), since the
+  decision then took longer than the half it was given; that is the design failure of the
+  comparator above, and the bench is kept as it is, so a decision that misses its half fails.
+- The layout script's first cut failed DRC on the poly contact's spacing to p-diffusion (0.22
+  um against 0.235 um in Magic's rules), on the implants and n-well at the rows' right ends, and
+  on two met4 wires of the blanking capacitors 0.2 um apart; each was mended in the helper that
+  drew it, and the core has had no DRC error since.
 - The power-up deck first printed its initial conditions before it set the chop latches', so the
   chop latch read 0 V and looked unforced; the print now follows every ``alter``.
 - In the CI run of commit 4c7ab25 three records were too short: at slow_cold the temperature
@@ -497,6 +508,12 @@ Open points
   (comparator deck DC sweep, ``signoff sim comparator --samples 30``, on the schematic
   comparator); the chopping bench applies 36 mV, about 3 sigma. With the 0.42/8 loads it was
   6.1 mV over 60 seeds.
+- The drawn core's logic is written out transistor by transistor in the chopper files, the same
+  gates as ``circuits/elvrc_gates.spice`` without their 0.5 fF wire loads, and the core bench
+  copies the latch block's Schmitt trigger as its load. Moving the wire loads out of the gate
+  library into the blocks that stay schematic, and the Schmitt trigger into a subcircuit of its
+  own, would leave one copy of each; both change the schematic blocks and want a whole sign-off
+  run, which this change did not make.
 - The core's logic is drawn at its own size with single-finger devices and one met1 track a net,
   so its min-size gates carry about 0.22 um² of drain area each (0.12 um² in the schematic's
   estimate); the extraction counts it.

@@ -479,8 +479,6 @@ def core_devices(netlist):
             inside = False
         elif inside and words[0][0] in "xX" and len(words) > 5 and "fet" in words[5]:
             lines.append(words)
-    if any(words[5] == "elvrc_comparator" or not words[5].startswith("sky130") for words in lines):
-        raise measure.MeasureError("the core is hierarchical here; its devices are read from its extraction")
     devices = {}
     for name, drain, gate, source, _, model in (words[:6] for words in lines):
         nets = {drain, source}
@@ -492,9 +490,11 @@ def core_devices(netlist):
             devices[name.lower()] = "input pair"
         elif model.endswith("nfet_01v8") and gate == "xcomparator_load":
             devices[name.lower()] = "mirror load"
-    if sorted(devices.values()).count("input pair") != 12 or "tail" not in devices.values() \
-            or sorted(devices.values()).count("mirror load") != 2:
-        raise measure.MeasureError(f"the core's tail, twelve pair devices and two loads were not all found: {devices}")
+    # a schematic core holds its comparator one level down, where none of these is found
+    roles = list(devices.values())
+    if roles.count("tail") != 4 or roles.count("input pair") != 12 or roles.count("mirror load") != 2:
+        raise measure.MeasureError(
+            f"the flat core (its extraction) should hold four tail units, twelve pair devices and two loads: {devices}")
     return devices
 
 

@@ -12,7 +12,7 @@ LAYERS = {
     "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
-    "met3_label": (70, 5), "boundary": (235, 4),
+    "met3_label": (70, 5),
 }
 
 # contact columns of a device lie on this grid, so two columns never come closer than one
@@ -177,10 +177,15 @@ def place_row(devices, x, taken):
     return places, gates, x - 2 * PITCH
 
 
-def row_pair(y_base, prow, nrow, tracks, well_net="vdd", lvt=False, order="pn", pitch=TRACK):
+def row_pair(y_base, prow, nrow, tracks, well_net="vdd", order="pn", pitch=TRACK):
     """Draws one row pair from y_base upwards, its tracks in the order given (a net named again
     is a shield track); order is "pn" (p-row left), "np" or "under" (n-row under the p-row).
     Returns the top, the tracks' heights, the p-tap rail's height and the right end."""
+    # the row, not the device, sets the implants and lvtn, so each row holds one kind
+    if any(device.kind != "n" for device in nrow) or len({device.kind for device in prow}) > 1 \
+            or any(device.kind == "n" for device in prow):
+        raise ValueError("a row mixes device kinds")
+    lvt = any(device.kind == "plvt" for device in prow)
     first, second = (prow, nrow) if order in ("pn", "under") else (nrow, prow)
     places_1, gates_1, end_1 = place_row(first, ROW_X0, set())
     taken = set()
@@ -368,7 +373,7 @@ def mim(x, y, size):
 
 
 def capacitors(y_top):
-    """Draws the array below y_top; returns its bottom."""
+    """Draws the array below y_top."""
     x0 = SPINE_X0 + SPINE * len(SPINE_NETS) + 3.0
     bus_b = y_top - 1.0
     row1 = bus_b - 3.0 - PLATE
@@ -382,11 +387,10 @@ def capacitors(y_top):
     box("met3", spine_x["vss"] - 0.2, row0, x0, row0 + 1.0)
     spine_reach["vss"].append(row0 + 0.5)
 
-    # A B B A over B A A B
-    pattern = {(0, 0): "a", (1, 0): "b", (2, 0): "b", (3, 0): "a",
-               (0, 1): "b", (1, 1): "a", (2, 1): "a", (3, 1): "b"}
-    for (column, row), which in pattern.items():
-        mim(columns[column], (row0, row1)[row], PLATE)
+    # A B B A over B A A B; the plates' nets follow from the met4 joints below
+    for bottom in (row0, row1):
+        for column in columns:
+            mim(column, bottom, PLATE)
 
     # buses; ramp_a below, ramp_b above
     box("met4", spine_x["ramp_a"] - 0.5, bus_a - 0.5, x_end, bus_a + 0.5)
@@ -410,8 +414,6 @@ def capacitors(y_top):
         box("met4", x_line - 0.5, bus_a, x_line + 0.5, row1 + PLATE - 2.0)
         box("met4", x_line, row1 + PLATE - 3.0, plate_edge, row1 + PLATE - 2.0)
 
-    return bus_a - 0.5, x0, x_end
-
 
 def window_capacitors(track_y, y_rail, x_right, y_bottom):
     """The blanking windows' 7 by 7 um MIM capacitors right of the chopper_out rows, bottom
@@ -433,17 +435,16 @@ def window_capacitors(track_y, y_rail, x_right, y_bottom):
 
 
 def main(path):
-    y = 0.0
     y_capacitors_top = 68.0
-    bottom, x0, x_end = capacitors(y_capacitors_top)
+    capacitors(y_capacitors_top)
 
     y = y_capacitors_top + 2.0
     # the comparator's tracks wider apart, since their coupling slowed its decision
-    for (prow, nrow, tracks), well, lvt, order, pitch in ((chopper_in(), "vdd", False, "np", TRACK),
-                                                          (input_pair(), "tail", True, "under", 1.0),
-                                                          (comparator_bias(), "vdd", False, "under", 1.0)):
-        y = row_pair(y, prow, nrow, tracks, well, lvt, order, pitch)[0] + 1.5
-    top_y, track_y, y_rail, right = row_pair(y, *chopper_out())
+    for (prow, nrow, tracks), well, order, pitch in ((chopper_in(), "vdd", "np", TRACK),
+                                                     (input_pair(), "tail", "under", 1.0),
+                                                     (comparator_bias(), "vdd", "under", 1.0)):
+        y = row_pair(y, prow, nrow, tracks, well, order, pitch)[0] + 1.5
+    _, track_y, y_rail, right = row_pair(y, *chopper_out())
     window_capacitors(track_y, y_rail, right, y)
 
     for net, ys in spine_reach.items():

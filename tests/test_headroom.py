@@ -60,6 +60,12 @@ def test_missing_pair_device_fails():
         bench.core_devices(core_netlist(pair=11))
 
 
+def test_missing_tail_unit_fails():
+    netlist = core_netlist().replace("X3 xcomparator_tail pbias vdd vdd", "X3 xcomparator_tail xcomparator_tail vdd vdd")
+    with pytest.raises(MeasureError):
+        bench.core_devices(netlist)
+
+
 def test_hierarchical_core_fails():
     netlist = ".subckt elvrc_core vdd vss\nxcomparator vdd vss pbias inp inn cmp elvrc_comparator\n.ends\n"
     with pytest.raises(MeasureError):

@@ -76,29 +76,29 @@ those of the locked limits (tt; slow_cold = ss, 1.62 V, 0 C, res and cap high; f
 own table marks these rows "schematic", since blocks other than the core are simulated from
 their SPICE; each run's netlist holds the core's extraction.
 
-| Row | Limit | tt | slow_cold | fast_hot | Netlist |
-|---|---|---|---|---|---|
-| trim_accuracy (best code) | at most 0.6% | 0.032% (code 25) | 0.441% (code 0) | 0.283% (code 63) | extracted core |
-| temperature_drift, 0 to 70 C | at most 2.5% | 2.19% | 2.20% | 2.17% | extracted core |
-| temperature_drift_stretch | at most 1.5% (stretch) | 2.19%, missed | 2.20%, missed | 2.17%, missed | extracted core |
-| supply_drift, 1.62 to 1.98 V | at most 0.5% | 0.026% | 0.049% | 0.010% | extracted core |
-| mismatch_sigma, 30 seeds | at most 1.5% | 0.78% | | | extracted core |
-| supply_current | at most 1.5 uA | 1.27 uA | | | extracted core |
-| settling | at most 1 ms | 0.044 ms | 0.051 ms | 0.035 ms | extracted core |
-| bias_startup | at most 200 us | 20.2 us | 22.1 us | 18.3 us | bias schematic |
-| bias_stability, loop gain | at most 0.8 | 0.43 | 0.44 | 0.42 | bias schematic |
-| function_corners, duty cycle | 45 to 55% | 50.22% | 50.15% | 50.26% | extracted core |
-| function_typical, glitches (trim and chopping changes) | 0 | 0 (46 half-periods) | | | extracted core |
-| function_steps (own row), glitches (trim steps) | 0 | 0 (43 half-periods) | | | extracted core |
-| test_count | at most 2 counts | 0.11 (517 against 516.89) | | | extracted core |
-| chopping_suppression (own row) | at most 0.1 | 0.00014 | 0.00072 | 0.0080 | extracted core |
-| chopping_offset (own row), 36 mV applied | at most 20% | 1.7% | 1.3% | 2.8% | extracted core |
-| latch_function (own row), errors | 0 | 0 | 0 | 0 | latch schematic |
-| headroom (own row) | at least 50 mV | | 143 mV | | extracted core |
-| powerup_en_high (own row) | at least 4 periods | 6 | 5 | 9 | extracted core |
-| powerup_forced (own row) | at least 3 periods | 3 | 3 | 5 | extracted core |
-| comparator_delay (own row, `signoff/elvrc_core.toml`) | at most 0.46 us | 0.436 us | 0.418 us | 0.399 us | core extracted alone |
-| model_agreement, logic_bench, logic_reset, flow_* | | not built yet | | | pending |
+| Row | Limit | tt | slow_cold | fast_hot | Netlist | Run |
+|---|---|---|---|---|---|---|
+| trim_accuracy (best code) | at most 0.6% | 0.032% (code 25) | 0.441% (code 0) | 0.283% (code 63) | extracted core | CI run |
+| temperature_drift, 0 to 70 C | at most 2.5% | 2.19% | 2.20% | 2.17% | extracted core | CI run |
+| temperature_drift_stretch | at most 1.5% (stretch) | 2.19%, missed | 2.20%, missed | 2.17%, missed | extracted core | CI run |
+| supply_drift, 1.62 to 1.98 V | at most 0.5% | 0.026% | 0.049% | 0.010% | extracted core | CI run |
+| mismatch_sigma, 30 seeds | at most 1.5% | 0.78% | | | extracted core | CI run |
+| supply_current | at most 1.5 uA | 1.27 uA | | | extracted core | CI run |
+| settling | at most 1 ms | 0.044 ms | 0.051 ms | 0.035 ms | extracted core | CI run |
+| bias_startup | at most 200 us | 20.2 us | 22.1 us | 18.3 us | bias schematic | CI run |
+| bias_stability, loop gain | at most 0.8 | 0.43 | 0.44 | 0.42 | bias schematic | CI run |
+| function_corners, duty cycle | 45 to 55% | 50.22% | 50.15% | 50.26% | extracted core | CI run |
+| function_typical, glitches (trim and chopping changes) | 0 | 0 (46 half-periods) | | | extracted core | CI run |
+| function_steps (own row), glitches (trim steps) | 0 | 0 (43 half-periods) | | | extracted core | CI run |
+| test_count | at most 2 counts | 0.11 (517 against 516.89) | | | extracted core | CI run |
+| chopping_suppression (own row) | at most 0.1 | 0.00014 | 0.00072 | 0.0080 | extracted core | CI run |
+| chopping_offset (own row), 36 mV applied | at most 20% | 1.7% | 1.3% | 2.8% | extracted core | CI run |
+| latch_function (own row), errors | 0 | 0 | 0 | 0 | latch schematic | CI run |
+| headroom (own row) | at least 50 mV | | 143 mV | | extracted core | CI run |
+| powerup_en_high (own row) | at least 4 periods | 6 | 5 | 9 | extracted core | CI run |
+| powerup_forced (own row) | at least 3 periods | 3 | 3 | 5 | extracted core | CI run |
+| comparator_delay (own row, `signoff/elvrc_core.toml`) | at most 0.46 us | 0.436 us | 0.418 us | 0.399 us | core extracted alone | CI run |
+| model_agreement, logic_bench, logic_reset, flow_* | | not built yet | | | pending | pending |
 
 The core (`signoff/elvrc_core.toml`, CI run): SIGNOFF PASS, with no DRC error in the KLayout
 deck or Magic, LVS matched, 17,265 um² and 1,047 fF of extracted wiring capacitance; the planted
