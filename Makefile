@@ -69,7 +69,23 @@ crossings: cosim layout
 	for corner in $(TRIM_CROSSINGS); do run trim $$corner; done; \
 	exit $$status
 
+# the model bench at each corner, then the model's trim sweep from 0 to 63 and back and its
+# temperature sweep in 5 C steps from the parameters that each run wrote; outside CI
+SWEEP_CORNERS := tt slow_cold fast_hot
+
+sweeps: cosim layout
+	mkdir -p build/sweeps
+	status=0; \
+	for corner in $(SWEEP_CORNERS); do \
+	  signoff sim signoff/elvrcclock.toml model --corner $$corner -j 1 --out build/sweeps/$$corner \
+	    > build/sweeps/$$corner.log 2>&1 & \
+	done; \
+	for corner in $(SWEEP_CORNERS); do wait -n || status=1; done; \
+	grep -h "^model " build/sweeps/*.log; \
+	python3 -m elvrc.sweep $(addprefix build/sweeps/,$(SWEEP_CORNERS)) || status=1; \
+	exit $$status
+
 clean:
 	rm -rf build
 
-.PHONY: all cosim layout sim test crossings clean
+.PHONY: all cosim layout sim test crossings sweeps clean

@@ -1,0 +1,171 @@
+"""The model bench's fits and readings, and the model itself against hand-worked periods."""
+import numpy as np
+import pytest
+
+from elvrc import model, sweep
+
+
+def test_temperature_fit_returns_known_coefficients():
+    values = {temp: 2e6 * (1 + 500e-6 * (temp - 27) + 1.2e-6 * (temp - 27) ** 2) for temp in model.TEMPS}
+    x27, tc1, tc2 = model.temperature_fit(values)
+    assert x27 == pytest.approx(2e6)
+    assert tc1 == pytest.approx(500e-6, rel=1e-9)
+    assert tc2 == pytest.approx(1.2e-6, rel=1e-9)
+    assert model.at_temperature((x27, tc1, tc2), 50) == pytest.approx(2e6 * (1 + 500e-6 * 23 + 1.2e-6 * 23 ** 2))
+
+
+def test_temperature_fit_of_a_falling_value_has_a_negative_coefficient():
+    x27, tc1, _ = model.temperature_fit({0: 1.1, 27: 1.0, 70: 0.8})
+    assert x27 == 1.0
+    assert tc1 < 0
+
+
+def test_temperature_fit_needs_all_three_temperatures():
+    with pytest.raises(model.ModelError):
+        model.temperature_fit({0: 1.0, 27: 1.0})
+    with pytest.raises(model.ModelError):
+        model.temperature_fit({0: 1.0, 27: 0.0, 70: 1.0})
+
+
+def halves_of(base_a, base_b, bits, chop=0.0):
+    capacitance = {}
+    for ramp, code, chopped in model.HALVES:
+        capacitance[(ramp, code, chopped)] = model.bank_capacitance(
+            {"a": base_a, "b": base_b}, bits, ramp, code, chop if chopped else 0.0)
+    return capacitance
+
+
+def test_bank_bits_come_back_from_the_halves():
+    bits = [57e-15 * 2 ** index * (1 + 0.01 * index) for index in range(6)]
+    base, found, chop = model.bank_bits(halves_of(5.9e-12, 5.95e-12, bits, chop=3e-15))
+    assert base["a"] == pytest.approx(5.9e-12)
+    assert base["b"] == pytest.approx(5.95e-12)
+    assert found == pytest.approx(bits)
+    assert chop == pytest.approx(3e-15)
+
+
+def test_bank_bit_that_adds_nothing_fails():
+    bits = [57e-15 * 2 ** index for index in range(6)]
+    bits[3] = 0.0
+    with pytest.raises(model.ModelError):
+        model.bank_bits(halves_of(5.9e-12, 5.9e-12, bits))
+
+
+def test_steps_keep_levels_and_skip_repeats():
+    points = model.steps(0, [(1e-6, 1), (2e-6, 1), (3e-6, 0)], 1.8)
+    assert points == [(0.0, 0.0), (1e-6, 0.0), (1e-6 + 5e-9, 1.8), (3e-6, 1.8), (3e-6 + 5e-9, 0.0)]
+
+
+def test_echoed_figure_is_read_once():
+    assert model.echoed("x\nrt_27 = 2.23399E+06\n", "rt_27") == pytest.approx(2.23399e6)
+    with pytest.raises(model.ModelError):
+        model.echoed("rt_27 = 1\nrt_27 = 2\n", "rt_27")
+    with pytest.raises(model.ModelError):
+        model.echoed("rt_27 = $&rt_27\n", "rt_27")
+    with pytest.raises(model.ModelError):
+        model.echoed("", "rt_0")
+
+
+def test_ramp_bounds_grow_with_the_code_and_the_capacitor_corner():
+    typical = model.ramp_bounds(0.45, 200e-9, "typical", 1.15)
+    high = model.ramp_bounds(0.45, 200e-9, "high", 1.15)
+    assert len(typical) == len(model.HALVES) + 1
+    assert np.all(np.diff(typical) > 0)
+    assert high[-1] > typical[-1]
+
+
+PARAMETERS = {"TEMP": 27.0, "START": 10e-6, "RT": 2e6, "RATIO": 1.0, "IC": 200e-9,
+              "CA0": 6e-12, "CB0": 6e-12, "CB_CHOP": 0.0,
+              "CU0": 50e-15, "CU1": 100e-15, "CU2": 200e-15, "CU3": 400e-15, "CU4": 800e-15, "CU5": 1600e-15,
+              "VOS_A": 0.0, "VOS_B": 0.0, "VOS_B_CHOP": 0.0,
+              "DELAY_A": 0.4e-6, "DELAY_B": 0.4e-6, "DELAY_B_CHOP": 0.5e-6,
+              "LATCH_RISE": 10e-9, "LATCH_FALL": 20e-9}
+
+
+def hand_period(parameters, code, chopped=True):
+    bank = sum(parameters[f"CU{bit}"] for bit in range(6) if code >> bit & 1)
+    vth = parameters["RT"] * parameters["RATIO"] * parameters["IC"]
+    half_a = (parameters["CA0"] + bank) * (vth + parameters["VOS_A"]) / parameters["IC"] \
+        + parameters["DELAY_A"] + parameters["LATCH_RISE"]
+    state = "_CHOP" if chopped else ""
+    half_b = (parameters["CB0"] + bank) * (vth + parameters[f"VOS_B{state}"]) / parameters["IC"] \
+        + parameters[f"DELAY_B{state}"] + parameters["LATCH_FALL"]
+    return half_a + half_b
+
+
+def test_model_period_matches_its_equation(tmp_path):
+    period, first = model.model_period(tmp_path, PARAMETERS, code=21)
+    assert period == pytest.approx(hand_period(PARAMETERS, 21), rel=1e-6)
+    # enable at 1 us, then the start delay and phase A at bits 0, 2 and 4
+    half_a = (6e-12 + 50e-15 + 200e-15 + 800e-15) * 0.4 / 200e-9 + 0.4e-6 + 10e-9
+    assert first == pytest.approx(1e-6 + 10e-6 + half_a, rel=1e-6)
+
+
+def test_model_offset_cancels_with_chopping_and_shifts_without(tmp_path):
+    parameters = dict(PARAMETERS, VOS_A=5e-3, VOS_B=5e-3, VOS_B_CHOP=-5e-3, DELAY_B_CHOP=0.4e-6)
+    zero = dict(parameters, VOS_A=0.0, VOS_B=0.0, VOS_B_CHOP=0.0)
+    chopped, _ = model.model_period(tmp_path, parameters)
+    unchopped, _ = model.model_period(tmp_path, parameters, chop_dis=1)
+    reference, _ = model.model_period(tmp_path, zero)
+    assert chopped == pytest.approx(reference, rel=1e-9)
+    # two halves each longer by C * vos / IC
+    assert unchopped - reference == pytest.approx(2 * 7.6e-12 * 5e-3 / 200e-9, rel=1e-6)
+
+
+def test_model_temperature_moves_rt(tmp_path):
+    parameters = dict(PARAMETERS, RT_TC1=1e-3)
+    hot, _ = model.model_period(tmp_path, parameters, temp=70)
+    typical, _ = model.model_period(tmp_path, parameters, temp=27)
+    ramp = (6e-12 + 1600e-15) * 0.4 / 200e-9 * 2
+    assert hot - typical == pytest.approx(ramp * 43e-3, rel=1e-6)
+
+
+def test_model_sweep_rises_with_the_code(tmp_path):
+    points = model.sweep(tmp_path, PARAMETERS)
+    codes = [code for code, _ in points]
+    assert codes == list(range(64)) + list(range(62, -1, -1))
+    periods = dict(points[:64])
+    assert periods[63] > periods[0]
+    assert periods[40] == pytest.approx(hand_period(PARAMETERS, 40), rel=1e-6)
+    down = dict(points[64:])
+    assert down[40] == pytest.approx(periods[40], rel=1e-9)
+
+
+def linear_sweep(step=0.0093, start=30.5e-6, bump=None):
+    up = [(code, start * (1 + step) ** code) for code in range(64)]
+    if bump is not None:
+        code, factor = bump
+        up[code] = (code, up[code][1] * factor)
+    return up + [(code, period) for code, period in reversed(up[:63])]
+
+
+def test_trim_figures_of_a_geometric_sweep():
+    figures = sweep.trim_figures(linear_sweep())
+    assert figures["mean_step_pct"] == pytest.approx(0.93, rel=1e-6)
+    assert figures["largest_step_pct"] == pytest.approx(0.93, rel=1e-6)
+    assert figures["monotonic"]
+    assert figures["hysteresis_pct"] == 0
+    assert figures["high_khz"] == pytest.approx(1e-3 / 30.5e-6)
+    best = figures["best_code"]
+    assert abs(1 / (30.5e-6 * 1.0093 ** best) - 32768) <= abs(1 / (30.5e-6 * 1.0093 ** (best + 1)) - 32768)
+    assert abs(1 / (30.5e-6 * 1.0093 ** best) - 32768) <= abs(1 / (30.5e-6 * 1.0093 ** (best - 1)) - 32768)
+
+
+def test_trim_figures_find_a_step_backwards():
+    figures = sweep.trim_figures(linear_sweep(bump=(32, 0.98)))
+    assert not figures["monotonic"]
+    assert figures["smallest_step_pct"] < 0
+    assert figures["largest_step_pct"] > 2
+
+
+def test_trim_figures_need_every_code():
+    with pytest.raises(sweep.SweepError):
+        sweep.trim_figures(linear_sweep()[:100])
+
+
+def test_model_delay_follows_the_charge_time(tmp_path):
+    parameters = dict(PARAMETERS, DELAY_PER_CHARGE=0.01)
+    period, _ = model.model_period(tmp_path, parameters, code=0)
+    # both halves at code 0 charge 1.6 pF less than at code 32
+    shorter = 0.01 * 1600e-15 * 0.4 / 200e-9
+    assert period == pytest.approx(hand_period(PARAMETERS, 0) - 2 * shorter, rel=1e-6)
