@@ -167,6 +167,104 @@ copy of the latch block's Schmitt trigger. LVS matches the layout to the core's 
 KLayout deck and Magic find no DRC error, and the planted fault ``pair_pattern_slip`` (one letter
 of the pair's pattern slipped, so seven devices sit on inn) fails LVS.
 
+Real-number model
+-----------------
+
+``model/elvrc_osc.sv`` is a real-number SystemVerilog model of the oscillator with the IP's ports
+(en, trim, chop_dis, clk). Each half-period is the running ramp's charge time to the comparator's
+trip level, the comparator's delay and the latch's delay to the other ramp's start:
+
+    t_half = C(code)·(RT(T)·(IR/IC)(T)·IC(T) + vos)/IC(T) + d(T) + d_charge·(t_charge(code) - t_charge(32)) + l(T)
+
+C(code) is each ramp's code-0 capacitance plus one capacitance a bank bit, and ramp B has a
+second value while chopped, when it sits on the comparator's negative input. vos and d are the
+trip level less vth and the delay of three chopper states (ramp A on the positive input, ramp B on
+the positive input with chopping off, ramp B on the negative input with chopping on), so the
+offset enters both halves alike with chopping off and with opposite signs with it on. Every
+temperature-dependent figure is fitted as X27·(1 + tc1·(T - 27) + tc2·(T - 27)²) exactly
+through its values at 0, 27 and 70 C. The trim register takes a code at a rising edge when the
+rising and falling samples agree, each ramp takes the loaded code as its half begins, and the chop
+mode is sampled at the falling edge, as in the latch block; the first phase after enable starts
+when the bias reports ready.
+
+The command bench ``model`` (``elvrc/model.py``) simulates the blocks at the corner's process and
+supply, one deck at a time, and writes the parameters to ``model_parameters.json`` in its run
+folder:
+
+=============  ==============================================================  ==========================
+deck           circuit and drive                                               gives
+=============  ==============================================================  ==========================
+threshold      bias and threshold, ich into 0.22 V through 10 kohm, 200 us     vth, IC, enable to ready
+               at 0, 27 and 70 C
+rt             threshold with pbias at vdd, vth driven through 10 kohm         RT at 0, 27 and 70 C
+ramp           bias, threshold, both ramps and the extracted core, phi, ch      C of each ramp at code 0,
+               and the runs from the latch block's gates driven from the       each bank bit, ramp B
+               bench, 16 halves after 80 us, the first four left out           chopped, d_charge
+core_dc        extracted core, pbias from a quarter of IC into the bias's      trip level of each
+               diode, vth through 5 kohm, one ramp swept through 10 kohm        chopper state
+core           the same with ramps at the slope of code 32, at 0, 27 and 70 C  delay of each state
+latch          latch block with trip pulses from a gate, both ramps as load    trip to run, both edges
+=============  ==============================================================  ==========================
+
+Icarus then runs the model at code 32 with chopping on at the corner's temperature, and one run
+of the whole top (the clock deck's circuit, 220 us, the last period read) gives the transistors'
+period. 220 us rather than the clock deck's 140 us, because the start kicks vth up by about 8%
+(ramp deck at tt: 0.478 V against 0.445 V, back within 0.2% some 40 us later) and the bias is
+still settling in the first periods.
+
+Results of ``make sweeps`` on commit f6f041f (the model bench at each corner, then the model's
+sweeps from the parameters it wrote; the trim sweep at 27 C, the corner's supply):
+
+===========  ==========  ==========  ===========  =========  ===========  ============  =============
+corner       model       transistor  error        IR/IC      offset, on   offset, off   tc
+===========  ==========  ==========  ===========  =========  ===========  ============  =============
+tt           32.278 us   32.306 us   0.088%       0.99887    0.0002 mV    0.175 mV      -480 ppm/K
+slow_cold    40.352 us   40.387 us   0.086%       0.99888    0.0001 mV    0.125 mV      -468 ppm/K
+fast_hot     25.127 us   25.149 us   0.087%       0.99886    0.0003 mV    0.225 mV      -515 ppm/K
+===========  ==========  ==========  ===========  =========  ===========  ============  =============
+
+===========  ===================  ==========  ===============  ==========  ============  =================
+corner       range                mean step   largest step     smallest    monotonic     best code, error
+===========  ===================  ==========  ===============  ==========  ============  =================
+tt           24.820 to 41.634 kHz 0.824%      1.119%           0.621%      yes           25, +0.146%
+slow_cold    19.584 to 32.983 kHz 0.831%      1.121%           0.561%      yes           1, -0.453%
+fast_hot     32.714 to 54.682 kHz 0.819%      1.121%           0.616%      yes           63, -0.166%
+===========  ===================  ==========  ===============  ==========  ============  =================
+
+The sweep from 63 back to 0 gives the same period at every code as the sweep up. The step falls
+from about 1.1% at the lowest codes (largest from 1 to 2, 1.12% at tt) to about 0.62% at the
+highest (smallest from 59 to 60), since a unit is a smaller share of a larger ramp node. Against the trim bench (CI
+run of commit c5de900, 27 C and 1.8 V) the model picks the same code at tt (25) and at fast_hot
+(63), and code 1 instead of code 0 at slow_cold, where the two codes lie 0.44% either side of the
+target at 1.8 V.
+
+Temperature sweep of the model at each corner's best code, 0 to 70 C in 5 C steps: the
+frequency falls steadily with temperature at every corner, from 33.202 to 32.105 kHz at tt
+(largest change from 27 C 2.17%), 32.976 to 31.944 kHz at slow_cold (2.07%) and 33.134 to 31.953
+kHz at fast_hot (2.33%). At code 32 the model's 0 to 70 C drift is 2.18%, 2.14% and 2.32%,
+against 2.19%, 2.20% and 2.17% from the temperature bench on transistors (CI run of commit
+c5de900). The model holds the ramps' capacitance at the corner's temperature; where the 0.15%
+at fast_hot comes from has not been traced.
+
+The block decks give, at tt: vth 0.4451 V, IC 199.5 nA, RT 2.234 Mohm (+507 ppm/K), C at code 0
+5.196 and 5.199 pF (ramps A and B), bank bits 58, 118, 230, 463, 919 and 1840 fF, ramp B chopped
+39 fF more (its vth is about 1 mV lower there), trip level 0.175 mV above vth (ramp on the
+positive input) and 0.175 mV below (on the negative), delays 0.363, 0.363 and 0.441 us, and 7.4
+ns from trip to run. The sum of the bits reproduces codes 32 and 63 within 0.11%. The model's
+period is about 0.09% short of the transistors' at every corner (22 to 35 ns); its source has
+not been traced. A first cut that scaled each half's C by the ramp deck's vth at its crossing
+came out 0.024% long at tt (``signoff sim model --corner tt`` before commit f6f041f), but it
+took the chopped half's lower vth for a smaller capacitance.
+
+The planted fault ``ir_unit_missing`` leaves out one of the four IR units. On a patched copy
+(``signoff sim model --corner tt``) the model's IR/IC falls to 0.750 and fails model_mirror_ratio,
+while model_agreement still holds (0.077%), since the model takes its parameters from the same
+patched circuit.
+
+The bench takes about 8 CPU minutes a corner: the whole top's 220 us 194 to 295 s, the latch deck
+about 45 s a temperature (some 1,100 time points at each trip pulse), the ramp deck 64 s, the
+others under 15 s.
+
 Simulator options
 -----------------
 
@@ -256,6 +354,14 @@ run of commit 8f64ede took 3933 s, 2862 s for the rows and 1043 s for the faults
 minutes in all; the temperature deck took 1295, 1008 and 1770 CPU s at tt, slow_cold and
 fast_hot against 1324, 1072 and 1751 s on the schematic, and the 30 mismatch seeds 5315 against
 4575 s.
+
+The temperature deck's figures above, and the CPU minutes of every CI run before commit
+c5de900's, are too high: ngspice's analysis total counts every analysis since the circuit was
+loaded, and ``elvrc.cputime`` summed the deck's three totals (bench failures below). Counted
+right, the CI run of commit c5de900 (3673 s, 2662 s for the rows and 987 s for the faults) took
+308 CPU minutes for the rows and 46 for the faults, the temperature deck 532, 466 and 696 CPU s at
+tt, slow_cold and fast_hot. The model bench of the real-number model adds about 8 CPU minutes a
+corner, and its planted fault as much again.
 
 Failures and fixes
 ------------------
@@ -441,6 +547,12 @@ Fix: every configuration runs to its end and the target fails afterwards.
 
 Bench failures
 --------------
+
+- The CPU table overstated the temperature deck about twofold: its three analyses share one
+  loading of the circuit, ngspice's "Total analysis time" after each is the running total, and
+  ``elvrc.cputime`` added all three (1146 CPU s at tt in the CI run of commit c5de900 for 532).
+  Decks that ``reset`` between runs (supply, chopping) restart the total and were counted right.
+  It now adds the last total of each loading; its tests hold both kinds of log.
 
 - With 36 mV applied and chopping off, the chopping deck's record of 140 us held only two rising
   edges at slow_cold (sign-off run of commit 23e95fe): the offset lengthens that run's period by

@@ -22,3 +22,20 @@ def test_a_log_without_the_time_is_listed_as_unread(tmp_path, capsys):
     (tmp_path / "spec" / "clock" / "fast_hot" / "run.log").write_text("ngspice stopped\n")
     cputime.main(["cputime", str(tmp_path)])
     assert "unread:" in capsys.readouterr().out
+
+
+def test_totals_without_a_reset_count_once():
+    log = "Total analysis time (seconds) = 220\nx\nTotal analysis time (seconds) = 394\n" \
+          "Total analysis time (seconds) = 532\n"
+    assert cputime.analysis_seconds(log) == 532
+
+
+def test_totals_after_each_reset_add_up():
+    log = ("Total analysis time (seconds) = 138\nReset re-loads circuit * run\n"
+           "Total analysis time (seconds) = 106\nReset re-loads circuit * run\n"
+           "Total analysis time (seconds) = 120\n")
+    assert cputime.analysis_seconds(log) == 364
+
+
+def test_a_log_with_no_total_gives_none():
+    assert cputime.analysis_seconds("ngspice stopped\n") is None
