@@ -251,15 +251,15 @@ The block decks give, at tt: vth 0.4451 V, IC 199.5 nA, RT 2.234 Mohm (+507 ppm/
 39 fF more (its vth is about 1 mV lower there), trip level 0.175 mV above vth (ramp on the
 positive input) and 0.175 mV below (on the negative), delays 0.363, 0.363 and 0.441 us, and 7.4
 ns from trip to run. The sum of the bits reproduces codes 32 and 63 within 0.11%. The model's
-period is about 0.09% short of the transistors' at every corner (22 to 35 ns); its source has
-not been traced. A first cut that scaled each half's C by the ramp deck's vth at its crossing
+period is about 0.09% short of the transistors' at every corner (22 to 35 ns; the same in the CI
+run of commit b0d1c23); its source has not been traced. A first cut that scaled each half's C by the ramp deck's vth at its crossing
 came out 0.024% long at tt (``signoff sim model --corner tt`` before commit f6f041f), but it
 took the chopped half's lower vth for a smaller capacitance.
 
-The planted fault ``ir_unit_missing`` leaves out one of the four IR units. On a patched copy
-(``signoff sim model --corner tt``) the model's IR/IC falls to 0.750 and fails model_mirror_ratio,
-while model_agreement still holds (0.077%), since the model takes its parameters from the same
-patched circuit.
+The planted fault ``ir_unit_missing`` leaves out one of the four IR units. In the CI run of
+commit b0d1c23 the model's IR/IC falls to 0.750 at all three corners and fails
+model_mirror_ratio, while model_agreement still holds (0.077%, 0.103% and 0.066%), since the
+model takes its parameters from the same patched circuit.
 
 The bench takes about 8 CPU minutes a corner: the whole top's 220 us 194 to 295 s, the latch deck
 about 45 s a temperature (some 1,100 time points at each trip pulse), the ramp deck 64 s, the
@@ -361,7 +361,8 @@ loaded, and ``elvrc.cputime`` summed the deck's three totals (bench failures bel
 right, the CI run of commit c5de900 (3673 s, 2662 s for the rows and 987 s for the faults) took
 308 CPU minutes for the rows and 46 for the faults, the temperature deck 532, 466 and 696 CPU s at
 tt, slow_cold and fast_hot. The model bench of the real-number model adds about 8 CPU minutes a
-corner, and its planted fault as much again.
+corner, and its planted fault as much again: the CI run of commit b0d1c23 took 3785 s (2747 s for
+the rows, 1014 s for the faults), 322 and 64 CPU minutes, the model bench 453, 410 and 544 CPU s.
 
 Failures and fixes
 ------------------

@@ -65,8 +65,8 @@ Findings R1 to R12
        the trim search measures two codes, the landing code and the next code towards
        the target, until two adjacent codes bracket it (four decks where the target lies
        inside the range).
-     - README: CI wall time and each bench's CPU time. The full sweep is pending
-       (sweep_full).
+     - README: CI wall time and each bench's CPU time. The full sweep 0 to 63 and back runs on
+       the real-number model (``make sweeps``, design notes), monotonic at the three corners.
    * - R7
      - serious
      - The trim budget left out the MIM edge term and the poly CD term.
@@ -186,7 +186,7 @@ Findings R13 to R28
      - minor
      - A SPICE patch to a drawn block changes nothing simulated.
      - Circuit faults stay in schematic blocks (the latch); the drawn core's fault is a patch to its layout script.
-     - fault ``pair_pattern_slip`` of ``signoff/elvrc_core.toml`` (one letter of the input pair's pattern, caught by LVS); pending fault_model.
+     - fault ``pair_pattern_slip`` of ``signoff/elvrc_core.toml`` (one letter of the input pair's pattern, caught by LVS); fault ``ir_unit_missing`` (one IR unit left out of the threshold block) fails the own row model_mirror_ratio on the model bench, while model_agreement still holds.
    * - R27
      - minor
      - Input capacitance budget below 20 fF held against R19.
@@ -196,7 +196,7 @@ Findings R13 to R28
      - minor
      - A new trim code took up to 3.4 periods.
      - The register loads a code at most 1.5 periods after its last bit, and the first half-period at it starts within 2 periods (stated in the latch file).
-     - latch deck (latency_periods), sequence decks (latency_periods).
+     - latch deck (latency_periods), sequence decks (latency_periods); the real-number model's trim register takes a code by the same rule.
 
 Second review
 -------------

@@ -20,6 +20,13 @@ Every block is on transistors. The core (the comparator, its choppers and the ti
 C0A and C0B) is drawn by a klayout.db script, and every bench of the oscillator simulates its
 C-only extraction by Magic; the bias, threshold, ramp banks and latch block stay schematic.
 
+A real-number SystemVerilog model (`model/elvrc_osc.sv`, with the IP's ports en, trim, chop_dis
+and clk) gives each half-period from RT, IR/IC, the ramp capacitance at the code, the
+comparator's trip level and delay in each chopper state and the latch's delay, with their
+temperature coefficients. The bench `model` takes these from block simulations at each corner
+and compares the model's period with the whole top's on transistors; the full trim sweep and
+the temperature sweep run on the model (`make sweeps`).
+
 ![layout of elvrc_core](doc/elvrc_core_layout.png)
 
 The core's layout (`make doc/elvrc_core_layout.png`): the timing capacitors at the bottom in A B B
@@ -63,18 +70,22 @@ the left.
 | the core's layout (klayout.db script) and its plot | `layout/elvrc_core.py`, `layout/plot.py` |
 | phase latch with armed set and reset, Schmitt trigger, chop flip-flop, trim register, start gate, driver | `circuits/elvrc_latch.spice` |
 | test counter and its d_cosim wrapper | `rtl/elvrc_counter.sv`, `rtl/elvrc_cosim.v` |
+| real-number model and its Icarus testbench | `model/elvrc_osc.sv`, `model/elvrc_osc_tb.sv` |
 | benches (plain ngspice decks) | `benches/*.sp`, shared load `benches/dut.spice` |
-| measurement code, trim search | `elvrc/` (`waves`, `measure`, `bench`, `trim`, `cputime`) |
+| measurement code, trim search, model bench and sweeps | `elvrc/` (`waves`, `measure`, `bench`, `trim`, `model`, `sweep`, `cputime`) |
 
 ## Results
 
 Figures of the drawn core's C-only extraction, with the other blocks on their schematics
 ("extracted core" below), unless the row names another netlist. Each comes from the sign-off run
-that `.ci/run` started on a clean clone of commit 8f64ede on 25 Dec 2026 ("CI run"); corners are
+that `.ci/run` started on a clean clone of commit b0d1c23 on 25 Dec 2026 ("CI run"); corners are
 those of the locked limits (tt; slow_cold = ss, 1.62 V, 0 C, res and cap high; fast_hot = ff,
 1.98 V, 70 C, res and cap low). Simulator options `method=gear reltol=1e-5 trtol=1`. signoff's
 own table marks these rows "schematic", since blocks other than the core are simulated from
-their SPICE; each run's netlist holds the core's extraction.
+their SPICE; each run's netlist holds the core's extraction. The model rows compare the
+real-number model, with its parameters from block runs on the same netlists, against the
+transistors. The CI runs of commits 8f64ede and c5de900 gave the same figures for every row
+that they held.
 
 | Row | Limit | tt | slow_cold | fast_hot | Netlist | Run |
 |---|---|---|---|---|---|---|
@@ -98,7 +109,9 @@ their SPICE; each run's netlist holds the core's extraction.
 | powerup_en_high (own row) | at least 4 periods | 6 | 5 | 9 | extracted core | CI run |
 | powerup_forced (own row) | at least 3 periods | 3 | 3 | 5 | extracted core | CI run |
 | comparator_delay (own row, `signoff/elvrc_core.toml`) | at most 0.46 us | 0.436 us | 0.418 us | 0.399 us | core extracted alone | CI run |
-| model_agreement, logic_bench, logic_reset, flow_* | | not built yet | | | pending | pending |
+| model_agreement, model against transistors at code 32 | at most 1% | 0.088% (32.278 against 32.306 us) | 0.086% (40.352 against 40.387 us) | 0.087% (25.127 against 25.149 us) | model; whole top on the extracted core | CI run |
+| model_mirror_ratio (own row), IR/IC of the model | 0.98 to 1.02 | 0.99887 | 0.99888 | 0.99886 | model from the threshold schematic | CI run |
+| logic_bench, logic_reset, flow_* | | not built yet | | | pending | pending |
 
 The core (`signoff/elvrc_core.toml`, CI run): SIGNOFF PASS, with no DRC error in the KLayout
 deck or Magic, LVS matched, 17,265 um² and 1,047 fF of extracted wiring capacitance; the planted
@@ -113,37 +126,41 @@ passive crossings on the extracted core (`signoff sim trim` with the crossings' 
 commit 8f64ede) trim lands on code 63 at 0.380% with ss and passives low and on code 0 at 0.141%
 with ff and passives high (design notes).
 
-CI wall time: the whole `.ci/run` of commit 8f64ede took 3933 s (66 minutes) on 8 cores and
+CI wall time: the whole `.ci/run` of commit b0d1c23 took 3785 s (63 minutes) on 8 cores and
 ended with SIGNOFF PASS for the core (`signoff/elvrc_core.toml`) and SIGNOFF OPEN, exit 0, for
-the oscillator: every item that failed is in `signoff/pending` (the model, logic and flow rows not
-built yet, and the listed miss chop_rising_edge). The oscillator's spec group took 2862 s and the
-planted faults' reruns 1043 s. That is over twice the 30-minute aim (pending ci_time; the CI run
-of commit 5cbd9ac, on the schematic, took 3733 s). The runs took 369 CPU minutes for the rows and
-49 for the faults, against the 200 aimed at. CPU seconds of each bench run in that CI run
-(ngspice's total analysis time, `python3 -m elvrc.cputime`; a deck's CPU seconds grow with the
-machine's load):
+the oscillator: every item that failed is in `signoff/pending` (the logic and flow rows not built
+yet, and the listed miss chop_rising_edge). The oscillator's spec group took 2747 s and the
+planted faults' reruns 1014 s. That is over twice the 30-minute aim (pending ci_time; the CI
+runs of commits c5de900 and 8f64ede, without the model bench, took 3673 and 3933 s). The runs
+took 322 CPU minutes for the rows and 64 for the faults, against the 200 aimed at. CPU seconds of
+each bench run in that CI run (ngspice's total analysis time, the last total of each loading of
+the circuit, `python3 -m elvrc.cputime`; a deck's CPU seconds grow with the machine's load). The
+model bench's rt and core_dc decks print no analysis time and are listed by the tool as unread;
+each is an operating point or a DC sweep.
 
 | Bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| clock | 164 | 136 | 241 |
-| current | 158 |  |  |
-| settle | 366 | 286 | 422 |
-| temperature | 1295 | 1008 | 1770 |
-| supply | 377 | 326 | 467 |
-| mismatch (30 seeds, 148 to 213 s each) | 5315 |  |  |
-| trim | 897 | 887 | 947 |
-| headroom |  | 126 |  |
-| bias_start | 3 | 4 | 3 |
+| clock | 167 | 142 | 204 |
+| current | 153 |  |  |
+| settle | 342 | 300 | 453 |
+| temperature | 550 | 419 | 696 |
+| supply | 351 | 273 | 428 |
+| mismatch (30 seeds, 115 to 200 s each) | 4621 |  |  |
+| trim | 726 | 685 | 804 |
+| model | 453 | 410 | 544 |
+| headroom |  | 114 |  |
+| bias_start | 3 | 3 | 3 |
 | bias_loop | 0 | 0 | 0 |
-| latch | 149 | 153 | 165 |
-| powerup | 699 | 588 | 874 |
-| chopping | 503 | 372 | 536 |
-| sequence | 1002 |  |  |
-| sequence_steps | 891 |  |  |
-| count | 1009 |  |  |
-| chopping, fault chop_enable_inverted | 467 | 346 | 645 |
-| latch, fault chop_rising_edge_latch | 143 | 133 | 143 |
-| sequence, fault chop_rising_edge | 1036 |  |  |
+| latch | 154 | 153 | 155 |
+| powerup | 663 | 542 | 788 |
+| chopping | 433 | 311 | 524 |
+| sequence | 975 |  |  |
+| sequence_steps | 840 |  |  |
+| count | 924 |  |  |
+| chopping, fault chop_enable_inverted | 414 | 324 | 523 |
+| latch, fault chop_rising_edge_latch | 136 | 137 | 122 |
+| sequence, fault chop_rising_edge | 813 |  |  |
+| model, fault ir_unit_missing | 447 | 403 | 531 |
 
 The core's own configuration (DRC, LVS, extraction, its core bench at three corners and its
 layout fault) takes under a minute.
@@ -167,6 +184,12 @@ Draw the core (`build/layout/elvrc_core.gds`, never committed) and plot it:
 `.ci/run` installs what the tests use, builds the counter's d_cosim library and the core's GDS
 and runs `make test`, then prints `signoff/pending`.
 
+Run the model bench at the three corners, then the model's trim sweep (0 to 63 and back, at
+27 C) and temperature sweep (0 to 70 C in 5 C steps) from the parameters that it wrote (outside
+CI, about 12 minutes on three cores):
+
+    make sweeps
+
 Rerun each block's shortest bench at the crossings of process, supply, temperature and the
 passives (outside CI, about 40 minutes):
 
@@ -178,7 +201,7 @@ The project needs **signoff**, its sign-off tool, on PATH (`signoff help`). It j
 project built against the locked limits in `signoff/elvrcclock.limits.toml`; only its last line
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
 list `signoff/pending`, which CI prints. It also needs ngspice 45 with XSPICE and `vlnggen`,
-Verilator, GNU make and Python 3 with NumPy and pytest, and the klayout Python module for the
+Verilator, Icarus Verilog (the model), GNU make and Python 3 with NumPy and pytest, and the klayout Python module for the
 layout script (`$PYTHON_EXE`, or installed by `.ci/run`); the SkyWater SKY130 kit under
 `$PDK_ROOT` (sky130A). signoff runs the core's DRC (KLayout and Magic), LVS (netgen) and
 extraction (Magic) itself.
@@ -188,5 +211,6 @@ extraction (Magic) itself.
 - `doc/design_review.rst`: the review findings R1 to R28 and the second review's cases, with
   their fixes and the tests that cover them.
 - `doc/design_notes.rst`: design failures met here with cause and fix, the drawn core and what
-  its extraction moves, the capacitor sizes, the RT·C spread and the landing codes.
+  its extraction moves, the real-number model with its block runs and sweeps, the capacitor
+  sizes, the RT·C spread and the landing codes.
 - `signoff/pending`: every figure not met yet and every part not built yet.
