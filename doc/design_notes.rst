@@ -327,7 +327,7 @@ period, the clock, current and mismatch decks the second.
 CI time
 -------
 
-The issue asks for the whole ``.ci/run`` within 30 minutes on 8 cores, about 200 CPU minutes. It
+The whole ``.ci/run`` aims at 30 minutes on 8 cores, about 200 CPU minutes. It
 is not met. Attempts, each with its CI run or trial:
 
 1. Hand-written gates in place of the kit's cells, cshunt dropped: the clock deck at tt went from

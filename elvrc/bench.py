@@ -29,6 +29,14 @@ def run_dir():
     return Path(folder)
 
 
+def environment(name):
+    """A variable that signoff sets for a command bench."""
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"{name} is not set: the bench runs through signoff")
+    return value
+
+
 def supply():
     value = os.environ.get("SIGNOFF_VDD")
     if value is None:

@@ -6,7 +6,6 @@ printed here comes from the model or its block runs, except transistor_period_us
 simulation or a record that cannot be read ends the bench with an error.
 """
 import json
-import os
 import re
 import subprocess
 import sys
@@ -15,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, trim
-from .bench import figure
+from .bench import environment, figure
 from .waves import WaveError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,7 +29,7 @@ THRESHOLD_STOP_US = 200
 # ramp deck: (ramp, code, chopped). The start kicks vth up by about 8% and it takes some 40 us to
 # come back, so the first four halves are left out. Ramp A gives bits 0, 2 and 4, ramp B bits 1, 3
 # and 5, each against its own code 0; the halves at codes 32 and 63 check the sum.
-LEAD = 4
+SETTLING_HALVES = 4
 HALVES = (("a", 32, 0), ("b", 32, 0), ("a", 32, 0), ("b", 32, 0),
           ("a", 0, 0), ("b", 0, 0), ("a", 1, 0), ("b", 2, 0), ("a", 4, 0), ("b", 8, 0),
           ("a", 16, 0), ("b", 32, 0), ("a", 32, 0), ("b", 32, 1), ("a", 63, 0), ("b", 63, 0))
@@ -102,18 +101,16 @@ def bank_bits(capacitance):
     return base, bits, chop
 
 
+def mean_step_pct(periods):
+    """Geometric mean step of the period from code 0 to code 63, in percent."""
+    return 100 * ((periods[63] / periods[0]) ** (1 / 63) - 1)
+
+
 def bank_capacitance(base, bits, ramp, code, chop=0.0):
     return base[ramp] + sum(bit for index, bit in enumerate(bits) if code >> index & 1) + chop
 
 
 # runs
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"{name} is not set: the model bench runs through signoff")
-    return value
-
 
 def run_deck(folder, name, text):
     """Runs one deck in a folder of its own and returns that folder and the deck's output."""
@@ -204,7 +201,7 @@ cw_rdy rdy 0 5f
 # RT alone, mirrors off
 def rt_deck(header, netlist, vdd):
     runs = "\n".join(f"option temp={temp}\nop\nlet rt_{temp} = v(vth) / -i(vrt)\necho \"rt_{temp} = $&rt_{temp}\""
-                     for temp in TEMPS)
+                     for temp in TEMPS) + "\nrusage time"
     return f"""elvrcclock model: RT alone
 {PREAMBLE.format(header=header, netlist=netlist)}
 vdd vdd 0 {vdd}
@@ -342,15 +339,13 @@ def core_dc_deck(header, netlist, vdd, units, vths):
         vth = vths[temp]
         lines += [f"option temp={temp}", f"alter ibias dc = {units[temp]:.6g}", f"alter vvth dc = {vth:.6g}"]
         for state, (phase, chop, ramp) in STATE_DRIVE.items():
-            other = "b" if ramp == "a" else "a"
             lines += [f"alter vphase dc = {phase * vdd}", f"alter vchop dc = {chop * vdd}",
-                      f"alter vramp_{other} dc = 0",
                       f"dc vramp_{ramp} {vth - DC_SPAN:.6g} {vth + DC_SPAN:.6g} 0.05m",
                       f"meas dc level_{state}_{temp} when v(trip)={vdd / 2} rise=1",
                       f"let vos_{state}_{temp} = level_{state}_{temp} - {vth:.9g}",
                       f"echo \"vos_{state}_{temp} = $&vos_{state}_{temp}\"",
                       "destroy all"]
-    body = "\n".join(lines)
+    body = "\n".join(lines + ["rusage time"])
     return f"""elvrcclock model: trip level of the core in each chopper state
 {PREAMBLE.format(header=header, netlist=netlist)}
 {CORE_COMMON.format(vdd=vdd, unit=units[27])}
@@ -499,14 +494,14 @@ def ramp_bounds(vth, ic, cap_corner, margin):
 
 
 def read_ramp(run, vdd, bounds):
-    """Charge time of each half after the lead, from its run edge to the ramp's crossing of vth,
+    """Charge time of each half after the settling ones, from its run edge to the ramp's crossing of vth,
     with vth at the crossing and the comparator's delay from the crossing to trip."""
     names = ["v(ramp_a)", "v(ramp_b)", "v(vth)", "v(run_a)", "v(run_b)", "v(trip)"]
     wave = read_wrdata(run / "ramp.txt", names, until=bounds[-1])
     t = wave["time"]
     times = {}
     for index, (ramp, code, chopped) in enumerate(HALVES):
-        if index < LEAD:
+        if index < SETTLING_HALVES:
             continue
         start, end = bounds[index], bounds[index + 1]
         keep = (t >= start - 0.5e-6) & (t <= end)
@@ -588,10 +583,8 @@ def run_model(folder, parameters, arguments):
     return result.stdout.splitlines()
 
 
-def model_edges(lines):
-    rises = [float(line.split()[1]) * 1e-9 for line in lines if line.startswith("rise ")]
-    falls = [float(line.split()[1]) * 1e-9 for line in lines if line.startswith("fall ")]
-    return np.array(rises), np.array(falls)
+def rising_edges(lines):
+    return np.array([float(line.split()[1]) * 1e-9 for line in lines if line.startswith("rise ")])
 
 
 def model_period(folder, parameters, code=CODE, chop_dis=0, temp=None):
@@ -600,7 +593,7 @@ def model_period(folder, parameters, code=CODE, chop_dis=0, temp=None):
     if temp is not None:
         parameters["TEMP"] = temp
     lines = run_model(folder, parameters, [f"+code={code}", f"+chop_dis={chop_dis}", f"+periods={MODEL_PERIODS}"])
-    rises, _ = model_edges(lines)
+    rises = rising_edges(lines)
     if len(rises) < 3:
         raise ModelError(f"the model gave {len(rises)} rising edges")
     return float(np.mean(np.diff(rises[1:]))), float(rises[0])
@@ -619,6 +612,11 @@ def sweep(folder, parameters):
     if len(points) != 127:
         raise ModelError(f"the sweep gave {len(points)} codes, 127 expected")
     return points
+
+
+def half_name(half):
+    ramp, code, chopped = half
+    return f"{ramp}{code}{'c' if chopped else ''}"
 
 
 def characterise(folder, header, netlist, vdd, temp, cap_corner):
@@ -696,11 +694,10 @@ def characterise(folder, header, netlist, vdd, temp, cap_corner):
     checks = [abs(bank_capacitance(base, bits, ramp, code) / capacitance[(ramp, code, chopped)] - 1)
               for ramp, code, chopped in CHECK_HALVES]
     blocks = {"vth": vth, "ic": ic, "rt": rt, "ratio": ratio, "vos": vos, "delays": delays, "latch": latch,
-              "capacitance": {f"{ramp}{code}{'c' if chopped else ''}": value
-                              for (ramp, code, chopped), value in capacitance.items()},
+              "capacitance": {half_name(half): value for half, value in capacitance.items()},
               "bank_check": max(checks),
-              "ramp_deck": {f"{ramp}{code}{'c' if chopped else ''}": {"charge": time, "vth": level, "delay": delay}
-                            for (ramp, code, chopped), (time, level, delay) in times.items()}}
+              "ramp_deck": {half_name(half): {"charge": time, "vth": level, "delay": delay}
+                            for half, (time, level, delay) in times.items()}}
     return parameters, blocks
 
 
@@ -737,7 +734,7 @@ def main():
     figure("model_mirror_ratio", at_temperature(temperature_fit(blocks["ratio"]), temp))
     figure("model_offset_chopped_mv", 1e3 * (parameters["VOS_A"] + parameters["VOS_B_CHOP"]) / 2)
     figure("model_offset_unchopped_mv", 1e3 * (parameters["VOS_A"] + parameters["VOS_B"]) / 2)
-    figure("model_step_pct", 100 * ((points[63] / points[0]) ** (1 / 63) - 1))
+    figure("model_step_pct", mean_step_pct(points))
     figure("model_tc_ppm_per_k", 1e6 * (typical / hot - typical / cold) / 70)
     figure("model_bank_check_pct", 100 * blocks["bank_check"])
 

@@ -39,7 +39,7 @@ def trim_figures(points):
     return {
         "low_khz": 1e-3 / up[63],
         "high_khz": 1e-3 / up[0],
-        "mean_step_pct": 100 * ((up[63] / up[0]) ** (1 / 63) - 1),
+        "mean_step_pct": model.mean_step_pct(up),
         "largest_step_pct": max(steps),
         "smallest_step_pct": min(steps),
         "monotonic": all(step > 0 for step in steps),

@@ -15,13 +15,12 @@ probe runs long enough for the slowest corner; its first edge and period give th
 which the bias is ready, and every later record is cut from that and the period expected at its
 code.
 """
-import os
 import subprocess
 import sys
 from pathlib import Path
 
 from . import measure
-from .bench import FLIP_VECTORS, SKIP_PERIODS, TARGET_HZ, clock_edges, figure, read_top, steady_periods
+from .bench import FLIP_VECTORS, SKIP_PERIODS, TARGET_HZ, clock_edges, environment, figure, read_top, steady_periods
 
 ROOT = Path(__file__).resolve().parent.parent
 PROBE_CODES = (16, 48)
@@ -58,13 +57,6 @@ wrdata trim.txt v(clkout) {flips}
 .endc
 .end
 """
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"{name} is not set: the trim bench runs through signoff")
-    return value
 
 
 def dut_lines():

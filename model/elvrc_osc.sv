@@ -87,23 +87,23 @@ module elvrc_osc #(
            + code[5] * CU5;
   endfunction
 
-  real ic_t;
-  real vth_t;
+  function automatic real ic_at_temp();
+    return at_temp(IC, IC_TC1, IC_TC2);
+  endfunction
 
-  initial begin
-    ic_t = at_temp(IC, IC_TC1, IC_TC2);
-    vth_t = at_temp(RT, RT_TC1, RT_TC2) * at_temp(RATIO, RATIO_TC1, RATIO_TC2) * ic_t;
-  end
+  function automatic real vth_at_temp();
+    return at_temp(RT, RT_TC1, RT_TC2) * at_temp(RATIO, RATIO_TC1, RATIO_TC2) * ic_at_temp();
+  endfunction
 
   function automatic real slope_delay(input logic [5:0] code);
-    return DELAY_PER_CHARGE * (bank(code) - bank(6'd32)) * vth_t / ic_t;
+    return DELAY_PER_CHARGE * (bank(code) - bank(6'd32)) * vth_at_temp() / ic_at_temp();
   endfunction
 
   // phase A: ramp A on the positive input
   function automatic real half_a(input logic [5:0] code);
     real c;
     c = CA0 + bank(code);
-    return c * (vth_t + at_temp(VOS_A, VOS_A_TC1, VOS_A_TC2)) / ic_t
+    return c * (vth_at_temp() + at_temp(VOS_A, VOS_A_TC1, VOS_A_TC2)) / ic_at_temp()
            + at_temp(DELAY_A, DELAY_A_TC1, DELAY_A_TC2) + slope_delay(code)
            + at_temp(LATCH_RISE, LATCH_RISE_TC1, LATCH_RISE_TC2);
   endfunction
@@ -118,7 +118,7 @@ module elvrc_osc #(
                   : at_temp(VOS_B, VOS_B_TC1, VOS_B_TC2);
     delay = chopped ? at_temp(DELAY_B_CHOP, DELAY_B_CHOP_TC1, DELAY_B_CHOP_TC2)
                     : at_temp(DELAY_B, DELAY_B_TC1, DELAY_B_TC2);
-    return c * (vth_t + vos) / ic_t + delay + slope_delay(code)
+    return c * (vth_at_temp() + vos) / ic_at_temp() + delay + slope_delay(code)
            + at_temp(LATCH_FALL, LATCH_FALL_TC1, LATCH_FALL_TC2);
   endfunction
 
