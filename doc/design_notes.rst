@@ -363,6 +363,8 @@ right, the CI run of commit c5de900 (3673 s, 2662 s for the rows and 987 s for t
 tt, slow_cold and fast_hot. The model bench of the real-number model adds about 8 CPU minutes a
 corner, and its planted fault as much again: the CI run of commit b0d1c23 took 3785 s (2747 s for
 the rows, 1014 s for the faults), 322 and 64 CPU minutes, the model bench 453, 410 and 544 CPU s.
+The CI run of commit a62cbc9, with no other load on the machine, took 3553 s (2451 s and 1082 s),
+283 and 69 CPU minutes, with the same figures.
 
 Failures and fixes
 ------------------
@@ -548,6 +550,18 @@ Fix: every configuration runs to its end and the target fails afterwards.
 
 Bench failures
 --------------
+
+- The model bench's first ramp deck wrote its stop time rounded to a nanosecond below the last
+  half's end, and its record was refused as cut short (``signoff sim model --corner tt``, before
+  commit f6f041f). The stop now lies 0.1 us past the end.
+- In that first ramp deck the halves began 20 us after the ramps were released, while the start's
+  kick still held vth about 1% high: ramp B's code-0 half came out long, its bits short, and the
+  sum of the bits missed code 32 of ramp A by 0.56%. Four settling halves now come first, the
+  release is at 80 us, and the sum holds codes 32 and 63 within 0.13% at every corner (CI run of
+  commit b0d1c23).
+- The model bench's latch deck took 112 CPU s a temperature with a 10 ns maximum step and eight
+  trip pulses; with a 100 ns step and four pulses it takes about 45 s, and each trip pulse still
+  costs some 1,100 time points.
 
 - The CPU table overstated the temperature deck about twofold: its three analyses share one
   loading of the circuit, ngspice's "Total analysis time" after each is the running total, and

@@ -78,14 +78,14 @@ the left.
 
 Figures of the drawn core's C-only extraction, with the other blocks on their schematics
 ("extracted core" below), unless the row names another netlist. Each comes from the sign-off run
-that `.ci/run` started on a clean clone of commit b0d1c23 on 25 Dec 2026 ("CI run"); corners are
+that `.ci/run` started on a clean clone of commit a62cbc9 on 25 Dec 2026 ("CI run"); corners are
 those of the locked limits (tt; slow_cold = ss, 1.62 V, 0 C, res and cap high; fast_hot = ff,
 1.98 V, 70 C, res and cap low). Simulator options `method=gear reltol=1e-5 trtol=1`. signoff's
 own table marks these rows "schematic", since blocks other than the core are simulated from
 their SPICE; each run's netlist holds the core's extraction. The model rows compare the
 real-number model, with its parameters from block runs on the same netlists, against the
-transistors. The CI runs of commits 8f64ede and c5de900 gave the same figures for every row
-that they held.
+transistors. The CI runs of commits 8f64ede, c5de900 and b0d1c23 gave the same figures for every
+row that they held.
 
 | Row | Limit | tt | slow_cold | fast_hot | Netlist | Run |
 |---|---|---|---|---|---|---|
@@ -126,41 +126,40 @@ passive crossings on the extracted core (`signoff sim trim` with the crossings' 
 commit 8f64ede) trim lands on code 63 at 0.380% with ss and passives low and on code 0 at 0.141%
 with ff and passives high (design notes).
 
-CI wall time: the whole `.ci/run` of commit b0d1c23 took 3785 s (63 minutes) on 8 cores and
+CI wall time: the whole `.ci/run` of commit a62cbc9 took 3553 s (59 minutes) on 8 cores and
 ended with SIGNOFF PASS for the core (`signoff/elvrc_core.toml`) and SIGNOFF OPEN, exit 0, for
 the oscillator: every item that failed is in `signoff/pending` (the logic and flow rows not built
-yet, and the listed miss chop_rising_edge). The oscillator's spec group took 2747 s and the
-planted faults' reruns 1014 s. That is over twice the 30-minute aim (pending ci_time; the CI
-runs of commits c5de900 and 8f64ede, without the model bench, took 3673 and 3933 s). The runs
-took 322 CPU minutes for the rows and 64 for the faults, against the 200 aimed at. CPU seconds of
-each bench run in that CI run (ngspice's total analysis time, the last total of each loading of
-the circuit, `python3 -m elvrc.cputime`; a deck's CPU seconds grow with the machine's load). The
-model bench's rt and core_dc decks print no analysis time and are listed by the tool as unread;
-each is an operating point or a DC sweep.
+yet, and the listed miss chop_rising_edge). The oscillator's spec group took 2451 s and the
+planted faults' reruns 1082 s. That is about twice the 30-minute aim (pending ci_time; the CI
+runs of commits b0d1c23, c5de900 and 8f64ede took 3785, 3673 and 3933 s, the last two without
+the model bench). The runs took 283 CPU minutes for the rows and 69 for the faults, against the
+200 aimed at. CPU seconds of each bench run in that CI run (ngspice's total analysis time, the
+last total of each loading of the circuit, `python3 -m elvrc.cputime`; a deck's CPU seconds grow
+with the machine's load):
 
 | Bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| clock | 167 | 142 | 204 |
-| current | 153 |  |  |
-| settle | 342 | 300 | 453 |
-| temperature | 550 | 419 | 696 |
-| supply | 351 | 273 | 428 |
-| mismatch (30 seeds, 115 to 200 s each) | 4621 |  |  |
-| trim | 726 | 685 | 804 |
-| model | 453 | 410 | 544 |
-| headroom |  | 114 |  |
+| clock | 115 | 86 | 170 |
+| current | 113 |  |  |
+| settle | 278 | 220 | 382 |
+| temperature | 445 | 372 | 563 |
+| supply | 277 | 249 | 364 |
+| mismatch (30 seeds, 101 to 141 s each) | 3644 |  |  |
+| trim | 626 | 589 | 695 |
+| model | 437 | 394 | 489 |
+| headroom |  | 82 |  |
 | bias_start | 3 | 3 | 3 |
 | bias_loop | 0 | 0 | 0 |
-| latch | 154 | 153 | 155 |
-| powerup | 663 | 542 | 788 |
-| chopping | 433 | 311 | 524 |
-| sequence | 975 |  |  |
-| sequence_steps | 840 |  |  |
-| count | 924 |  |  |
-| chopping, fault chop_enable_inverted | 414 | 324 | 523 |
-| latch, fault chop_rising_edge_latch | 136 | 137 | 122 |
-| sequence, fault chop_rising_edge | 813 |  |  |
-| model, fault ir_unit_missing | 447 | 403 | 531 |
+| latch | 155 | 160 | 145 |
+| powerup | 605 | 550 | 782 |
+| chopping | 438 | 340 | 535 |
+| sequence | 895 |  |  |
+| sequence_steps | 870 |  |  |
+| count | 894 |  |  |
+| chopping, fault chop_enable_inverted | 431 | 352 | 538 |
+| latch, fault chop_rising_edge_latch | 158 | 155 | 145 |
+| sequence, fault chop_rising_edge | 807 |  |  |
+| model, fault ir_unit_missing | 490 | 464 | 599 |
 
 The core's own configuration (DRC, LVS, extraction, its core bench at three corners and its
 layout fault) takes under a minute.
