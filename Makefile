@@ -85,7 +85,18 @@ sweeps: cosim layout
 	python3 -m elvrc.sweep $(addprefix build/sweeps/,$(SWEEP_CORNERS)) || status=1; \
 	exit $$status
 
+# the datasheet's curves: collect the points from a sign-off run of the oscillator, naming the run
+# (for example RUN_NAME="the CI run of commit abc1234"), then draw them
+RUN ?= build/signoff/elvrcclock
+
+curves:
+	test -n "$(RUN_NAME)" || { echo "name the run: make curves RUN_NAME=..."; exit 1; }
+	python3 -m elvrc.curves collect $(RUN) "$(RUN_NAME)" doc/curves.csv
+
+plots: doc/curves.csv
+	python3 -m elvrc.curves plot doc/curves.csv doc
+
 clean:
 	rm -rf build
 
-.PHONY: all cosim layout sim test crossings sweeps clean
+.PHONY: all cosim layout sim test crossings sweeps curves plots clean
