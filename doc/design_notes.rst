@@ -265,6 +265,63 @@ The bench takes about 8 CPU minutes a corner: the whole top's 220 us 194 to 295 
 about 45 s a temperature (some 1,100 time points at each trip pulse), the ramp deck 64 s, the
 others under 15 s.
 
+Test counter
+------------
+
+The counter's self-checking bench (``rtl/elvrc_counter_tb.sv``, run by the command bench
+``logic``) holds five counters, each with its own tclk, test_en and tester. Three count the
+real-number model, with the parameters that the model bench wrote at tt (kept as the test case
+``tests/cases/elvrc_osc_params_tt.svh``), at 0, 27 and 70 C and codes 32, 0 and 63, one takes the
+test_en and tclk cases at 27 C, and one counts a clock of the bench's own at 3 and 4.2 kHz in
+place of the model. The tester reads sout on each falling edge of tclk. Every frame must lie
+within one count of the 16 model periods that ended on the last clk edge before its start bit,
+times 1 MHz, or read exactly 4095 beyond full scale; it must start 1 to 5 tclk periods after that
+edge, come from a window that opened after the last change of test_en or tclk, and close 17 edges
+after the frame before. A window without a frame fails, and so does a change after which no frame
+comes within 38 periods. The cases that aim at an instant (test_en low inside a window, tclk
+stopped inside one) also check the counter's window register, so that the case really fell inside
+an open window. The reset test (``rtl/elvrc_counter_reset_tb.sv``) starts with every register
+unknown, takes test_en from X to 0, and checks sout for X or Z after the assertion, with the
+clocks stopped, over 100 tclk cycles with them running, and over 1,000 cycles after the release,
+which hold the first frame. It runs on the RTL and on a netlist that Yosys maps to
+sky130_fd_sc_hd cells (169 cells, 61 of them ``dfrtp_1``), simulated with the kit's functional
+models.
+
+``signoff sim logic`` on commit cfa17ff: 67 checks on 60 frames with no failure, no unknown
+output in either reset test, in about 4 s. Frames at 27 C read 516 to 517 at code 32, 384 to 385
+at code 0 and 644 at code 63; at 0 C 510 to 511, 380 and 637; at 70 C 527 to 528, 392 to 393 and
+659 to 660. A tclk started late, or paused for 6 periods inside a window, gives no short frame, and
+the first frame comes 19 to 24 periods after the change; en low for 20 ms sends no frame; 3 kHz
+reads 4095 and 4.2 kHz 3809 to 3810 (3809.5 expected). The planted fault
+``window_fifteen_periods`` (the window closes after 15 periods) fails 59 of the checks.
+
+A pause of tclk that spans two or more oscillator edges voids the window: the ping that crosses
+both domains at every clk edge comes back late, and bit 2 of the window code flips. A pause that
+spans one clk edge or none leaves no trace in either domain, so the window is counted short by
+the pause (489 counts against 516.4 for a 27 us pause at tt, a probe of the logic bench outside
+CI). The datasheet asks the tester to keep tclk running through a frame.
+
+The counter's layout comes from the kit's stock OpenROAD flow on sky130hd (``flow/config.mk``,
+``flow/elvrc_counter.sdc``), run by the command bench ``flow``. The flow repairs timing at two
+corners, ss at 1.60 V and 100 C and ff at 1.95 V and -40 C, which bound the IP's 1.62 to 1.98 V
+and 0 to 70 C except that the kit has no view above 1.95 V; the ff views at 1.76 and 1.95 V put
+the missing 30 mV at about 3% of a register's delay and 5% of a clock buffer's, inside the early
+derate. The bench then times the routed counter in OpenSTA, one corner at a time, on the flow's
+SPEF (OpenRCX, nominal rules) with a 5% derate (early 0.95, late 1.05). clk_osc is constrained
+at 20 us and tclk at 1 us. Each path into a first synchroniser stage is bounded to half a tclk
+period without clock latency, and the release of test_en into the reset pipes likewise, so that
+every step of the one-bit-per-step codes arrives within one tclk period. A pin pattern in the
+constraints that matches nothing stops the flow, so a renamed register cannot lose its bound.
+``violations`` adds the router's DRC count, the antenna check's and the KLayout deck's items.
+
+``signoff sim flow`` on commit 118c7d2: no violation, setup slack 299.6 ns (the test_en bound,
+500 ns less its 200 ns input delay), hold slack 0.156 ns (a removal check from the tclk reset
+pipe at the fast corner; the flow's own figure with both corners in one session is 0.145 ns),
+251 cells with 59 flip-flops and 2,661 um² of cells on a 4,646 um² die, in about 100 s on two
+cores. Synthesis drops bit 1 of the echo synchroniser, since the echo check at a closed state
+accepts either value of it. HOLD_SLACK_MARGIN is 0.1 ns, because the flow times both corners in
+one session while the figures come from one corner at a time.
+
 Simulator options
 -----------------
 

@@ -83,7 +83,10 @@ Findings R1 to R12
      - minor
      - A tclk started inside an open window sends a short frame that looks valid.
      - ``elvrc_counter``: a window counts only if it opened after both domains left reset.
-     - not yet: the self-checking counter bench is pending (logic_bench).
+     - row logic_bench: the counter's bench starts tclk late, pauses it for 6 periods inside
+       an open window and stops it across a window's end, and takes test_en low inside a
+       window; no short frame in any case. A pause that spans one oscillator edge or none still
+       shortens its frame (design notes, test counter).
    * - R10
      - minor
      - bias_startup timed from the start of a 1 ms supply ramp cannot meet 200 us.

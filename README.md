@@ -70,9 +70,11 @@ the left.
 | the core's layout (klayout.db script) and its plot | `layout/elvrc_core.py`, `layout/plot.py` |
 | phase latch with armed set and reset, Schmitt trigger, chop flip-flop, trim register, start gate, driver | `circuits/elvrc_latch.spice` |
 | test counter and its d_cosim wrapper | `rtl/elvrc_counter.sv`, `rtl/elvrc_cosim.v` |
+| the counter's self-checking bench around the model, and its reset test | `rtl/elvrc_counter_tb.sv`, `rtl/elvrc_counter_reset_tb.sv`, run by `elvrc/logic.py` |
+| the counter's OpenROAD flow (sky130hd) and its constraints | `flow/config.mk`, `flow/elvrc_counter.sdc`, run by `elvrc/flow.py` |
 | real-number model and its Icarus testbench | `model/elvrc_osc.sv`, `model/elvrc_osc_tb.sv` |
 | benches (plain ngspice decks) | `benches/*.sp`, shared load `benches/dut.spice` |
-| measurement code, trim search, model bench and sweeps | `elvrc/` (`waves`, `measure`, `bench`, `trim`, `model`, `sweep`, `cputime`) |
+| measurement code, trim search, model bench and sweeps, the datasheet's curves | `elvrc/` (`waves`, `measure`, `bench`, `trim`, `model`, `sweep`, `cputime`, `curves`) |
 
 ## Results
 
@@ -189,6 +191,13 @@ CI, about 12 minutes on three cores):
 
     make sweeps
 
+Collect the datasheet's curves from a sign-off run (the model's sweeps from the parameters
+that its model bench wrote, and the trim, temperature and supply benches' points) into
+`doc/curves.csv`, naming the run, then draw them (matplotlib):
+
+    make curves RUN_NAME="the CI run of commit abc1234"
+    make plots
+
 Rerun each block's shortest bench at the crossings of process, supply, temperature and the
 passives (outside CI, about 40 minutes):
 
@@ -200,13 +209,18 @@ The project needs **signoff**, its sign-off tool, on PATH (`signoff help`). It j
 project built against the locked limits in `signoff/elvrcclock.limits.toml`; only its last line
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
 list `signoff/pending`, which CI prints. It also needs ngspice 45 with XSPICE and `vlnggen`,
-Verilator, Icarus Verilog (the model), GNU make and Python 3 with NumPy and pytest, and the klayout Python module for the
-layout script (`$PYTHON_EXE`, or installed by `.ci/run`); the SkyWater SKY130 kit under
-`$PDK_ROOT` (sky130A). signoff runs the core's DRC (KLayout and Magic), LVS (netgen) and
+Verilator, Icarus Verilog (the model and the counter's benches), Yosys with read_slang, OpenROAD
+with OpenSTA and the OpenROAD flow scripts under `$FLOW_HOME` (the counter's flow), KLayout, GNU
+make and Python 3 with NumPy and pytest, and the klayout Python module for the layout script
+(`$PYTHON_EXE`, or installed by `.ci/run`); the SkyWater SKY130 kit under `$PDK_ROOT` (sky130A).
+The datasheet's plots need matplotlib, outside CI. signoff runs the core's DRC (KLayout and Magic), LVS (netgen) and
 extraction (Magic) itself.
 
 ## Documents
 
+- `doc/datasheet.rst`: pins, operating conditions, every row with its figure at each corner and
+  its source, supply current, start-up, trim, duty cycle, jitter estimate, the test counter, the
+  curves and the layout.
 - `doc/design_review.rst`: the review findings R1 to R28 and the second review's cases, with
   their fixes and the tests that cover them.
 - `doc/design_notes.rst`: design failures met here with cause and fix, the drawn core and what
