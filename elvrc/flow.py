@@ -81,6 +81,29 @@ def klayout_violations(text):
     return len(items.findall("item"))
 
 
+# front-end DRC
+
+# The copy turns the back-end and grid rules off, because the flow's own run has counted them.
+# It runs flat, because deep mode merges all of poly, li, m1 and m2 into one polygon for vpp.5,
+# even with no vpp on the layout, which took 86 s on the counter against 8 s flat.
+FEOL_SWITCHES = [
+    (r"^FEOL\s*=\s*false\b", "FEOL = true"),
+    (r"^BEOL\s*=\s*true\b", "BEOL = false"),
+    (r"^OFFGRID\s*=\s*true\b", "OFFGRID = false"),
+    (r"^deep[ \t]*$", "flat"),
+    (r"^threads\(\d+\)", f"threads({CORES})"),
+]
+
+
+def feol_deck(text):
+    """The stock KLayout deck with only its front-end rules on."""
+    for pattern, line in FEOL_SWITCHES:
+        text, count = re.subn(pattern, line, text, count=2, flags=re.MULTILINE)
+        if count != 1:
+            raise FlowError(f"the KLayout deck has {count} lines matching {pattern}, not one")
+    return text
+
+
 METRICS = {
     "cells": "finish__design__instance__count__stdcell",
     "flip_flops": "finish__design__instance__count__class:sequential_cell",
@@ -225,6 +248,27 @@ def flow_variables(home, env, folder, names):
     return values
 
 
+def run_feol_drc(env, places, folder):
+    deck = folder / "feol_drc.lydrc"
+    deck.write_text(feol_deck(read_report(places["KLAYOUT_DRC_FILE"])))
+    gds = folder / places["GDS_FINAL_FILE"]
+    if not gds.is_file():
+        raise FlowError(f"{gds} is missing")
+    report, log = folder / "feol_drc.lyrdb", folder / "feol_drc.log"
+    report.unlink(missing_ok=True)
+
+    command = [f"{places['SCRIPTS_DIR']}/klayout.sh", "-zz", "-rd", f"in_gds={gds}",
+               "-rd", f"report_file={report}", "-r", str(deck)]
+    klayout_env = {**env, "KLAYOUT_CMD": places["KLAYOUT_CMD"]}
+    with open(log, "w") as output:
+        done = subprocess.run(command, cwd=folder, env=klayout_env, stdout=output,
+                              stderr=subprocess.STDOUT, preexec_fn=two_cores)
+    if done.returncode:
+        tail = read_report(log).splitlines()[-20:]
+        raise FlowError(f"the front-end DRC stopped ({log}):\n" + "\n".join(tail))
+    return klayout_violations(read_report(report))
+
+
 def time_corner(folder, corner, library, results):
     # the flow's SPEF is extracted once with the platform's nominal rules, so both corners
     # read the same wiring
@@ -250,7 +294,8 @@ def main():
     seconds = time.monotonic() - start
 
     folders = ["RESULTS_DIR", "REPORTS_DIR", "LOG_DIR"]
-    places = flow_variables(home, env, folder, ["CORNERS", *folders])
+    drc = ["KLAYOUT_DRC_FILE", "KLAYOUT_CMD", "SCRIPTS_DIR", "GDS_FINAL_FILE"]
+    places = flow_variables(home, env, folder, ["CORNERS", *folders, *drc])
     corners = places["CORNERS"].split()
     if not corners:
         raise FlowError("the flow's configuration names no corners")
@@ -264,6 +309,10 @@ def main():
     klayout = klayout_violations(read_report(reports / "6_drc.lyrdb"))
     metrics = design_metrics(read_report(logs / "6_report.json"))
 
+    start = time.monotonic()
+    feol = run_feol_drc(env, places, folder)
+    feol_seconds = time.monotonic() - start
+
     timed = {}
     for corner in corners:
         library = libraries[f"{corner.upper()}_LIB_FILES"].split()
@@ -272,12 +321,13 @@ def main():
         timed[corner] = time_corner(folder, corner, library[0], results)
     least = worst(timed)
 
-    figure("violations", route + antenna + klayout)
+    figure("violations", route + antenna + klayout + feol)
     figure("setup_slack_ns", least["setup_slack_ns"])
     figure("hold_slack_ns", least["hold_slack_ns"])
     figure("route_violations", route)
     figure("antenna_violations", antenna)
     figure("klayout_violations", klayout)
+    figure("feol_drc_items", feol)
     for corner, values in timed.items():
         figure(f"setup_slack_{corner}_ns", values["setup_slack_ns"])
         figure(f"hold_slack_{corner}_ns", values["hold_slack_ns"])
@@ -286,6 +336,7 @@ def main():
     for name, value in metrics.items():
         figure(name, value)
     figure("flow_seconds", seconds)
+    figure("feol_drc_seconds", feol_seconds)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""Reading the flow's reports and OpenSTA's figures."""
+"""Reading the flow's reports, OpenSTA's figures and the front-end copy of the KLayout deck."""
 from pathlib import Path
 
 import pytest
@@ -89,6 +89,49 @@ def test_a_cut_klayout_report_fails():
 def test_a_klayout_report_without_items_fails():
     with pytest.raises(flow.FlowError, match="no report database"):
         flow.klayout_violations("<report-database><categories/></report-database>")
+
+
+# the switches of the platform's KLayout deck as it ships
+DECK = """\
+AL = true  # do not change
+FEOL    = false # front-end-of-line checks
+BEOL    = true # back-end-of-line checks
+OFFGRID = true # manufacturing grid/angle checks
+tiles(1000.um)
+deep
+threads(4)
+if FEOL
+info("FEOL section")
+end #FEOL
+"""
+
+
+def test_the_feol_copy_runs_only_the_front_end_rules_flat_on_two_threads():
+    copy = flow.feol_deck(DECK).splitlines()
+    assert len(copy) == len(DECK.splitlines())
+    assert [(old, new) for old, new in zip(DECK.splitlines(), copy) if old != new] == [
+        ("FEOL    = false # front-end-of-line checks", "FEOL = true # front-end-of-line checks"),
+        ("BEOL    = true # back-end-of-line checks", "BEOL = false # back-end-of-line checks"),
+        ("OFFGRID = true # manufacturing grid/angle checks",
+         "OFFGRID = false # manufacturing grid/angle checks"),
+        ("deep", "flat"),
+        ("threads(4)", "threads(2)"),
+    ]
+
+
+def test_a_deck_without_the_feol_switch_fails():
+    with pytest.raises(flow.FlowError, match="0 lines matching .FEOL"):
+        flow.feol_deck(DECK.replace("FEOL    = false", "FRONT   = false"))
+
+
+def test_a_deck_with_the_feol_switch_already_on_fails():
+    with pytest.raises(flow.FlowError, match="0 lines matching .FEOL"):
+        flow.feol_deck(DECK.replace("FEOL    = false", "FEOL    = true"))
+
+
+def test_a_deck_that_sets_deep_mode_twice_fails():
+    with pytest.raises(flow.FlowError, match="2 lines matching .deep"):
+        flow.feol_deck(DECK.replace("threads(4)", "deep\nthreads(4)"))
 
 
 def test_a_missing_report_fails(tmp_path):
