@@ -313,12 +313,20 @@ period without clock latency, and the release of test_en into the reset pipes li
 every step of the one-bit-per-step codes arrives within one tclk period. A pin pattern in the
 constraints that matches nothing stops the flow, so a renamed register cannot lose its bound.
 ``violations`` adds the router's DRC count, the antenna check's and the KLayout deck's items.
+The flow's KLayout deck has its front-end rules off, so the bench runs a copy of it, made in the
+run folder, with the front-end rules on and the back-end and grid rules off (the flow's own run
+counts those), and adds its items too. The copy runs flat: in deep mode rule vpp.5 merges all of
+poly, li, m1 and m2 into one polygon, even with no vpp drawn, and took 86 s against 8 s; on a test
+layout both modes gave the same items. The counter has three conb_1 tie cells, a known npc.2
+hazard beside some cells, but the front-end run finds nothing, and with every sky130_fd_sc_hd cell
+placed beside or above a conb_1 in a scratch layout npc.2 found nothing either (two conb_1 0.1 um
+apart do break it), so the flow sets no padding for them.
 
-``signoff sim flow`` on commit 118c7d2: no violation, setup slack 299.6 ns (the test_en bound,
+``signoff sim flow`` on commit cbca917: no violation (no front-end item either), setup slack 299.6 ns (the test_en bound,
 500 ns less its 200 ns input delay), hold slack 0.156 ns (a removal check from the tclk reset
 pipe at the fast corner; the flow's own figure with both corners in one session is 0.145 ns),
-251 cells with 59 flip-flops and 2,661 um² of cells on a 4,646 um² die, in about 100 s on two
-cores. Synthesis drops bit 1 of the echo synchroniser, since the echo check at a closed state
+251 cells with 59 flip-flops and 2,661 um² of cells on a 4,646 um² die, in 127 and 142 s on
+two cores in two runs, of which the front-end DRC took 10 s. Synthesis drops bit 1 of the echo synchroniser, since the echo check at a closed state
 accepts either value of it. HOLD_SLACK_MARGIN is 0.1 ns, because the flow times both corners in
 one session while the figures come from one corner at a time.
 
