@@ -102,3 +102,21 @@ def test_second_table_raises(tmp_path):
     path = write(tmp_path / "twice.txt", text + text)
     with pytest.raises(WaveError, match=r":72: non-numeric"):
         read_wrdata(path, ["v(clk)"])
+
+
+def test_ac_file_gives_complex_vectors(tmp_path):
+    text = (" frequency v(out) v(out) v(in)\n"
+            " 1e3 0.5 -0.25 1\n"
+            " 1e4 0.1 -0.3 1\n")
+    path = write(tmp_path / "ac.txt", text)
+
+    waves = read_wrdata(path, None, scale="frequency")
+
+    assert set(waves) == {"frequency", "v(out)", "v(in)"}
+    np.testing.assert_allclose(waves["v(out)"], [0.5 - 0.25j, 0.1 - 0.3j])
+    np.testing.assert_allclose(waves["v(in)"], [1, 1])
+
+
+def test_wrong_scale_raises(tmp_path):
+    with pytest.raises(WaveError, match="does not start with frequency"):
+        read_wrdata(CLOCK, ["v(clk)"], scale="frequency")
