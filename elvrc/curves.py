@@ -18,8 +18,11 @@ from . import model
 from .sweep import parameters_of
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
-TEMPERATURES = range(0, 71, 5)
+# every 5 C, and 27 C, the reference of the drift
+TEMPERATURES = sorted(set(range(0, 71, 5)) | {27})
 SUPPLIES = ("1.62", "1.8", "1.98")
+# the temperature and supply curves are drawn as the change from the frequency here
+REFERENCE = {"temperature": 27.0, "supply": 1.8}
 SWEEP_CODE = 32
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 COLUMNS = ("curve", "corner", "source", "x", "freq_khz")
@@ -134,6 +137,14 @@ def read_curves(path):
     return curves
 
 
+def relative(points, reference):
+    """Each point's change in % from the frequency at the reference."""
+    at = dict(points)
+    if reference not in at:
+        raise CurveError(f"no point at {reference:g} to refer the curve to")
+    return [(x, 100 * (frequency / at[reference] - 1)) for x, frequency in points]
+
+
 def plot(path, folder):
     import matplotlib
     matplotlib.use("Agg")
@@ -141,24 +152,28 @@ def plot(path, folder):
 
     curves = read_curves(path)
     colours = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
-    labels = {"code": ("trim code", "freq_code.png"), "temperature": ("temperature (C)", "freq_temperature.png"),
-              "supply": ("supply (V)", "freq_supply.png")}
-    for curve, (xlabel, name) in labels.items():
+    labels = {"code": ("trim code", "frequency (kHz)", "freq_code.png"),
+              "temperature": ("temperature (C)", "change from 27 C (%)", "freq_temperature.png"),
+              "supply": ("supply (V)", "change from 1.8 V (%)", "freq_supply.png")}
+    for curve, (xlabel, ylabel, name) in labels.items():
         figure, axes = plt.subplots(figsize=(5.2, 3.6), dpi=100)
         for corner in CORNERS:
             line = curves.get((curve, corner, "model"))
-            if line:
-                axes.plot(*zip(*sorted(line)), color=colours[corner], linewidth=1.2,
-                          label=f"{corner}, model")
             points = curves.get((curve, corner, "transistors"))
             if not points:
                 raise CurveError(f"{path}: no transistor points of {curve} at {corner}")
+            if curve in REFERENCE:
+                points = relative(sorted(points), REFERENCE[curve])
+                line = line and relative(sorted(line), REFERENCE[curve])
+            if line:
+                axes.plot(*zip(*sorted(line)), color=colours[corner], linewidth=1.2,
+                          label=f"{corner}, model")
             axes.plot(*zip(*sorted(points)), linestyle="--" if curve == "supply" else "none",
                       marker="o", markersize=4, color=colours[corner], label=f"{corner}, transistors")
         if curve == "code":
             axes.axhspan(32.768 * 0.994, 32.768 * 1.006, color="0.85", zorder=0, label="32.768 kHz ±0.6%")
         axes.set_xlabel(xlabel)
-        axes.set_ylabel("frequency (kHz)")
+        axes.set_ylabel(ylabel)
         axes.grid(True, linewidth=0.3)
         axes.legend(fontsize=6.5, ncol=2 if curve != "supply" else 1)
         figure.tight_layout()

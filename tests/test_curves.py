@@ -72,3 +72,16 @@ def test_curves_file_round_trip(tmp_path):
     found = curves.read_curves(tmp_path / "curves.csv")
     assert found[("code", "tt", "model")] == [(0.0, 41.6), (1.0, 41.2)]
     assert found[("supply", "tt", "transistors")] == [(1.62, 30.9)]
+
+
+def test_relative_change_from_the_reference():
+    points = [(0.0, 31.3), (27.0, 30.9), (70.0, 30.2)]
+    change = dict(curves.relative(points, 27.0))
+    assert change[27.0] == 0
+    assert change[0.0] == pytest.approx(100 * (31.3 / 30.9 - 1))
+    assert change[70.0] == pytest.approx(-2.2653, abs=1e-4)
+
+
+def test_relative_without_the_reference_fails():
+    with pytest.raises(curves.CurveError, match="no point at 1.8"):
+        curves.relative([(1.62, 30.0), (1.98, 30.1)], 1.8)
