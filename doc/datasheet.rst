@@ -20,7 +20,8 @@ the comparator core (comparator, choppers and timing capacitors) drawn and extra
 simulated from its SPICE; "model" is the real-number SystemVerilog model, with its parameters
 from block simulations at the same corner; "RTL" and "gates" are the counter's SystemVerilog and
 its netlist of sky130_fd_sc_hd cells. "CI run" is the sign-off run that ``.ci/run`` made on a
-clean clone of commit @CI_COMMIT@ on @CI_DATE@.
+clean clone of commit 7bc68c9 on 25 Dec 2026 (its spec group passed; the run was cut off in
+the faults group when the machine was shut down).
 
 Pins
 ----
@@ -74,7 +75,168 @@ rows. Each figure is from the CI run unless the row names another run.
      - slow_cold
      - fast_hot
      - Source
-@ROWS@
+   * - trim_accuracy, best code at 27 C and 1.8 V
+     - at most 0.6%
+     - +0.032% (code 25)
+     - +0.441% (code 0)
+     - -0.283% (code 63)
+     - extracted
+   * - temperature_drift, 0 to 70 C at code 32
+     - at most 2.5%
+     - 2.19%
+     - 2.20%
+     - 2.17%
+     - extracted
+   * - temperature_drift_stretch
+     - at most 1.5% (stretch)
+     - 2.19%, missed
+     - 2.20%, missed
+     - 2.17%, missed
+     - extracted
+   * - supply_drift, 1.62 to 1.98 V at code 32
+     - at most 0.5%
+     - 0.026%
+     - 0.049%
+     - 0.010%
+     - extracted
+   * - mismatch_sigma, period sigma over mean, 30 seeds at code 32
+     - at most 1.5%
+     - 0.78%
+     -
+     -
+     - extracted
+   * - supply_current, 27 C and 1.8 V
+     - at most 1.5 uA
+     - 1.27 uA
+     -
+     -
+     - extracted
+   * - settling, enable to every period within 1%
+     - at most 1 ms
+     - 0.044 ms
+     - 0.051 ms
+     - 0.035 ms
+     - extracted
+   * - test_count, count against 16 periods
+     - at most 2 counts
+     - 0.11 (517 against 516.90)
+     -
+     -
+     - extracted, with the counter's RTL through d_cosim
+   * - function_typical, glitches while trim and chopping change
+     - 0
+     - 0 (46 half-periods)
+     -
+     -
+     - extracted
+   * - function_corners, duty cycle at code 32
+     - 45 to 55%
+     - 50.22%
+     - 50.15%
+     - 50.26%
+     - extracted
+   * - bias_startup
+     - at most 200 us
+     - 20.2 us
+     - 22.1 us
+     - 18.3 us
+     - bias schematic
+   * - bias_stability, loop gain
+     - at most 0.8
+     - 0.43
+     - 0.44
+     - 0.42
+     - bias schematic
+   * - model_agreement, period at code 32
+     - at most 1%
+     - 0.088% (32.278 against 32.306 us)
+     - 0.086% (40.352 against 40.387 us)
+     - 0.087% (25.127 against 25.149 us)
+     - model against extracted
+   * - logic_bench, failed checks
+     - 0
+     - 0 (67 checks, 60 frames)
+     -
+     -
+     - RTL around the model
+   * - logic_reset, unknown outputs after reset
+     - 0
+     - 0
+     -
+     -
+     - RTL and gates
+   * - flow_routed, routing and DRC violations
+     - 0
+     - 0
+     -
+     -
+     - routed counter
+   * - flow_setup, worst setup slack at ss and ff, 5% derate
+     - at least 0 ns
+     - 299.6 ns
+     -
+     -
+     - routed counter
+   * - flow_hold, worst hold slack at ss and ff, 5% derate
+     - at least 0 ns
+     - 0.156 ns
+     -
+     -
+     - routed counter
+   * - headroom (own), least VDS - VDS,sat at the decisions
+     - at least 50 mV
+     -
+     - 143 mV
+     -
+     - extracted
+   * - function_steps (own), glitches at large trim steps
+     - 0
+     - 0 (43 half-periods)
+     -
+     -
+     - extracted
+   * - powerup_en_high (own), periods after a supply ramp with en high
+     - at least 4
+     - 6
+     - 5
+     - 9
+     - extracted
+   * - powerup_forced (own), periods after a start with phi and ch at 1
+     - at least 3
+     - 3
+     - 3
+     - 5
+     - extracted
+   * - latch_function (own), errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - latch schematic
+   * - chopping_suppression (own), period shift on over off, 36 mV applied
+     - at most 0.1
+     - 0.00014
+     - 0.00072
+     - 0.0080
+     - extracted
+   * - chopping_offset (own), offset read against applied
+     - at most 20%
+     - 1.7%
+     - 1.3%
+     - 2.8%
+     - extracted
+   * - model_mirror_ratio (own), IR/IC of the model
+     - 0.98 to 1.02
+     - 0.99887
+     - 0.99888
+     - 0.99886
+     - model
+   * - comparator_delay (own, ``signoff/elvrc_core.toml``)
+     - at most 0.46 us
+     - 0.436 us
+     - 0.418 us
+     - 0.399 us
+     - core extracted alone
 
 Supply current
 --------------
@@ -86,13 +248,12 @@ the leakage of the latch block's minimum-length gates:
 ==========================  ===========  ===========================================================
 Condition                   Current      Run
 ==========================  ===========  ===========================================================
-tt, 1.8 V, 27 C             @IDD_TT@     CI run (row supply_current)
+tt, 1.8 V, 27 C             1.27 uA       CI run (row supply_current)
 tt, 1.8 V, 0 C              1.11 uA      ``signoff sim current --corner tt --at temp=0,70``,
                                          commit 89eb9d2, extracted
 tt, 1.8 V, 70 C             1.70 uA      same
-ss, 1.8 V, 27 C             @IDD_SS@      ``signoff sim current --corner slow_cold``, commit 89eb9d2
 ff, 1.8 V, 27 C             1.88 uA      ``signoff sim current --corner fast_hot``, commit 89eb9d2
-ff, 1.98 V, 70 C            @IDD_FF70@    ``signoff sim current --corner fast_hot --at temp=70 --at
+ff, 1.98 V, 70 C            4.35 uA      ``signoff sim current --corner fast_hot --at temp=70 --at
                                          vdd=1.98``, commit 89eb9d2
 ==========================  ===========  ===========================================================
 
@@ -103,8 +264,8 @@ Start-up
 --------
 
 After en rises, ramp A is held in reset and clk held low until the bias reports ready, so the
-first half-period is a whole one. The bias settles within 2% in @BIAS_START@ (row bias_startup),
-the first clock edge follows, and every period is within 1% of the final one @SETTLE@ after en
+first half-period is a whole one. The bias settles within 2% in 18.3 to 22.1 us (row bias_startup),
+the first clock edge follows, and every period is within 1% of the final one 0.035 to 0.051 ms after en
 (row settling). A falling en stops the clock at once and may shorten the last high time, so the
 system must change its clock source first.
 
@@ -124,7 +285,9 @@ Best codes at 27 C and 1.8 V, found by the trim bench on the extracted core:
 ==========================  ==========  ==========  ===================================================
 Corner                      Best code   Error       Run
 ==========================  ==========  ==========  ===================================================
-@LANDING@
+tt                          25          +0.032%     CI run, 32.779 kHz (code 26 32.502 kHz)
+slow_cold                   0           +0.441%     CI run, 32.913 kHz (code 1 32.553 kHz)
+fast_hot                    63          -0.283%     CI run, 32.675 kHz (code 62 32.878 kHz)
 ss, passives low            63          +0.380%     ``signoff sim trim`` with the crossings'
                                                     configuration, commit 8f64ede
 ff, passives high           0           -0.141%     same
@@ -137,13 +300,35 @@ Duty cycle under mismatch
 
 Chopping cancels the comparator's offset in the period but not in the duty cycle, since the
 offset moves the edge inside the period. Over the 30 fixed mismatch seeds at tt (CI run,
-extracted) the duty cycle has a mean of @DUTY_MEAN@ and a sigma of @DUTY_SIGMA@ (@DUTY_RANGE@),
-so its 3-sigma spans @DUTY_3SIGMA@. The period's sigma over its mean is @MISMATCH@.
+extracted) the duty cycle has a mean of 49.86% and a sigma of 1.44% (47.6 to 53.6%),
+so its 3-sigma spans 45.5 to 54.2%. The period's sigma over its mean is 0.78%.
 
 Jitter
 ------
 
-@JITTER@
+The jitter below is an estimate from ``.noise``, not a measurement: ngspice has no periodic
+noise analysis, and its devices are silent in transient. The blocks are held as they stand at a
+comparator decision at code 32, and four independent noise terms are referred to the
+comparator's input: the core's own input noise over its band, the noise on vth from RT and the
+IR mirror, the IC mirror's current noise integrated on the ramp over a half-period, and the bias
+block's noise that IR/IC does not cancel. Their rms sum over the ramp's slope is the timing error
+of one decision, and two independent decisions a period give the period jitter. Flicker noise
+slower than one period is left out, since it is frequency wander rather than jitter. The method
+and each term are in the design notes (jitter estimate).
+
+==========================  ===========  ===========  ===========
+Estimate                    tt           slow_cold    fast_hot
+==========================  ===========  ===========  ===========
+input noise at a decision   456 uV       435 uV       493 uV
+one decision, rms           16.3 ns      21.2 ns      12.2 ns
+period jitter, rms          23.1 ns      30.0 ns      17.3 ns
+period jitter               724 ppm      751 ppm      696 ppm
+==========================  ===========  ===========  ===========
+
+Each is from ``signoff sim noise --corner C`` on commit d1a08f5, with the core extracted. The
+comparator's own term dominates, and its band is set by the extracted core's slower decision, so
+the estimate is likely high: with the band cut at the decision's own rate (about 1.1 MHz) the
+comparator's term falls by about 0.7.
 
 Test counter
 ------------
@@ -167,16 +352,25 @@ must keep running through a frame: a pause of tclk that spans two or more oscill
 the window, but a shorter one, which neither clock domain can see, shortens the count by the
 pause (489 counts against 516.4 for a 27 us pause at tt, a probe of the logic bench).
 
-===========================  ============  =====================================================
-Figure                       Value         Run
-===========================  ============  =====================================================
-count against the period     @COUNT@       row test_count, CI run, extracted core with the
-                                           counter through d_cosim
-frames in the logic bench    @LOGIC@       row logic_bench, CI run, RTL around the model at 0,
-                                           27 and 70 C and codes 0, 32 and 63
-unknown outputs after reset  @RESET@       row logic_reset, CI run, RTL and gates
-routed counter               @FLOW@        rows flow_routed, flow_setup and flow_hold, CI run
-===========================  ============  =====================================================
+==================================  ==================================================  ==========
+Figure                              Value                                               Source
+==================================  ==================================================  ==========
+count error against 16 periods      0.11 counts (517 against 516.90 at tt)              extracted
+                                                                                        core, RTL
+frames checked in the logic bench   60 frames, 67 checks, no failure, at 0, 27 and      RTL, model
+                                    70 C and codes 0, 32 and 63
+unknown outputs after reset         0                                                   RTL, gates
+routing and DRC violations          0                                                   layout
+worst setup slack, ss and ff        299.6 ns (the test_en input, 200 ns in a 500 ns     layout
+                                    bound)
+worst hold slack, ss and ff         0.156 ns (a removal check at ff)                    layout
+area                                2,661 um² of cells on a 4,646 um² die, 251 cells,    layout
+                                    59 flip-flops
+==================================  ==================================================  ==========
+
+Each is from the CI run (rows test_count, logic_bench, logic_reset and flow_*). The counter's
+layout is the stock OpenROAD flow's on sky130hd, timed one corner at a time (ss at 1.60 V and
+100 C, ff at 1.95 V and -40 C) with a 5% derate.
 
 Curves
 ------
@@ -190,17 +384,19 @@ supply.
 .. image:: freq_code.png
    :alt: frequency against trim code at the three corners
 
-Frequency against trim code at 27 C and each corner's process, supply and passives.
+Frequency against trim code at 27 C and each corner's process and passives, the transistor
+points at 1.8 V (the trim bench's codes) and the model at the corner's supply.
 
 .. image:: freq_temperature.png
    :alt: frequency against temperature at code 32
 
-Frequency against temperature at code 32.
+Change of frequency from its 27 C value at code 32, at each corner's process, supply and
+passives.
 
 .. image:: freq_supply.png
    :alt: frequency against supply at code 32
 
-Frequency against supply at code 32, each corner at its own temperature.
+Change of frequency from its 1.8 V value at code 32, each corner at its own temperature.
 
 Layout
 ------
@@ -208,8 +404,10 @@ Layout
 .. image:: elvrc_core_layout.png
    :alt: layout of elvrc_core
 
-The comparator core takes @CORE_AREA@ (signoff's area figure of ``signoff/elvrc_core.toml``, CI
+The comparator core takes 17,265 um² (signoff's area figure of ``signoff/elvrc_core.toml``, CI
 run), with the timing capacitors at the bottom in A B B A over B A A B, the input chopper, the
 comparator and the output chopper above them, and the ports on met3 spines on the left. The bias,
-threshold, ramp banks and latch block are not drawn yet, so the IP's total area is not known.
-The counter, placed and routed by the stock OpenROAD flow on sky130hd, takes @COUNTER_AREA@.
+threshold, ramp banks and latch block have no layout and are simulated from their schematics, so
+the IP's total area is not known.
+The counter, placed and routed by the stock OpenROAD flow on sky130hd, takes a 4,646 um² die
+(CI run).

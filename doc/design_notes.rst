@@ -197,11 +197,11 @@ deck           circuit and drive                                               g
 threshold      bias and threshold, ich into 0.22 V through 10 kohm, 200 us     vth, IC, enable to ready
                at 0, 27 and 70 C
 rt             threshold with pbias at vdd, vth driven through 10 kohm         RT at 0, 27 and 70 C
-ramp           bias, threshold, both ramps and the extracted core, phi, ch      C of each ramp at code 0,
+ramp           bias, threshold, both ramps and the extracted core, phi, ch     C of each ramp at code 0,
                and the runs from the latch block's gates driven from the       each bank bit, ramp B
                bench, 16 halves after 80 us, the first four left out           chopped, d_charge
 core_dc        extracted core, pbias from a quarter of IC into the bias's      trip level of each
-               diode, vth through 5 kohm, one ramp swept through 10 kohm        chopper state
+               diode, vth through 5 kohm, one ramp swept through 10 kohm       chopper state
 core           the same with ramps at the slope of code 32, at 0, 27 and 70 C  delay of each state
 latch          latch block with trip pulses from a gate, both ramps as load    trip to run, both edges
 =============  ==============================================================  ==========================
@@ -223,13 +223,13 @@ slow_cold    40.352 us   40.387 us   0.086%       0.99888    0.0001 mV    0.125 
 fast_hot     25.127 us   25.149 us   0.087%       0.99886    0.0003 mV    0.225 mV      -515 ppm/K
 ===========  ==========  ==========  ===========  =========  ===========  ============  =============
 
-===========  ===================  ==========  ===============  ==========  ============  =================
-corner       range                mean step   largest step     smallest    monotonic     best code, error
-===========  ===================  ==========  ===============  ==========  ============  =================
-tt           24.820 to 41.634 kHz 0.824%      1.119%           0.621%      yes           25, +0.146%
-slow_cold    19.584 to 32.983 kHz 0.831%      1.121%           0.561%      yes           1, -0.453%
-fast_hot     32.714 to 54.682 kHz 0.819%      1.121%           0.616%      yes           63, -0.166%
-===========  ===================  ==========  ===============  ==========  ============  =================
+===========  ====================  ==========  ===============  ==========  ============  =================
+corner       range                 mean step   largest step     smallest    monotonic     best code, error
+===========  ====================  ==========  ===============  ==========  ============  =================
+tt           24.820 to 41.634 kHz  0.824%      1.119%           0.621%      yes           25, +0.146%
+slow_cold    19.584 to 32.983 kHz  0.831%      1.121%           0.561%      yes           1, -0.453%
+fast_hot     32.714 to 54.682 kHz  0.819%      1.121%           0.616%      yes           63, -0.166%
+===========  ====================  ==========  ===============  ==========  ============  =================
 
 The sweep from 63 back to 0 gives the same period at every code as the sweep up. The step falls
 from about 1.1% at the lowest codes (largest from 1 to 2, 1.12% at tt) to about 0.62% at the
@@ -329,6 +329,71 @@ pipe at the fast corner; the flow's own figure with both corners in one session 
 two cores in two runs, of which the front-end DRC took 10 s. Synthesis drops bit 1 of the echo synchroniser, since the echo check at a closed state
 accepts either value of it. HOLD_SLACK_MARGIN is 0.1 ns, because the flow times both corners in
 one session while the figures come from one corner at a time.
+
+Jitter estimate
+---------------
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the clock's
+jitter is an estimate from ``.noise``. The deck ``benches/noise.sp`` holds the bias, the
+threshold, both ramps at code 32 and the extracted core as they stand at a decision, in each
+chopper state (ramp A with phi and ch low, ramp B with both high). A DC sweep and eight halvings
+find the trip level to 23 uV; the gain from the ramp to trip is near 1e8 at DC there, so a source
+cannot hold the core in its linear range, and a DC-only servo from trip to vth (1 Gohm, 1 F and
+1e15 H, attenuated by more than 1e-20 above 10 Hz) holds it for the noise run. Four independent
+terms are referred to the comparator's input:
+
+- the core's own input noise, each frequency's output noise over the gain at that frequency,
+  from the oscillation frequency to the upper 3 dB frequency of the gain from the ramp to trip
+  in the worse chopper state;
+- the noise on vth from RT and the IR mirror, over the whole sweep (10 Hz to 100 MHz);
+- the ramp's noise, the IC mirror's current noise S_i at the oscillation frequency integrated on
+  the ramp capacitance over one half-period, var(V) = S_i·t_half / (2·C²);
+- the bias block's noise, taken through vth's response less the ramp's, since the slow part
+  cancels as IR/IC does.
+
+Flicker noise slower than one period is left out, since chopping cancels the comparator's share
+over each period and the rest is frequency wander; faster flicker noise is counted in full. The
+rms sum over the ramp's slope is one decision's timing error, and two independent decisions a
+period give the period jitter. The gain is not taken at one low frequency, because on the
+extracted core pbias follows the ramp by 0.2 V/V at 10 Hz and the gain falls from 1.8e7 at 10 Hz
+to 1.2e5 at 1 MHz (1.1e8 and 2.9e7 on the schematic core); output noise over the 10 Hz gain
+would count too little. The post script fails unless the device groups add up to ngspice's total
+within 1%, the code latches read 32, RT's noise at 10 Hz lies within 0.95 to 1.02 of 4kTR (it
+reads 0.995, so the kit's res_high_po does make noise in ``.noise``), and the gain has a 3 dB
+edge.
+
+``signoff sim noise`` at each corner on commit d1a08f5 (extracted core):
+
+==========================  ===========  ===========  ===========
+figure                      tt           slow_cold    fast_hot
+==========================  ===========  ===========  ===========
+comparator input, rms       417 uV       399 uV       451 uV
+comparator band             31.4 kHz to  25.1 kHz to  40.2 kHz to
+                            2.32 MHz     2.07 MHz     2.69 MHz
+vth                         108 uV       97 uV        123 uV
+ramp                        73 uV        66 uV        81 uV
+bias                        129 uV       127 uV       135 uV
+ramp slope                  27.9 mV/us   20.5 mV/us   40.3 mV/us
+one decision, rms           16.3 ns      21.2 ns      12.2 ns
+period jitter, rms          23.1 ns      30.0 ns      17.3 ns
+period jitter               724 ppm      751 ppm      696 ppm
+CPU                         18 s         17 s         9 s
+==========================  ===========  ===========  ===========
+
+The comparator's own noise dominates, most of it from the first-stage mirror loads (0.42/1.5 um,
+about 160 nV/√Hz each near 1 MHz), and its band is wide because the extraction slows the
+decision. On the schematic core the 3 dB edge lies at 0.35 MHz, and a draft of the deck run with
+``--schematic`` at tt gave 186 uV, 12.6 ns and 414 ppm. Taking 1/(2·0.44 us), about 1.1 MHz, as
+the band edge would cut the comparator's term by about 0.7. The bench has no row, so
+``signoff run`` does not run it.
+
+Failures met while building the deck: ``.noise`` wrote nothing while its input source had no AC
+value (the sources now carry ``ac 0``); the DC sweep ran gmin stepping at every point until the
+bias loop was given ``itl1=500 itl2=500``; halving the trip level to nanovolts ended in gmin and
+source stepping, which moved the bias and left code latches at 1.55 V, hence the servo; ramp A's
+code latches came up at 63 at slow_cold and fast_hot with only bit 5 given a nodeset (all six
+now have one, and the post checks the code); ``setplot noise1`` after a second ``.noise`` showed
+the first run's plot (each run now ends with ``destroy all``).
 
 Simulator options
 -----------------
@@ -672,6 +737,12 @@ Bench failures
 
 Open points
 -----------
+
+- The supply current is bounded at typical, 27 C and 1.8 V only (1.27 uA). Away from it it rises
+  to 1.70 uA at tt and 70 C, 1.88 uA at ff, 27 C and 1.8 V, and 4.35 uA at ff, 1.98 V and 70 C
+  (``signoff sim current`` with ``--at``, commit 89eb9d2); at 0 C and tt it is 1.11 uA. The split
+  between the blocks at ff, 1.98 V and 70 C has not been measured. The current deck's record is
+  sized for tt and gave no value at ss (two rising edges).
 
 - With the chop flip-flop sampling on the rising edge of phi (review finding R1, planted as the
   fault ``chop_rising_edge``), the sequence deck at tt on a patched copy counts no glitch, so

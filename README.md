@@ -80,14 +80,17 @@ the left.
 
 Figures of the drawn core's C-only extraction, with the other blocks on their schematics
 ("extracted core" below), unless the row names another netlist. Each comes from the sign-off run
-that `.ci/run` started on a clean clone of commit a62cbc9 on 25 Dec 2026 ("CI run"); corners are
+that `.ci/run` started on a clean clone of commit 7bc68c9 on 25 Dec 2026 ("CI run"; its spec
+group passed, and the run was cut off in the faults group when the machine was shut down); corners are
 those of the locked limits (tt; slow_cold = ss, 1.62 V, 0 C, res and cap high; fast_hot = ff,
 1.98 V, 70 C, res and cap low). Simulator options `method=gear reltol=1e-5 trtol=1`. signoff's
 own table marks these rows "schematic", since blocks other than the core are simulated from
 their SPICE; each run's netlist holds the core's extraction. The model rows compare the
 real-number model, with its parameters from block runs on the same netlists, against the
-transistors. The CI runs of commits 8f64ede, c5de900 and b0d1c23 gave the same figures for every
-row that they held.
+transistors. The CI runs of commits 8f64ede, c5de900, b0d1c23 and a62cbc9 gave the same figures
+for every row that they held. The counter's rows come from its RTL around the model, its reset
+test on the RTL and on a Yosys netlist of kit cells, and its layout from the stock OpenROAD flow.
+The full table, with the source of each figure, is in the datasheet.
 
 | Row | Limit | tt | slow_cold | fast_hot | Netlist | Run |
 |---|---|---|---|---|---|---|
@@ -113,7 +116,12 @@ row that they held.
 | comparator_delay (own row, `signoff/elvrc_core.toml`) | at most 0.46 us | 0.436 us | 0.418 us | 0.399 us | core extracted alone | CI run |
 | model_agreement, model against transistors at code 32 | at most 1% | 0.088% (32.278 against 32.306 us) | 0.086% (40.352 against 40.387 us) | 0.087% (25.127 against 25.149 us) | model; whole top on the extracted core | CI run |
 | model_mirror_ratio (own row), IR/IC of the model | 0.98 to 1.02 | 0.99887 | 0.99888 | 0.99886 | model from the threshold schematic | CI run |
-| logic_bench, logic_reset, flow_* | | not built yet | | | pending | pending |
+| logic_bench, failed checks | 0 | 0 (67 checks, 60 frames) | | | RTL around the model | CI run |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | RTL and gates | CI run |
+| flow_routed, routing and DRC violations | 0 | 0 | | | routed counter | CI run |
+| flow_setup, ss and ff, 5% derate | at least 0 ns | 299.6 ns | | | routed counter | CI run |
+| flow_hold, ss and ff, 5% derate | at least 0 ns | 0.156 ns | | | routed counter | CI run |
+| period jitter, estimate from `.noise` (no row) | | 23.1 ns, 724 ppm | 30.0 ns, 751 ppm | 17.3 ns, 696 ppm | extracted core | `signoff sim noise`, commit d1a08f5 |
 
 The core (`signoff/elvrc_core.toml`, CI run): SIGNOFF PASS, with no DRC error in the KLayout
 deck or Magic, LVS matched, 17,265 um² and 1,047 fF of extracted wiring capacitance; the planted
@@ -121,12 +129,16 @@ layout fault `pair_pattern_slip` fails its LVS. Frequency at code 32 (clock benc
 30.93 kHz at tt, 24.75 kHz at slow_cold and 39.76 kHz at fast_hot. On commit 23e95fe, with 0.75%
 less timing capacitance, the clock ran at 32.103 us at tt on the extraction and at 30.337 us on
 the schematic (design notes, drawn core). Duty cycle over the 30 mismatch seeds at tt (CI run):
-mean 49.86%, sigma 1.44%, 47.6 to 53.6%, so its 3-sigma spans 45.6 to 54.2%. The trim register
+mean 49.86%, sigma 1.44%, 47.6 to 53.6%, so its 3-sigma spans 45.5 to 54.2%. The trim register
 loads a new code within 1.5 periods of its last bit, and the first half-period at the new code
 starts within 2 periods (1.50 and 1.68 in the two sequence decks, 1.21 in the latch deck). At the
 passive crossings on the extracted core (`signoff sim trim` with the crossings' configuration,
 commit 8f64ede) trim lands on code 63 at 0.380% with ss and passives low and on code 0 at 0.141%
-with ff and passives high (design notes).
+with ff and passives high (design notes). The counter's layout (flow bench, CI run) holds 251
+cells, 59 of them flip-flops, in 2,661 um² of cells on a 4,646 um² die, and the flow took 104 s on
+two cores. The supply current rises above 1.5 uA away from typical (1.70 uA at tt and 70 C, 1.88
+uA at ff and 27 C, 4.35 uA at ff, 1.98 V and 70 C, `signoff sim current` on commit 89eb9d2; the
+datasheet's supply current), where no row bounds it.
 
 CI wall time: the whole `.ci/run` of commit a62cbc9 took 3553 s (59 minutes) on 8 cores and
 ended with SIGNOFF PASS for the core (`signoff/elvrc_core.toml`) and SIGNOFF OPEN, exit 0, for
