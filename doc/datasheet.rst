@@ -20,8 +20,8 @@ the comparator core (comparator, choppers and timing capacitors) drawn and extra
 simulated from its SPICE; "model" is the real-number SystemVerilog model, with its parameters
 from block simulations at the same corner; "RTL" and "gates" are the counter's SystemVerilog and
 its netlist of sky130_fd_sc_hd cells. "CI run" is the sign-off run that ``.ci/run`` made on a
-clean clone of commit 7bc68c9 on 25 Dec 2026 (its spec group passed; the run was cut off in
-the faults group when the machine was shut down).
+clean clone of commit 6c9f455 on 25 Dec 2026; the spec group of the CI run of commit 7bc68c9,
+whose records the plots below were made from, gave the same figures.
 
 Pins
 ----

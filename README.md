@@ -80,15 +80,15 @@ the left.
 
 Figures of the drawn core's C-only extraction, with the other blocks on their schematics
 ("extracted core" below), unless the row names another netlist. Each comes from the sign-off run
-that `.ci/run` started on a clean clone of commit 7bc68c9 on 25 Dec 2026 ("CI run"; its spec
-group passed, and the run was cut off in the faults group when the machine was shut down); corners are
+that `.ci/run` started on a clean clone of commit 6c9f455 on 25 Dec 2026 ("CI run"); corners are
 those of the locked limits (tt; slow_cold = ss, 1.62 V, 0 C, res and cap high; fast_hot = ff,
 1.98 V, 70 C, res and cap low). Simulator options `method=gear reltol=1e-5 trtol=1`. signoff's
 own table marks these rows "schematic", since blocks other than the core are simulated from
 their SPICE; each run's netlist holds the core's extraction. The model rows compare the
 real-number model, with its parameters from block runs on the same netlists, against the
-transistors. The CI runs of commits 8f64ede, c5de900, b0d1c23 and a62cbc9 gave the same figures
-for every row that they held. The counter's rows come from its RTL around the model, its reset
+transistors. The CI runs of commits 8f64ede, c5de900, b0d1c23 and a62cbc9, and the spec group of
+commit 7bc68c9's (cut off in its faults group when the machine was shut down), gave the same
+figures for every row that they held. The counter's rows come from its RTL around the model, its reset
 test on the RTL and on a Yosys netlist of kit cells, and its layout from the stock OpenROAD flow.
 The full table, with the source of each figure, is in the datasheet.
 
@@ -140,7 +140,14 @@ two cores. The supply current rises above 1.5 uA away from typical (1.70 uA at t
 uA at ff and 27 C, 4.35 uA at ff, 1.98 V and 70 C, `signoff sim current` on commit 89eb9d2; the
 datasheet's supply current), where no row bounds it.
 
-CI wall time: the whole `.ci/run` of commit a62cbc9 took 3553 s (59 minutes) on 8 cores and
+CI wall time: the whole `.ci/run` of commit 6c9f455 took 4439 s (74 minutes) on 8 cores and
+ended with SIGNOFF PASS for the core and SIGNOFF OPEN, exit 0, for the oscillator, whose only
+open item is the listed miss chop_rising_edge. Its spec group took 2891 s, with one other simulation (a single-thread probe of the period's
+settling) beside it in its last five minutes, when four of its own runs were left;
+its faults group took 1526 s while another sign-off run (a trial of simulator options) shared
+the machine. `python3 -m elvrc.cputime` gave 342 CPU minutes for the rows and 69 for the faults.
+The table below is from the earlier CI run of commit a62cbc9, which had the machine to itself:
+it took 3553 s (59 minutes) on 8 cores and
 ended with SIGNOFF PASS for the core (`signoff/elvrc_core.toml`) and SIGNOFF OPEN, exit 0, for
 the oscillator: every item that failed is in `signoff/pending` (the logic and flow rows not built
 yet, and the listed miss chop_rising_edge). The oscillator's spec group took 2451 s and the
