@@ -4,9 +4,15 @@
 Each block is loaded by its next stage and fed through a real source impedance. Every figure
 printed here comes from the model or its block runs, except transistor_period_us. A failed
 simulation or a record that cannot be read ends the bench with an error.
+
+The block decks are plain decks in benches/ (model_*.sp). Each is copied unchanged into a run
+folder of its own, next to corner.spice, which includes the corner's header and netlist, and,
+where the deck needs figures of the runs before it, stimulus.spice with its sources, .option and
+.csparam lines.
 """
 import json
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -18,10 +24,9 @@ from .bench import environment, figure
 from .waves import WaveError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
 TEMPS = (0, 27, 70)
 CODE = 32
-# ramp voltage at which IC is taken, near the middle of the ramp
-RAMP_MID = 0.22
 # bias within 2% and vth within about 1% (bias_start and the design notes' vth figures)
 SETTLE_US = 80
 THRESHOLD_STOP_US = 200
@@ -112,11 +117,56 @@ def bank_capacitance(base, bits, ramp, code, chop=0.0):
 
 # runs
 
-def run_deck(folder, name, text):
+def included(deck):
+    """The files that a deck includes, by the names it gives them."""
+    return re.findall(r"^\.include\s+(\S+)\s*$", deck, re.MULTILINE | re.IGNORECASE)
+
+
+def significant_digits(number):
+    mantissa = re.split(r"[eE]", number.lstrip("+-"), maxsplit=1)[0]
+    mantissa = re.sub(r"[a-zA-Z]+$", "", mantissa)
+    return len(mantissa.replace(".", "").strip("0"))
+
+
+def fill(run, deck, written):
+    """Copies a deck of benches/ into a run folder unchanged, with every file it includes: the
+    ones written here (written maps a name to its text) and the ones kept beside it in benches/."""
+    text = (BENCHES / deck).read_text()
+    names = included(text)
+    unused = sorted(set(written) - set(names))
+    if unused:
+        raise ModelError(f"{deck} does not include {', '.join(unused)}")
+
+    # ngspice puts six significant digits in place of $&name whatever numdgt says, so a longer
+    # value would be cut without a word
+    read = set(re.findall(r"\$&(\w+)", text))
+    for content in written.values():
+        for name, value in re.findall(r"^\.csparam\s+(\w+)\s*=\s*(\S+)\s*$", content, re.MULTILINE):
+            if name in read and significant_digits(value) > 6:
+                raise ModelError(f"{deck} reads {name} = {value} as $&{name}, which ngspice cuts to six digits")
+
+    run.mkdir(parents=True, exist_ok=True)
+    for name in names:
+        if name in written:
+            (run / name).write_text(written[name])
+        elif Path(name).name == name and (BENCHES / name).is_file():
+            shutil.copyfile(BENCHES / name, run / name)
+        else:
+            raise ModelError(f"{deck} includes {name}, which is neither written by the bench nor in benches/")
+    shutil.copyfile(BENCHES / deck, run / "run.sp")
+
+
+def corner(header, netlist):
+    return f"* written by elvrc.model for this run\n.include {header}\n.include {netlist}\n"
+
+
+def run_deck(folder, name, deck, header, netlist, stimulus=None):
     """Runs one deck in a folder of its own and returns that folder and the deck's output."""
     run = folder / name
-    run.mkdir(parents=True, exist_ok=True)
-    (run / "run.sp").write_text(text)
+    written = {"corner.spice": corner(header, netlist)}
+    if stimulus is not None:
+        written["stimulus.spice"] = stimulus
+    fill(run, deck, written)
     with open(run / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
     output = (run / "run.log").read_text()
@@ -141,17 +191,6 @@ def echoed(output, name):
     return value
 
 
-PREAMBLE = """.include {header}
-.include {netlist}
-"""
-
-WRITE = """set num_threads=1
-set numdgt=17
-set wr_singlescale
-set wr_vecnames
-"""
-
-
 def pwl(points):
     return "pwl(" + " ".join(f"{time:.9g} {value:.9g}" for time, value in points) + ")"
 
@@ -167,200 +206,51 @@ def steps(initial, changes, vdd, edge=EDGE_NS * 1e-9):
     return points
 
 
-# bias and threshold at 0, 27 and 70 C: vth, IC, enable to ready
-def threshold_deck(header, netlist, vdd):
-    runs = "\n".join(
-        f"option temp={temp}\ntran 0.2u {THRESHOLD_STOP_US}u 0 0.2u\nrusage time\n"
-        f"wrdata threshold{temp}.txt v(vth) i(vic) v(rdy) v(en)\ndestroy all" for temp in TEMPS)
-    return f"""elvrcclock model: bias and threshold
-{PREAMBLE.format(header=header, netlist=netlist)}
-vdd vdd 0 {vdd}
-ven en_in 0 pwl(0 0 1u 0 1.005u {vdd})
-ren en_in en 1k
-xbias vdd 0 en pbias rdy elvrc_bias
-xthreshold vdd 0 pbias vth ich elvrc_threshold
-
-* ich into the ramp's mid voltage through the steering switch's resistance
-vic ic_load 0 {RAMP_MID}
-ric ich ic_load 10k
-
-* the latch's start gate on rdy, the comparator's tail and the choppers on pbias and vth
-xrdy rdy rdy_n vdd 0 elvrc_inv
-cw_pbias pbias 0 30f
-cw_vth vth 0 15f
-cw_ich ich 0 15f
-cw_rdy rdy 0 5f
-
-.control
-{WRITE}{runs}
-.endc
-.end
-"""
+def levels(points, vdd):
+    return pwl([(time, level * vdd) for time, level in points])
 
 
-# RT alone, mirrors off
-def rt_deck(header, netlist, vdd):
-    runs = "\n".join(f"option temp={temp}\nop\nlet rt_{temp} = v(vth) / -i(vrt)\necho \"rt_{temp} = $&rt_{temp}\""
-                     for temp in TEMPS) + "\nrusage time"
-    return f"""elvrcclock model: RT alone
-{PREAMBLE.format(header=header, netlist=netlist)}
-vdd vdd 0 {vdd}
-xthreshold vdd 0 pbias vth ich elvrc_threshold
-
-* mirrors off, vth driven near its working level through 10 kohm
-rpbias pbias vdd 1k
-vrt rt_src 0 0.45
-rrt rt_src vth 10k
-vic ic_load 0 {RAMP_MID}
-ric ich ic_load 10k
-
-.control
-set num_threads=1
-{runs}
-.endc
-.end
-"""
+def stimulus(what, lines):
+    return "\n".join([f"* written by elvrc.model: {what}"] + lines) + "\n"
 
 
-# both ramps with the core as their load, phase gates driven
-def ramp_deck(header, netlist, vdd, temp, bounds):
+# the ramp deck's schedule
+def ramp_stimulus(vdd, temp, bounds):
     """bounds: the start of each half and the end of the last one, in seconds."""
     starts = bounds[:-1]
     middles = [(start + end) / 2 for start, end in zip(bounds[:-1], bounds[1:])]
-    stop_time = bounds[0]
 
     # phase B for the halves of ramp B; each code and chop mode is set in the middle of the
     # half before it, while the ramp that takes it is held in reset
     phase = steps(0, [(start, 1 if ramp == "b" else 0) for start, (ramp, _, _) in zip(starts, HALVES)], 1)
     chop = steps(0, [(middles[index - 1], HALVES[index][2]) for index in range(1, len(HALVES))
                      if HALVES[index][0] == "b"], 1)
-    bits = []
+    lines = [f".option temp={temp}",
+             f".csparam ramp_stop = {bounds[-1] * 1e6 + 0.1:.3f}u",
+             f"vphase phase_in 0 {levels(phase, vdd)}",
+             f"vstop stop_in 0 {pwl(steps(1, [(bounds[0], 0)], vdd))}",
+             f"vchop chop_in 0 {levels(chop, vdd)}"]
     for bit in range(5, -1, -1):
         changes = [(middles[index - 1], HALVES[index][1] >> bit & 1) for index in range(1, len(HALVES))]
-        points = steps(HALVES[0][1] >> bit & 1, changes, vdd)
-        bits.append(f"vt{bit} t{bit}_in 0 {pwl(points)}\nrt{bit} t{bit}_in tq{bit} 1k\ncw_tq{bit} tq{bit} 0 5f")
-    stop = steps(1, [(stop_time, 0)], vdd)
-    end = bounds[-1]
-    return f"""elvrcclock model: ramps at several codes, loaded by the core
-{PREAMBLE.format(header=header, netlist=netlist)}
-.option temp={temp}
-vdd vdd 0 {vdd}
-ven en_in 0 pwl(0 0 1u 0 1.005u {vdd})
-ren en_in en 1k
+        lines.append(f"vt{bit} t{bit}_in 0 {pwl(steps(HALVES[0][1] >> bit & 1, changes, vdd))}")
+    return stimulus("temperature, stop time and drive of the ramp deck", lines)
 
-xbias vdd 0 en pbias rdy elvrc_bias
-xthreshold vdd 0 pbias vth ich elvrc_threshold
-xramp_a vdd 0 ich ramp_a run_a tq5 tq4 tq3 tq2 tq1 tq0 elvrc_ramp
-xramp_b vdd 0 ich ramp_b run_b tq5 tq4 tq3 tq2 tq1 tq0 elvrc_ramp
-xcore vdd 0 pbias vth vth ramp_a ramp_b phi ch trip elvrc_core
-
-* the latch block's gates for phi, ch and the runs, driven from the bench through 1 kohm
-vphase phase_in 0 {pwl([(time, level * vdd) for time, level in phase])}
-rphase phase_in phase 1k
-xphin phase phin vdd 0 elvrc_inv
-xphi phin phi vdd 0 elvrc_inv_drive
-vstop stop_in 0 {pwl(stop)}
-rstop stop_in stop_r 1k
-xstop_n stop_r stop_n vdd 0 elvrc_inv
-xstop stop_n stop vdd 0 elvrc_inv
-xruna stop phi run_a vdd 0 elvrc_nor2
-xrunb stop phin run_b vdd 0 elvrc_nor2
-vchop chop_in 0 {pwl([(time, level * vdd) for time, level in chop])}
-rchop chop_in chop 1k
-xchop_n chop chop_n vdd 0 elvrc_inv
-xch phin chop_n ch vdd 0 elvrc_nor2
-{chr(10).join(bits)}
-
-* the latch's trip input
-xtrip trip trip_n vdd 0 elvrc_inv
-
-* wire loads between blocks, as in the top
-cw_pbias pbias 0 30f
-cw_vth vth 0 15f
-cw_ich ich 0 15f
-cw_ramp_a ramp_a 0 15f
-cw_ramp_b ramp_b 0 15f
-cw_trip trip 0 5f
-cw_phi phi 0 10f
-cw_ch ch 0 10f
-cw_run_a run_a 0 5f
-cw_run_b run_b 0 5f
-cw_rdy rdy 0 5f
-
-.control
-{WRITE}save v(ramp_a) v(ramp_b) v(vth) v(run_a) v(run_b) v(trip)
-tran 0.1u {end * 1e6 + 0.1:.3f}u 0 0.1u
-rusage time
-wrdata ramp.txt v(ramp_a) v(ramp_b) v(vth) v(run_a) v(run_b) v(trip)
-.endc
-.end
-"""
-
-
-CORE_COMMON = """vdd vdd 0 {vdd}
-xcore vdd 0 pbias vth vth ramp_a ramp_b phi ch trip elvrc_core
-
-* pbias from a unit of the bias current into the bias block's diode
-ibias pbias 0 {unit}
-xdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=20 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-
-* vth and the ramps through about 5 and 10 kohm
-xrvth vth_src vth 0 sky130_fd_pr__res_high_po w=0.69 l=9.7
-xrramp_a ramp_a_src ramp_a 0 sky130_fd_pr__res_high_po w=0.69 l=20.3
-xrramp_b ramp_b_src ramp_b 0 sky130_fd_pr__res_high_po w=0.69 l=20.3
-
-* phi and ch as the latch block makes them
-rphase phase_in phase 1k
-xphin phase phin vdd 0 elvrc_inv
-xphi phin phi vdd 0 elvrc_inv_drive
-rchop chop_in chop 1k
-xchop_n chop chop_n vdd 0 elvrc_inv
-xch phin chop_n ch vdd 0 elvrc_nor2
-
-* the latch's trip input and the wires between blocks
-xtrip trip trip_n vdd 0 elvrc_inv
-cw_pbias pbias 0 30f
-cw_vth vth 0 15f
-cw_ramp_a ramp_a 0 15f
-cw_ramp_b ramp_b 0 15f
-cw_trip trip 0 5f
-cw_phi phi 0 10f
-cw_ch ch 0 10f
-"""
 
 # phase and chop levels of each chopper state, and the ramp that runs in it
 STATE_DRIVE = {"a": (0, 0, "a"), "b": (1, 0, "b"), "b_chop": (1, 1, "b")}
 
 
-# trip level of each chopper state
-def core_dc_deck(header, netlist, vdd, units, vths):
-    lines = []
+# bias unit, vth and sweep of each temperature for the core_dc deck
+def core_dc_stimulus(units, vths):
+    lines = [f"ibias pbias 0 {units[27]}"]
     for temp in TEMPS:
         vth = vths[temp]
-        lines += [f"option temp={temp}", f"alter ibias dc = {units[temp]:.6g}", f"alter vvth dc = {vth:.6g}"]
-        for state, (phase, chop, ramp) in STATE_DRIVE.items():
-            lines += [f"alter vphase dc = {phase * vdd}", f"alter vchop dc = {chop * vdd}",
-                      f"dc vramp_{ramp} {vth - DC_SPAN:.6g} {vth + DC_SPAN:.6g} 0.05m",
-                      f"meas dc level_{state}_{temp} when v(trip)={vdd / 2} rise=1",
-                      f"let vos_{state}_{temp} = level_{state}_{temp} - {vth:.9g}",
-                      f"echo \"vos_{state}_{temp} = $&vos_{state}_{temp}\"",
-                      "destroy all"]
-    body = "\n".join(lines + ["rusage time"])
-    return f"""elvrcclock model: trip level of the core in each chopper state
-{PREAMBLE.format(header=header, netlist=netlist)}
-{CORE_COMMON.format(vdd=vdd, unit=units[27])}
-vvth vth_src 0 0.45
-vramp_a ramp_a_src 0 0
-vramp_b ramp_b_src 0 0
-vphase phase_in 0 0
-vchop chop_in 0 0
-
-.control
-set num_threads=1
-{body}
-.endc
-.end
-"""
+        lines += [f".csparam bias_unit_{temp} = {units[temp]:.6g}",
+                  f".csparam vth_source_{temp} = {vth:.6g}",
+                  f".csparam vth_{temp} = {vth:.9g}",
+                  f".csparam sweep_low_{temp} = {vth - DC_SPAN:.6g}",
+                  f".csparam sweep_high_{temp} = {vth + DC_SPAN:.6g}"]
+    return stimulus("bias unit, vth and sweep of the core_dc deck at each temperature", lines)
 
 
 def core_schedule(charge_times, delay_guess):
@@ -376,8 +266,8 @@ def core_schedule(charge_times, delay_guess):
     return halves
 
 
-# decision delays at the ramp's slope
-def core_deck(header, netlist, vdd, temp, unit, vth, halves):
+# the core deck's ramps at the slope of each state
+def core_stimulus(vdd, temp, unit, vth, halves):
     ramp_points = {"a": [(0.0, 0.0)], "b": [(0.0, 0.0)]}
     phase, chop = [], []
     for state, edge, start, cross, end in halves:
@@ -388,74 +278,27 @@ def core_deck(header, netlist, vdd, temp, unit, vth, halves):
             chop.append((edge - 1e-6, level_chop))
         slope = vth / (cross - start)
         ramp_points[ramp] += [(start, 0.0), (end, slope * (end - start)), (end + 10e-9, 0.0)]
-    stop = halves[-1][4]
-    return f"""elvrcclock model: decision delays of the core in each chopper state, {temp} C
-{PREAMBLE.format(header=header, netlist=netlist)}
-.option temp={temp}
-{CORE_COMMON.format(vdd=vdd, unit=unit)}
-vvth vth_src 0 {vth:.9g}
-vramp_a ramp_a_src 0 {pwl(ramp_points['a'])}
-vramp_b ramp_b_src 0 {pwl(ramp_points['b'])}
-vphase phase_in 0 {pwl([(time, level * vdd) for time, level in steps(0, phase, 1)])}
-vchop chop_in 0 {pwl([(time, level * vdd) for time, level in steps(0, chop, 1)])}
-
-.control
-{WRITE}save v(ramp_a) v(ramp_b) v(vth) v(trip)
-tran 0.05u {stop * 1e6 + 0.1:.3f}u 0 0.1u
-rusage time
-wrdata core{temp}.txt v(ramp_a) v(ramp_b) v(vth) v(trip)
-.endc
-.end
-"""
+    lines = [f".option temp={temp}",
+             f".csparam core_temp = {temp}",
+             f".csparam core_stop = {halves[-1][4] * 1e6 + 0.1:.3f}u",
+             f"ibias pbias 0 {unit}",
+             f"vvth vth_src 0 {vth:.9g}",
+             f"vramp_a ramp_a_src 0 {pwl(ramp_points['a'])}",
+             f"vramp_b ramp_b_src 0 {pwl(ramp_points['b'])}",
+             f"vphase phase_in 0 {levels(steps(0, phase, 1), vdd)}",
+             f"vchop chop_in 0 {levels(steps(0, chop, 1), vdd)}"]
+    return stimulus(f"bias, vth and ramps of the core deck at {temp} C", lines)
 
 
-# trip to the next ramp's run
-def latch_deck(header, netlist, vdd):
+# trip pulses for the latch deck
+def latch_stimulus(vdd):
     pulses = []
     for index in range(LATCH_PULSES):
         start = (LATCH_FIRST_US + index * LATCH_SPACING_US) * 1e-6
         pulses += [(start, 1), (start + 40e-9, 0)]
-    runs = "\n".join(f"option temp={temp}\ntran 0.01u {(LATCH_FIRST_US + LATCH_PULSES * LATCH_SPACING_US):.1f}u 0 0.1u\n"
-                     f"rusage time\nwrdata latch{temp}.txt v(trip) v(run_a) v(run_b) v(phi)\ndestroy all"
-                     for temp in TEMPS)
-    code_lines = "\n".join(f"vt{bit} t{bit}_in 0 {vdd if CODE >> bit & 1 else 0}\nrt{bit} t{bit}_in t{bit} 1k"
-                           for bit in range(5, -1, -1))
-    return f"""elvrcclock model: latch delays from trip to the next ramp's run
-{PREAMBLE.format(header=header, netlist=netlist)}
-vdd vdd 0 {vdd}
-xlatch vdd 0 en rdy trip chop_dis t5 t4 t3 t2 t1 t0 phi ch run_a run_b tq5 tq4 tq3 tq2 tq1 tq0 clk elvrc_latch
-
-* enable and ready, chopping on, code 32
-ren en_in en 1k
-ven en_in 0 pwl(0 0 1u 0 1.005u {vdd})
-rrdy rdy_in rdy 1k
-vrdy rdy_in 0 pwl(0 0 2u 0 2.005u {vdd})
-rchop chop_dis_in chop_dis 1k
-vchop chop_dis_in 0 0
-{code_lines}
-
-* trip pulses through a gate, as the output chopper drives them
-vtrip trip_in 0 {pwl([(time, level * vdd) for time, level in steps(0, pulses, 1)])}
-rtrip trip_in trip_r 1k
-xtrip_n trip_r trip_n vdd 0 elvrc_inv
-xtrip trip_n trip vdd 0 elvrc_inv
-
-* both ramps as the load of the runs and the code, the core's chopper gates on phi and ch
-xramp_a vdd 0 ich ramp_a run_a tq5 tq4 tq3 tq2 tq1 tq0 elvrc_ramp
-xramp_b vdd 0 ich ramp_b run_b tq5 tq4 tq3 tq2 tq1 tq0 elvrc_ramp
-rich vdd ich 4.5meg
-cw_phi phi 0 20f
-cw_ch ch 0 15f
-cw_run_a run_a 0 5f
-cw_run_b run_b 0 5f
-cw_clk clk 0 50f
-
-.control
-{WRITE}save v(trip) v(run_a) v(run_b) v(phi)
-{runs}
-.endc
-.end
-"""
+    lines = [f".csparam latch_stop = {LATCH_FIRST_US + LATCH_PULSES * LATCH_SPACING_US:.1f}u",
+             f"vtrip trip_in 0 {levels(steps(0, pulses, 1), vdd)}"]
+    return stimulus("trip pulses and stop time of the latch deck", lines)
 
 
 # readings
@@ -621,16 +464,16 @@ def half_name(half):
 
 def characterise(folder, header, netlist, vdd, temp, cap_corner):
     """Runs the block decks and returns the model's parameters and the block figures."""
-    run, _ = run_deck(folder, "threshold", threshold_deck(header, netlist, vdd))
+    run, _ = run_deck(folder, "threshold", "model_threshold.sp", header, netlist)
     vth, ic, start = read_threshold(run, vdd)
 
-    _, output = run_deck(folder, "rt", rt_deck(header, netlist, vdd))
+    _, output = run_deck(folder, "rt", "model_rt.sp", header, netlist)
     rt = {t: echoed(output, f"rt_{t}") for t in TEMPS}
     ratio = {t: vth[t] / rt[t] / ic[t] for t in TEMPS}
 
     for margin in HALF_MARGIN:
         bounds = ramp_bounds(vth[temp], ic[temp], cap_corner, margin)
-        run, _ = run_deck(folder, "ramp", ramp_deck(header, netlist, vdd, temp, bounds))
+        run, _ = run_deck(folder, "ramp", "model_ramp.sp", header, netlist, ramp_stimulus(vdd, temp, bounds))
         try:
             times = read_ramp(run, vdd, bounds)
             break
@@ -649,7 +492,7 @@ def characterise(folder, header, netlist, vdd, temp, cap_corner):
 
     # the bias's unit current is a quarter of IC, since IC is four units of the bias's diode
     units = {t: ic[t] / 4 for t in TEMPS}
-    _, output = run_deck(folder, "core_dc", core_dc_deck(header, netlist, vdd, units, vth))
+    _, output = run_deck(folder, "core_dc", "model_core_dc.sp", header, netlist, core_dc_stimulus(units, vth))
     vos = {state: {t: echoed(output, f"vos_{state}_{t}") for t in TEMPS} for state in STATE_DRIVE}
 
     delays = {state: {} for state in STATE_DRIVE}
@@ -658,14 +501,15 @@ def characterise(folder, header, netlist, vdd, temp, cap_corner):
         # charge times at the temperature scale with vth over IC
         scale = (vth[t] / ic[t]) / (vth[temp] / ic[temp])
         halves = core_schedule({state: scale * time for state, time in charge.items()}, 0.6e-6)
-        run, _ = run_deck(folder, f"core{t}", core_deck(header, netlist, vdd, t, units[t], vth[t], halves))
+        run, _ = run_deck(folder, f"core{t}", "model_core.sp", header, netlist,
+                          core_stimulus(vdd, t, units[t], vth[t], halves))
         measured = read_core(run, t, halves, vdd)
         for state in STATE_DRIVE:
             # the delay from the crossing of the trip level, at the ramp's slope
             slope = vth[t] / (scale * charge[state])
             delays[state][t] = measured[state] - vos[state][t] / slope
 
-    run, _ = run_deck(folder, "latch", latch_deck(header, netlist, vdd))
+    run, _ = run_deck(folder, "latch", "model_latch.sp", header, netlist, latch_stimulus(vdd))
     latch = {t: read_latch(run, t, vdd) for t in TEMPS}
 
     parameters = {"TEMP": float(temp), "START": start[temp]}

@@ -1,4 +1,6 @@
 """The model bench's fits and readings, and the model itself against hand-worked periods."""
+import re
+
 import numpy as np
 import pytest
 
@@ -54,6 +56,145 @@ def test_bank_bit_that_adds_nothing_fails():
 def test_steps_keep_levels_and_skip_repeats():
     points = model.steps(0, [(1e-6, 1), (2e-6, 1), (3e-6, 0)], 1.8)
     assert points == [(0.0, 0.0), (1e-6, 0.0), (1e-6 + 5e-9, 1.8), (3e-6, 1.8), (3e-6 + 5e-9, 0.0)]
+
+
+def stimuli():
+    """Each model deck with a stimulus of plausible figures, or None where it takes none."""
+    bounds = model.ramp_bounds(0.45, 200e-9, "typical", 1.15)
+    units = {temp: 50e-9 * (1 + 1e-3 * temp) for temp in model.TEMPS}
+    vths = {0: 0.408, 27: 0.445, 70: 0.506}
+    halves = model.core_schedule({"a": 16e-6, "b": 16.1e-6, "b_chop": 16.2e-6}, 0.6e-6)
+    return {"model_threshold.sp": None, "model_rt.sp": None,
+            "model_ramp.sp": model.ramp_stimulus(1.8, 27, bounds),
+            "model_core_dc.sp": model.core_dc_stimulus(units, vths),
+            "model_core.sp": model.core_stimulus(1.8, 27, units[27], vths[27], halves),
+            "model_latch.sp": model.latch_stimulus(1.8)}
+
+
+def filled(folder, deck, stimulus):
+    written = {"corner.spice": model.corner("/kit/header.spice", "/run/cells.spice")}
+    if stimulus is not None:
+        written["stimulus.spice"] = stimulus
+    model.fill(folder, deck, written)
+    return folder
+
+
+def control(text):
+    return [line.strip() for line in text.split("\n.control\n", 1)[1].split("\n.endc\n", 1)[0].splitlines()]
+
+
+def test_every_model_deck_is_tested():
+    assert sorted(path.name for path in model.BENCHES.glob("model_*.sp")) == sorted(stimuli())
+
+
+@pytest.mark.parametrize("deck", sorted(stimuli()))
+def test_model_deck_is_copied_unchanged_with_its_includes(tmp_path, deck):
+    folder = filled(tmp_path / "run", deck, stimuli()[deck])
+    text = (folder / "run.sp").read_text()
+    assert text == (model.BENCHES / deck).read_text()
+    assert text.split("\n", 1)[0].startswith("elvrcclock model: ")
+    assert text.rstrip().endswith(".end")
+    for name in model.included(text):
+        assert (folder / name).is_file()
+    assert (folder / "corner.spice").read_text().splitlines()[1:] == [
+        ".include /kit/header.spice", ".include /run/cells.spice"]
+
+
+@pytest.mark.parametrize("deck", sorted(stimuli()))
+def test_model_deck_times_each_analysis_on_one_thread(deck):
+    lines = control((model.BENCHES / deck).read_text())
+    assert lines[0] == "set num_threads=1"
+    analyses = [index for index, line in enumerate(lines) if line.split()[:1] in (["op"], ["dc"], ["tran"])]
+    timed = [index for index, line in enumerate(lines) if line == "rusage time"]
+    assert analyses and timed and timed[-1] > analyses[-1]
+    # every record is written after its analysis was timed
+    for index, line in enumerate(lines):
+        if line.startswith("wrdata"):
+            assert max(i for i in analyses if i < index) < max(i for i in timed if i < index)
+    if any(line.startswith("wrdata") for line in lines):
+        assert lines[1:4] == ["set numdgt=17", "set wr_singlescale", "set wr_vecnames"]
+
+
+@pytest.mark.parametrize("deck", sorted(stimuli()))
+def test_model_deck_reads_only_what_it_or_its_stimulus_defines(tmp_path, deck):
+    folder = filled(tmp_path / "run", deck, stimuli()[deck])
+    text = (folder / "run.sp").read_text()
+    circuit = "\n".join((folder / name).read_text() for name in model.included(text)
+                        if name != "corner.spice") + text.split(".control", 1)[0]
+    lines = control(text)
+    made = {line.split()[1] for line in lines if line.split()[:1] == ["let"]}
+    made |= {line.split()[2] for line in lines if line.split()[:1] == ["meas"]}
+    made |= {line.split()[1] for line in lines if line.split()[:1] == ["set"]}
+    parameters = set(re.findall(r"^\.csparam\s+(\w+)", circuit, re.MULTILINE))
+    read = set(re.findall(r"\$&(\w+)", "\n".join(lines)))
+    assert read - made <= parameters
+    assert parameters <= set(re.findall(r"\w+", "\n".join(lines)))
+    # every bench input is driven, once
+    sources = re.findall(r"^v\w+\s+(\w+)\s+0\s", circuit, re.MULTILINE)
+    inputs = set(re.findall(r"\b(\w+_(?:in|src))\b", circuit))
+    assert sorted(sources) == sorted(set(sources))
+    assert inputs <= set(sources)
+
+
+def test_fill_refuses_an_include_that_nothing_provides(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "BENCHES", tmp_path / "benches")
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "deck.sp").write_text("title\n.include corner.spice\n.include other.spice\n.end\n")
+    with pytest.raises(model.ModelError, match="other.spice"):
+        model.fill(tmp_path / "run", "deck.sp", {"corner.spice": ""})
+    (tmp_path / "benches" / "other.spice").write_text("r1 a 0 1k\n")
+    model.fill(tmp_path / "run", "deck.sp", {"corner.spice": ""})
+    assert (tmp_path / "run" / "other.spice").read_text() == "r1 a 0 1k\n"
+
+
+def test_fill_refuses_a_stimulus_that_the_deck_leaves_out(tmp_path):
+    with pytest.raises(model.ModelError, match="stimulus.spice"):
+        filled(tmp_path / "run", "model_threshold.sp", "vx x_in 0 0\n")
+
+
+def test_fill_refuses_a_value_that_ngspice_would_cut(tmp_path):
+    assert model.significant_digits("365.336u") == 6
+    assert model.significant_digits("4.62678e-08") == 6
+    assert model.significant_digits("9.0u") == 1
+    assert model.significant_digits("-0.0012345678") == 8
+    with pytest.raises(model.ModelError, match="latch_stop"):
+        filled(tmp_path / "run", "model_latch.sp", ".csparam latch_stop = 9.0000001u\nvtrip trip_in 0 0\n")
+
+
+def test_core_stimulus_names_the_record_and_its_length():
+    halves = model.core_schedule({"a": 16e-6, "b": 16.1e-6, "b_chop": 16.2e-6}, 0.6e-6)
+    lines = model.core_stimulus(1.62, 0, 40e-9, 0.41, halves).splitlines()
+    assert ".option temp=0" in lines and ".csparam core_temp = 0" in lines
+    assert f".csparam core_stop = {halves[-1][4] * 1e6 + 0.1:.3f}u" in lines
+    assert "vvth vth_src 0 0.41" in lines
+    assert "ibias pbias 0 4e-08" in lines
+    # phase B rises for each half of ramp B and falls once between them
+    phase = next(line for line in lines if line.startswith("vphase"))
+    assert phase.count(" 1.62") == 3 and phase.endswith(" 1.62)")
+
+
+def test_ramp_stimulus_drives_the_schedule():
+    bounds = model.ramp_bounds(0.45, 200e-9, "typical", 1.15)
+    lines = model.ramp_stimulus(1.8, 70, bounds).splitlines()
+    assert lines[0].startswith("* written by elvrc.model")
+    assert ".option temp=70" in lines
+    assert [line.split()[0] for line in lines if line.startswith("v")] == \
+        ["vphase", "vstop", "vchop", "vt5", "vt4", "vt3", "vt2", "vt1", "vt0"]
+    stop = next(line for line in lines if line.startswith(".csparam ramp_stop"))
+    assert float(stop.split()[-1].rstrip("u")) * 1e-6 == pytest.approx(bounds[-1] + 0.1e-6, abs=1e-9)
+    # stop falls at the first bound, the start of the first half
+    assert f"vstop stop_in 0 pwl(0 1.8 {bounds[0]:.9g} 1.8 {bounds[0] + 5e-9:.9g} 0)" in lines
+
+
+def test_core_dc_stimulus_keeps_both_precisions_of_vth():
+    lines = model.core_dc_stimulus({0: 46.2678123e-9, 27: 49.86262739011206e-9, 70: 55.38e-9},
+                                   {0: 0.407737095123, 27: 0.445065766, 70: 0.506126956}).splitlines()
+    assert "ibias pbias 0 4.986262739011206e-08" in lines
+    assert ".csparam bias_unit_0 = 4.62678e-08" in lines
+    assert ".csparam vth_source_0 = 0.407737" in lines
+    assert ".csparam vth_0 = 0.407737095" in lines
+    assert ".csparam sweep_low_0 = 0.397737" in lines
+    assert ".csparam sweep_high_70 = 0.516127" in lines
 
 
 def test_echoed_figure_is_read_once():

@@ -73,7 +73,7 @@ the left.
 | the counter's self-checking bench around the model, and its reset test | `rtl/elvrc_counter_tb.sv`, `rtl/elvrc_counter_reset_tb.sv`, run by `elvrc/logic.py` |
 | the counter's OpenROAD flow (sky130hd) and its constraints | `flow/config.mk`, `flow/elvrc_counter.sdc`, run by `elvrc/flow.py` |
 | real-number model and its Icarus testbench | `model/elvrc_osc.sv`, `model/elvrc_osc_tb.sv` |
-| benches (plain ngspice decks) | `benches/*.sp`, shared load `benches/dut.spice` |
+| benches (plain ngspice decks) | `benches/*.sp`, shared load `benches/dut.spice`, the model bench's core and its loads `benches/model_core_dut.spice` |
 | measurement code, trim search, model bench and sweeps, the datasheet's curves | `elvrc/` (`waves`, `measure`, `bench`, `trim`, `model`, `sweep`, `cputime`, `curves`) |
 
 ## Results
