@@ -79,9 +79,30 @@ foreach disable 0 1
     alterparam applied = $applied
     reset
     save v(clkout) v(ramp_a) v(ramp_b) v(vth) v(vth_n) v(vth_p) $flips
-    * 150 us: at slow_cold the third rising edge of the run with 36 mV and chopping off comes
-    * near 137 us, after 140 us had cut it
-    tran 0.1u 150u 0 0.1u
+    * the record ends at the output's rising edge 4: the stop checks for 1.2 V, above half of
+    * any supply, so that edge has crossed vdd/2 and is whole in the record; the cap of 249u
+    * ends a run whose clock stopped
+    set rises = 4
+    set tmax = 249u
+    stop when v(clkout) > 1.2
+    tran 0.1u 250u 0 0.1u
+    let edge = 1
+    while edge < $rises
+      if time[length(time) - 1] > $tmax
+        break
+      end
+      delete all
+      stop when v(clkout) < 0.6
+      resume
+      if time[length(time) - 1] > $tmax
+        break
+      end
+      delete all
+      stop when v(clkout) > 1.2
+      resume
+      let edge = edge + 1
+    end
+    delete all
     rusage time
     wrdata chopping_{$disable}_{$applied}.txt v(clkout) v(ramp_a) v(ramp_b) v(vth) v(vth_n) v(vth_p) $flips
     destroy all

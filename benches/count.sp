@@ -4,6 +4,10 @@ elvrcclock count: the test counter's serial count against 16 periods measured he
 * mid-scale code 32, chopping on; test mode from the start, enable at 1 us
 .include dut.spice
 
+* this deck's own options, after the configuration's: under them the deck took 1.4 times the
+* time points and 1.13 times the CPU (design notes, simulator options)
+.options sparse reltol=1e-5 trtol=1 chgtol=1e-14
+
 ven en_in 0 pwl(0 0 1u 0 1.005u {vdd})
 vchop chop_dis_in 0 0
 vt5 t5_in 0 {vdd}
@@ -19,7 +23,10 @@ vcontrol control 0 1
 atclk control dtclk tclk_osc
 aclk [test clk] [dtest dclk] tobit
 acount [dtest dtclk dclk] [dsout] counter
-asout [dsout dtclk] [sout tclk] todac
+* only sout returns to analog: an analog copy of tclk put a breakpoint at each of its 1,600
+* edges, and the post takes tclk's edges from tclk_osc (rising at 0.5 us, falling on each
+* whole microsecond)
+asout [dsout] [sout] todac
 
 .model tclk_osc d_osc(cntl_array=[0 2] freq_array=[1e6 1e6] duty_cycle=0.5 init_phase=0 rise_delay=1n fall_delay=1n)
 .model tobit adc_bridge(in_low=0.85 in_high=0.95 rise_delay=1e-12 fall_delay=1e-12)
@@ -32,9 +39,9 @@ set numdgt=17
 set wr_singlescale
 set wr_vecnames
 set flips = ( v(xdut.phi) v(xdut.trip) v(xdut.xramp_a.q5) v(xdut.xramp_a.q4) v(xdut.xramp_a.q3) v(xdut.xramp_a.q2) v(xdut.xramp_a.q1) v(xdut.xramp_a.q0) v(xdut.xramp_b.q5) v(xdut.xramp_b.q4) v(xdut.xramp_b.q3) v(xdut.xramp_b.q2) v(xdut.xramp_b.q1) v(xdut.xramp_b.q0) )
-save v(clkout) v(sout) v(tclk) $flips
+save v(clkout) v(sout) $flips
 run
 rusage time
-wrdata count.txt v(clkout) v(sout) v(tclk) $flips
+wrdata count.txt v(clkout) v(sout) $flips
 .endc
 .end

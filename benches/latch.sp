@@ -2,6 +2,11 @@ elvrcclock latch: phase latch, chop flip-flop and trim register driven by a trip
 .include ../circuits/elvrc_gates.spice
 .include ../circuits/elvrc_latch.spice
 
+* this deck's own options, after the configuration's: under method=gear reltol=1e-4
+* chgtol=1e-16 with KLU the register at tt loaded code 47, never written, at 24.377 us, from a
+* write aimed at its sampling window (design notes, simulator options)
+.options sparse reltol=1e-5 trtol=1 chgtol=1e-14
+
 vdd vdd 0 {vdd}
 vload vddload 0 {vdd}
 xlatch vdd 0 en rdy trip chop_dis t5 t4 t3 t2 t1 t0 phi ch run_a run_b tq5 tq4 tq3 tq2 tq1 tq0 clk elvrc_latch

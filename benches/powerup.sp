@@ -6,6 +6,11 @@ elvrcclock powerup: supply ramp with en tied to vdd, the always-on user's case (
 * (phi and ch high), the state that the review's case names; the start gate must clear it
 .include ../circuits/elvrcclock.spice
 
+* the sparse solver in place of the configuration's KLU: under KLU the forced run at fast_hot
+* hung, with the configuration's tolerances and with the former ones (design notes, simulator
+* options)
+.options sparse
+
 .param forced = 0
 
 vdd vdd 0 pwl(0 {forced * vdd} 10u {forced * vdd} 110u {vdd})

@@ -11,6 +11,11 @@ elvrcclock sequence: trim and chopping change while the clock runs
 * takes more than a quarter of an hour
 .include dut.spice
 
+* this deck's own options, after the configuration's: under KLU the operating point of a deck
+* with XSPICE bridges failed through gmin and source stepping, and at reltol 1e-4 without KLU
+* the sequence deck took 1.4 times the time points (design notes, simulator options)
+.options sparse reltol=1e-5 trtol=1 chgtol=1e-14
+
 ven en_in 0 pwl(0 0 1u 0 1.005u {vdd})
 
 * phi as a digital signal for aiming the writes at its edges; the bridge draws no current

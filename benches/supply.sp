@@ -1,6 +1,6 @@
 elvrcclock supply: frequency at 1.62, 1.8 and 1.98 V at fixed trim
 * mid-scale code 32, chopping on, at the corner's process and temperature; the inputs follow
-* the supply; each run enables at 1 us, leaves one period out and measures one
+* the supply; each run enables at 1 us, leaves two periods out and measures the third
 .include dut.spice
 
 ven en_in 0 pwl(0 0 1u 0 1.005u {vdd})
@@ -21,7 +21,30 @@ save v(clkout) $flips
 foreach supply 1.62 1.8 1.98
   alterparam vdd=$supply
   reset
-  tran 0.1u 140u 0 0.1u
+  * the record ends at the output's rising edge 4: the stop checks for 1.2 V, above half of
+  * any supply, so that edge has crossed vdd/2 and is whole in the record; the cap of 249u
+  * ends a run whose clock stopped
+  set rises = 4
+  set tmax = 249u
+  stop when v(clkout) > 1.2
+  tran 0.1u 250u 0 0.1u
+  let edge = 1
+  while edge < $rises
+    if time[length(time) - 1] > $tmax
+      break
+    end
+    delete all
+    stop when v(clkout) < 0.6
+    resume
+    if time[length(time) - 1] > $tmax
+      break
+    end
+    delete all
+    stop when v(clkout) > 1.2
+    resume
+    let edge = edge + 1
+  end
+  delete all
   rusage time
   wrdata vdd{$supply}.txt v(clkout) $flips
   destroy all

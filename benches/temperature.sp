@@ -1,6 +1,6 @@
 elvrcclock temperature: frequency at 0, 27 and 70 C at fixed trim
 * mid-scale code 32, chopping on, at the corner's process and supply; each run enables at 1 us,
-* leaves one period out and measures one
+* leaves two periods out and measures the third
 .include dut.spice
 
 ven en_in 0 pwl(0 0 1u 0 1.005u {vdd})
@@ -20,7 +20,30 @@ set flips = ( v(xdut.phi) v(xdut.trip) v(xdut.xramp_a.q5) v(xdut.xramp_a.q4) v(x
 save v(clkout) $flips
 foreach celsius 0 27 70
   option temp=$celsius
-  tran 0.1u 165u 0 0.1u
+  * the record ends at the output's rising edge 4: the stop checks for 1.2 V, above half of
+  * any supply, so that edge has crossed vdd/2 and is whole in the record; the cap of 249u
+  * ends a run whose clock stopped
+  set rises = 4
+  set tmax = 249u
+  stop when v(clkout) > 1.2
+  tran 0.1u 250u 0 0.1u
+  let edge = 1
+  while edge < $rises
+    if time[length(time) - 1] > $tmax
+      break
+    end
+    delete all
+    stop when v(clkout) < 0.6
+    resume
+    if time[length(time) - 1] > $tmax
+      break
+    end
+    delete all
+    stop when v(clkout) > 1.2
+    resume
+    let edge = edge + 1
+  end
+  delete all
   rusage time
   wrdata temp{$celsius}.txt v(clkout) $flips
   destroy all

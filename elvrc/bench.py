@@ -18,8 +18,12 @@ TARGET_HZ = 32768.0
 # the clock is read at the load buffer's output, at half the supply
 OUTPUT = "v(clkout)"
 PHI = "v(xdut.phi)"
-# periods left out at the start of a record, while the bias and the threshold filter settle
-SKIP_PERIODS = 1
+# periods left out at the start of a record: the bias's start-up kick lifts vth by up to 2.5
+# times, and vth comes back through RT and its own poly capacitance (a time constant near 11 us)
+# while the oscillator's start steps the mirrors' load, so the second period is still 0.06 to
+# 0.08% long and the third within 0.006% of the final one at every corner (design notes,
+# settling of the period)
+SKIP_PERIODS = 2
 
 
 def run_dir():
@@ -420,11 +424,24 @@ TCLK_HZ = 1e6
 WINDOW_PERIODS = 16
 
 
+# tclk_osc of the count deck rises at 0.5 us and every microsecond after, and falls on each
+# whole microsecond; sout follows a rising edge through its bridge within this time
+TCLK_FIRST_RISE = 0.5e-6
+SOUT_DELAY = 5e-9
+
+
 def count(folder, vdd):
-    wave = read_top(folder / "count.txt", [OUTPUT, "v(sout)", "v(tclk)"], vdd)
+    wave = read_top(folder / "count.txt", [OUTPUT, "v(sout)"], vdd)
     t = wave["time"]
+    rises = TCLK_FIRST_RISE + np.arange(int((t[-1] - TCLK_FIRST_RISE) * TCLK_HZ) + 1) / TCLK_HZ
+    changes = measure.crossings(t, wave["v(sout)"], 0.5, "both")
+    late = [time for time in changes
+            if not 0 <= time - rises[np.searchsorted(rises, time) - 1] <= SOUT_DELAY]
+    if late:
+        raise measure.MeasureError(
+            f"sout changed away from tclk's rising edges at {', '.join(f'{x * 1e6:.4f}' for x in late[:5])} us")
     # sout changes on the rising edge of tclk, so each bit is read at the falling edge
-    samples = measure.crossings(t, wave["v(tclk)"], 0.5, "fall")
+    samples = np.arange(1, int(t[-1] * TCLK_HZ) + 1) / TCLK_HZ
     values = np.interp(samples, t, wave["v(sout)"])
     frames = measure.decode_frames(samples, values, 0.5)
     if not frames:
@@ -604,7 +621,7 @@ def powerup(folder, vdd):
 CHOPPING_RUNS = {("on", "zero"): "chopping_0_0", ("on", "offset"): "chopping_0_1",
                  ("off", "zero"): "chopping_1_0", ("off", "offset"): "chopping_1_1"}
 # the period read ends at this rising edge of the output; chopping starts at the first falling phi
-CHOPPING_PERIOD = 2
+CHOPPING_PERIOD = 3
 # the ramp slope is fitted over this part of vth, below the crossing and its offset
 SLOPE_SPAN = (0.6, 0.9)
 

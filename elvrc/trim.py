@@ -10,10 +10,11 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST, run by ngspice on one thread in a folder o
 deck at a time. A simulation that fails, or a waveform that cannot be read, ends the bench with
 an error.
 
-Each record stops a quarter period after the last rising edge that the figure reads. The first
-probe runs long enough for the slowest corner; its first edge and period give the time at
-which the bias is ready, and every later record is cut from that and the period expected at its
-code.
+Each record ends at the rising edge that closes the period read (the deck counts the output's
+edges and stops there). Its stop time is only a cap for a clock that stopped: the first probe's
+is long enough for the slowest corner, and its first edge and period give the time at which the
+bias is ready, from which every later cap allows a period more than the record needs at the
+period expected at its code.
 """
 import subprocess
 import sys
@@ -28,8 +29,8 @@ PROBE_CODES = (16, 48)
 FIRST_STOP_US = 200
 # largest period ratio between the two probes, from a step of at most 1.25% of C0
 PROBE_RATIO = 1.34
-# rising edges that the figure reads, after those left out
-EDGES = SKIP_PERIODS + 3
+# rising edges of a record: those of the periods left out, and the two that bound the period read
+EDGES = SKIP_PERIODS + 2
 # codes tried beyond the landing code, towards the target
 EXTRA_RUNS = 4
 
@@ -51,7 +52,29 @@ set numdgt=17
 set wr_singlescale
 set wr_vecnames
 save v(clkout) {flips}
+* the record ends at the output's rising edge {edges} (checked at 1.2 V, above half of any
+* supply), or at the stop above if the clock stopped
+set rises = {edges}
+set tmax = {cap}u
+stop when v(clkout) > 1.2
 run
+let edge = 1
+while edge < $rises
+  if time[length(time) - 1] > $tmax
+    break
+  end
+  delete all
+  stop when v(clkout) < 0.6
+  resume
+  if time[length(time) - 1] > $tmax
+    break
+  end
+  delete all
+  stop when v(clkout) > 1.2
+  resume
+  let edge = edge + 1
+end
+delete all
 rusage time
 wrdata trim.txt v(clkout) {flips}
 .endc
@@ -87,7 +110,8 @@ def simulate(code, stop_us, folder, header, netlist, vdd):
     bits = "\n".join(
         f"vt{bit} t{bit}_in 0 {'{vdd}' if code >> bit & 1 else '0'}" for bit in range(5, -1, -1))
     deck = DECK.format(code=code, header=header, netlist=netlist, top=ROOT / "circuits" / "elvrcclock.spice",
-                       load=load_cell(), dut=dut_lines(), bits=bits, flips=" ".join(FLIP_VECTORS), stop=f"{stop_us:.1f}")
+                       load=load_cell(), dut=dut_lines(), bits=bits, flips=" ".join(FLIP_VECTORS), stop=f"{stop_us:.1f}",
+                       edges=EDGES, cap=f"{stop_us - 0.5:.1f}")
     (run / "run.sp").write_text(deck)
     with open(run / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, stdout=log,
@@ -112,7 +136,7 @@ def main():
     ready = None
 
     def record_us(period):
-        return 1e6 * (ready + (EDGES - 0.5) * period + period / 4)
+        return 1e6 * (ready + (EDGES + 0.5) * period)
 
     def run_code(code, stop_us):
         nonlocal ready

@@ -211,7 +211,7 @@ def test_clock_fails_on_a_phase_flip(tmp_path):
 
 
 def test_mismatch_prints_duty(tmp_path, capsys):
-    t, v = clock_wave([17e-6, 15e-6] * 3)
+    t, v = clock_wave([17e-6, 15e-6] * 4)
     write(tmp_path / "mismatch.txt", t, {"v(clkout)": v})
     bench.mismatch(tmp_path, VDD)
     printed = figures(capsys)
@@ -519,3 +519,37 @@ def test_sequence_steps_steady_clock(tmp_path, capsys):
     printed = figures(capsys)
     assert float(printed["glitches"]) == 0
     assert float(printed["latency_periods"]) < 2
+
+
+def sout_wave(t, count, frame_rise, delay=1e-9):
+    """sout sending one frame (start bit, then 12 bits) from the tclk rising edge at frame_rise."""
+    bits = [1] + [count >> bit & 1 for bit in range(11, -1, -1)]
+    value = np.zeros_like(t)
+    for index, bit in enumerate(bits):
+        start = frame_rise + index * 1e-6 + delay
+        value[(t >= start) & (t < start + 1e-6)] = bit
+    return value
+
+
+def count_record(tmp_path, count, frame_rise):
+    corner_t, corner_v = clock_wave([16e-6, 16e-6] * 20)
+    bit_edges = frame_rise + 1e-9 + np.arange(14) * 1e-6
+    t = np.union1d(np.union1d(corner_t, np.arange(0, corner_t[-1], 0.1e-6)),
+                   np.concatenate([bit_edges - 1e-10, bit_edges]))
+    clock = np.interp(t, corner_t, corner_v)
+    write(tmp_path / "count.txt", t, {"v(clkout)": clock, "v(sout)": sout_wave(t, count, frame_rise)})
+
+
+def test_count_reads_sout_at_tclk_falling_edges(tmp_path, capsys):
+    count_record(tmp_path, 512, 300.5e-6)
+    bench.count(tmp_path, VDD)
+    printed = figures(capsys)
+    assert printed["count"] == "512"
+    assert float(printed["expected_counts"]) == pytest.approx(512.0, abs=0.1)
+
+
+def test_count_rejects_sout_away_from_tclk_rising_edges(tmp_path):
+    # a frame that starts on a falling edge means the deck's tclk phase is not the one assumed
+    count_record(tmp_path, 512, 301.0e-6)
+    with pytest.raises(MeasureError, match="away from tclk"):
+        bench.count(tmp_path, VDD)
