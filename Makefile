@@ -35,14 +35,23 @@ sim: cosim layout
 	signoff sim signoff/elvrcclock.toml current --corner tt
 
 # the tests: pytest, then signoff run on every configuration, each run to its end; signoff exits
-# 1 on SIGNOFF FAIL
+# 1 on SIGNOFF FAIL. The crossing rows' configuration (two long trim searches) runs on two cores
+# beside the others, and its log is printed once it has ended.
+CROSSING_ROWS := signoff/elvrcclock_crossings.toml
+
 test: cosim layout
 	python3 -m pytest -q tests
 	mkdir -p build
-	status=0; for config in $(CONFIGS); do \
+	status=0; \
+	signoff run $(CROSSING_ROWS) -j 2 > build/elvrcclock_crossings.signoff.log 2>&1 & crossings=$$!; \
+	for config in $(filter-out $(CROSSING_ROWS),$(CONFIGS)); do \
 	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log || status=1; \
 	done; \
-	python3 -m elvrc.cputime build/signoff/elvrcclock || status=1; \
+	wait $$crossings || status=1; \
+	cat build/elvrcclock_crossings.signoff.log; \
+	for run in elvrcclock elvrcclock_crossings; do \
+	  python3 -m elvrc.cputime build/signoff/$$run || status=1; \
+	done; \
 	exit $$status
 
 # each block's shortest bench once at the crossings of process, supply, temperature and the
