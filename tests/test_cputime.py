@@ -12,8 +12,8 @@ def test_fault_reruns_are_listed_apart(tmp_path, capsys):
     write_log(tmp_path / "faults" / "slip" / "run" / "spec" / "clock" / "tt" / "run.log", 5)
     cputime.main(["cputime", str(tmp_path)])
     out = capsys.readouterr().out
-    assert "| clock | tt | 10 |" in out
-    assert "| clock (fault slip) | tt | 5 |" in out
+    assert "| clock | tt | 10 | 0 |" in out
+    assert "| clock (fault slip) | tt | 5 | 0 |" in out
 
 
 def test_a_log_without_the_time_is_listed_as_unread(tmp_path, capsys):
@@ -39,3 +39,25 @@ def test_totals_after_each_reset_add_up():
 
 def test_a_log_with_no_total_gives_none():
     assert cputime.analysis_seconds("ngspice stopped\n") is None
+
+
+def test_periods_count_the_rising_edges_of_phi(tmp_path, capsys):
+    log = tmp_path / "spec" / "clock" / "tt" / "run.log"
+    write_log(log, 10)
+    # phi rises at rows 2 and 6; the file without phi adds nothing
+    rows = [0, 0, 1.8, 1.8, 0, 0, 1.8, 1.8]
+    (log.parent / "clock.txt").write_text(
+        " time v(clkout) v(xdut.phi)\n" + "".join(f" {i}e-6 0 {v}\n" for i, v in enumerate(rows)))
+    (log.parent / "block.txt").write_text(" time v(vth)\n 0 0.4\n 1e-6 0.45\n")
+    cputime.main(["cputime", str(tmp_path)])
+    out = capsys.readouterr().out
+    assert "| clock | tt | 10 | 2 |" in out
+    assert "rows: 0.2 CPU minutes, 2 periods" in out
+
+
+def test_an_unreadable_waveform_is_listed(tmp_path, capsys):
+    log = tmp_path / "spec" / "clock" / "tt" / "run.log"
+    write_log(log, 10)
+    (log.parent / "clock.txt").write_text(" time v(phi)\n 0 0\n 1e-6 garbled\n")
+    cputime.main(["cputime", str(tmp_path)])
+    assert "unread:" in capsys.readouterr().out
