@@ -395,6 +395,38 @@ code latches came up at 63 at slow_cold and fast_hot with only bit 5 given a nod
 now have one, and the post checks the code); ``setplot noise1`` after a second ``.noise`` showed
 the first run's plot (each run now ends with ``destroy all``).
 
+Settling of the period
+----------------------
+
+The period still moved by about 0.07% between the second and third periods after enable
+(design review R30). The settle deck's records of the CI run of commit 6c9f455 (code 32,
+chopping on, 300 us) give each period's departure from the last one:
+
+=========  ==========  ==========  ==========
+corner     period 1    period 2    period 3
+=========  ==========  ==========  ==========
+tt         -0.300%     +0.0768%    +0.0018%
+slow_cold  -0.0011%    +0.0565%    -0.0007%
+fast_hot   -0.570%     +0.0680%    +0.0053%
+=========  ==========  ==========  ==========
+
+A 330 us clock run at tt with vth, pbias, the ramps and rdy saved (commit 6c9f455 with
+``method=gear reltol=1e-4 chgtol=1e-16 klu``) shows the cause. The bias's start-up kick lifts vth
+to 1.09 V at 6 us against its final 444 mV, and RT, with its own poly capacitance of about
+4.6 pF and the 1 pF filter, brings it back with a time constant near 11 us. The ready timer
+releases the oscillator at 29.6 us, when vth is still 527 mV. The oscillator's start then steps
+ich from vdd down to the ramp, and the IC mirror's gate-drain capacitance pulls pbias down
+by 12 mV, which the bias loop recovers over some 50 us (pbias 664 mV at 31 us, 683 mV at 80 us,
+681.7 mV from 120 us). The first period runs with vth high and the second with vth 0.5% low;
+from the third on, the period holds within 0.0015% of its final value (32.3053 us).
+
+The figures now read the third period: the clock, current, mismatch, temperature, supply and
+chopping decks leave two periods out and stop at the output's fourth rising edge, the trim
+search and the model's transistor run read the same period, and the settle deck reads its own
+last five. This costs one period a record. A circuit that settles by the second period (a ready
+timer long enough for vth, and ich held near vth before the start, so that the mirror's drain
+does not step) would save that period but is not built; open points.
+
 Simulator options
 -----------------
 
@@ -452,7 +484,88 @@ counted in edges. CPU seconds also depend on the machine's load: the clock deck 
 Each record reads the periods its figure needs after start-up. A 400 us clock run at tt with
 ``reltol=1e-4 trtol=1`` gave periods of 32.412, 32.542, 32.505 and 32.502 us, so the first period
 is 0.28% short and the third within 0.01% of the final value; the trim search reads the third
-period, the clock, current and mismatch decks the second.
+period, the clock, current and mismatch decks the second (now the third, settling of the period).
+
+Options deck by deck
+~~~~~~~~~~~~~~~~~~~~
+
+The configuration's tolerances held storage nodes only because reltol was tight: chgtol's default
+of 1e-14 C is more than the whole charge of a minimum gate's output node, so the time-step control
+did not see such a node jump. With ``chgtol=1e-16`` reltol can rise to 1e-4. The configuration
+now sets ``method=gear reltol=1e-4 chgtol=1e-16 klu``, and a deck that does not hold under it
+keeps the former options on its own ``.options`` line, which follows the configuration's.
+A deck took the new options only if its records at tt, slow_cold, fast_hot and at tt with
+1.62 V had no flip (each record's own test), its operating point came without a fall-back to a
+transient one, and its figures agreed with the former options' within a tenth of their margin.
+
+The trial was a sign-off spec run of every row with the new options and the records ending at
+the third period (25 Dec 2026, four runs at a time beside other simulations), and ``signoff
+sim`` runs at tt with 1.62 V. Against the CI run of commit 6c9f455 (former options, records
+read the second period), and for the clock against that run's settle records at the third
+period:
+
+==================  ==============================================  ================================
+deck                figures, former options against new             decision
+==================  ==============================================  ================================
+clock               third period 32.3065 against 32.3058 us at      new; 86 to 90 CPU s a corner
+                    tt, 40.3865 against 40.3865 at slow_cold,       against 142 to 250
+                    25.1501 against 25.1491 at fast_hot; duty
+                    50.12 to 50.27%; 1.62 V clean
+current             1.268 against 1.270 uA; 1.072 uA at 1.62 V      new
+settle              0.0507 against 0.0507 ms at slow_cold           new
+temperature         drift 2.202 against 2.208% (slow_cold)          new; 1.62 V clean (2.178%)
+supply              drift 0.049 against 0.052% (slow_cold)          new
+mismatch            sigma 0.7751 against 0.7755%, 30 seeds          new; 2,550 against 4,566 CPU s
+                    clean; duty mean 49.84%, sigma 1.43%
+chopping            shift ratio at most 0.0080 against 0.0047,      new; 1.62 V clean
+                    offset error at most 2.77 against 2.51%
+headroom            143.4 against 142.9 mV                          new
+trim                0.441 against 0.442% at slow_cold, codes        new; 384 to 396 CPU s a corner
+                    25, 0 and 63 unchanged                          against 697 to 767
+model               period error 0.088 against 0.090% at tt         new
+latch               errors 0 against 1 at tt: code 47, never        own former options; 0 errors
+                    written, loaded at 24.377 us                    under them (123 CPU s)
+powerup             tt and slow_cold 6 and 5 periods; the           sparse solver with the new
+                    forced run at fast_hot had not ended after      tolerances (below)
+                    30 minutes (signoff's time-out)
+sequence            S1 below                                        own former options
+sequence_steps      no glitch, latency 1.676 against 1.676 periods  new; 249 against 747 CPU s;
+                                                                    1.62 V clean
+count               under KLU the operating point came through      own former options
+                    dynamic gmin stepping; 1,003 CPU s and
+                    108,347 points against 886 s and 77,835,
+                    count 517 in both
+==================  ==============================================  ================================
+
+The power-up deck's forced run at fast_hot hangs under KLU: with the former tolerances and KLU
+it had not ended after 9 CPU minutes, against about 4 for the former options with the sparse
+solver. With the new tolerances and the sparse solver (``.options sparse`` on the deck) both
+runs hold at every corner and at 1.62 V, with the same figures as the CI run of commit 6c9f455:
+
+=============  ==================  ==================  ===================================
+corner         periods, en high    periods, forced     CPU s, new (former, CI run)
+=============  ==================  ==================  ===================================
+tt             6                   3                   409 (805)
+slow_cold      5                   3                   353 (661)
+fast_hot       9                   5                   530 (852; 702 under them in this trial)
+tt, 1.62 V     7                   3                   394
+=============  ==================  ==================  ===================================
+
+The sequence deck's steps multiply at the new tolerances without KLU (1.4 times the points in
+the trials for this review). Its 1 ps bridge delays are not the cause: S1, the deck with
+``.options sparse reltol=1e-4 chgtol=1e-16`` and every 1 ps delay at 100 ps, took 1,052 CPU s and
+107,679 points against 964 s and 74,972 under its former options, with the same figures (no
+glitch, latency 1.50 periods). The count deck, also built on XSPICE bridges, took 1.4 times the
+points under the new tolerances too, while the clock deck took about 17% fewer (22,398 points in
+330 us at tt against 11,432 in 140 us), so the multiplication follows the event-driven nodes.
+The sequence_steps deck, whose writes are plain timed sources, took a third of its former CPU
+under the new options. Why the bridges multiply the steps is not found; the sequence and count
+decks keep the former options.
+
+The count deck now keeps tclk digital and reads sout at tclk's known falling edges: the analog
+copy of tclk had put a breakpoint into the analog solution at each of its 1,600 edges. The count
+deck took 765 CPU s and 73,170 points against 886 s and 77,835, with the same count (517, against
+516.895 expected).
 
 CI time
 -------
@@ -744,6 +857,10 @@ Open points
   between the blocks at ff, 1.98 V and 70 C has not been measured. The current deck's record is
   sized for tt and gave no value at ss (two rising edges).
 
+- The period settles to 0.01% only by the third period after enable (settling of the period):
+  the start-up kick leaves vth 19% high when the ready timer releases the oscillator, and the
+  oscillator's start steps the IC mirror's drain. The benches read the third period. A longer
+  ready timer and ich held near vth before the start would let them read the second.
 - With the chop flip-flop sampling on the rising edge of phi (review finding R1, planted as the
   fault ``chop_rising_edge``), the sequence deck at tt on a patched copy counts no glitch, so
   function_typical does not catch it; the latch deck does (two chop errors at tt), and the fault

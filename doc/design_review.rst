@@ -2,7 +2,9 @@ Design review
 =============
 
 The project's table of the findings of the plan's design review (R1 to R12), of its second
-review (cases 1 to 3) and of the review of the first cut and the revised plan (R13 to R28), each with the case that fails, its severity, the fix in the circuit, and
+review (cases 1 to 3), of the review of the first cut and the revised plan (R13 to R28) and of
+the review of the drawn core and the model (R29 to R34), each with the case that fails, its
+severity, the fix in the circuit, and
 the test or run that covers it here. "Row" is a row of ``signoff/elvrcclock.toml`` or of the
 locked limits that it includes; "pending" is a row of ``signoff/pending``.
 
@@ -22,8 +24,11 @@ Findings R1 to R12
      - serious
      - chop_dis sampled on the rising edge of phi: ch = phi AND q pulses for a clock-to-Q
        delay when chopping turns off, trip drops and re-fires the latch, and the clock stops.
-     - ``elvrc_latch``: the chop flip-flop is a falling-edge ``dfrtn`` (ch is low at that
-       edge in both modes), cleared by the start gate go = en AND rdy.
+     - ``elvrc_latch``: the chop flip-flop samples on the falling edge of phi (ch is low at
+       that edge in both modes). It is two of the project's own clearable D latches
+       (``elvrc_dlat_clear`` in ``circuits/elvrc_gates.spice``), the master open on the delayed
+       phase and the slave while phi is low, both cleared by the start gate go = en AND rdy; it
+       replaced the kit's falling-edge flip-flop of the first cut (R13).
      - sequence bench (row function_typical): chopping off 1 ns after a falling phi edge and
        on 2 ns after a rising one. The planted fault ``chop_rising_edge`` (the chop flip-flop on
        the rising edge) is not caught: ch then pulses for 0.19 ns when chopping turns off, and
@@ -200,6 +205,68 @@ Findings R13 to R28
      - A new trim code took up to 3.4 periods.
      - The register loads a code at most 1.5 periods after its last bit, and the first half-period at it starts within 2 periods (stated in the latch file).
      - latch deck (latency_periods), sequence decks (latency_periods); the real-number model's trim register takes a code by the same rule.
+
+Findings R29 to R34
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix here
+     - Covered by
+   * - R29
+     - serious
+     - CI took 59 minutes and 352 CPU minutes; looser tolerances had flipped because chgtol's
+       default is more than a minimum gate node's charge.
+     - Configuration options ``method=gear reltol=1e-4 chgtol=1e-16 klu``. The decks that did
+       not gain or did not hold keep their own ``.options`` line: sequence and count (XSPICE
+       bridges), latch (a code loaded that was never written) and powerup (the sparse solver,
+       since the forced run at fast_hot hung under KLU). Records end at the output's rising edge that closes
+       the period read, at each corner; the count deck keeps tclk digital. The README keeps
+       the CPU seconds and periods of every bench, corner and fault.
+     - every whole-top record's flip test at the three corners, at 1.62 V at tt and over the 30
+       mismatch seeds; the trials and figures in the design notes (simulator options); CI
+       time in the README; pending ci_time while it is over 30 minutes.
+   * - R30
+     - minor
+     - The period moved by 0.07% between the second and third periods, and the records read
+       the second.
+     - The start-up kick leaves vth 19% high when the oscillator starts and the start steps
+       the IC mirror's drain. The records read the third period, within 0.006% of the final
+       one at every corner.
+     - settle deck records (design notes, settling of the period); the model against the
+       transistors on the third period: 0.090% at tt, the same shortfall as on the fifth, so
+       it does not come from the settling.
+   * - R31
+     - minor
+     - Supply current above 1.5 uA away from typical is stated nowhere.
+     - The datasheet and README give it over process, temperature and supply.
+     - ``signoff sim current`` with ``--at`` (datasheet, supply current); bringing it under
+       1.5 uA at every corner stays open.
+   * - R32
+     - minor
+     - The passive crossings, where trim lands on the end codes, were not rows.
+     - ``signoff/elvrcclock_crossings.toml`` holds the trim bench at ss with passives low and
+       ff with them high, row trim_crossings with the trim_accuracy limit; the locked rows stay
+       at the locked corners.
+     - row trim_crossings in CI (code 63 at 0.381% and code 0 at 0.139%).
+   * - R33
+     - minor
+     - The model bench wrote its six block decks as Python strings.
+     - Plain decks ``benches/model_*.sp`` (and ``model_core_dut.spice``), copied unchanged into
+       each run folder beside a generated include of the header and netlist and, where a deck
+       needs values from earlier runs, a generated stimulus include.
+     - model bench at tt before and after: every record and parameter identical;
+       ``tests/test_model.py``.
+   * - R34
+     - minor
+     - R1's entry named the kit's falling-edge flip-flop.
+     - R1's entry names the project's own latches.
+     - this table.
 
 Second review
 -------------

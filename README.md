@@ -74,6 +74,7 @@ the left.
 | the counter's OpenROAD flow (sky130hd) and its constraints | `flow/config.mk`, `flow/elvrc_counter.sdc`, run by `elvrc/flow.py` |
 | real-number model and its Icarus testbench | `model/elvrc_osc.sv`, `model/elvrc_osc_tb.sv` |
 | benches (plain ngspice decks) | `benches/*.sp`, shared load `benches/dut.spice`, the model bench's core and its loads `benches/model_core_dut.spice` |
+| sign-off configurations: the oscillator, the drawn core, and the trim row at the two passive crossings | `signoff/elvrcclock.toml`, `signoff/elvrc_core.toml`, `signoff/elvrcclock_crossings.toml` |
 | measurement code, trim search, model bench and sweeps, the datasheet's curves | `elvrc/` (`waves`, `measure`, `bench`, `trim`, `model`, `sweep`, `cputime`, `curves`) |
 
 ## Results
@@ -240,7 +241,7 @@ extraction (Magic) itself.
 - `doc/datasheet.rst`: pins, operating conditions, every row with its figure at each corner and
   its source, supply current, start-up, trim, duty cycle, jitter estimate, the test counter, the
   curves and the layout.
-- `doc/design_review.rst`: the review findings R1 to R28 and the second review's cases, with
+- `doc/design_review.rst`: the review findings R1 to R34 and the second review's cases, with
   their fixes and the tests that cover them.
 - `doc/design_notes.rst`: design failures met here with cause and fix, the drawn core and what
   its extraction moves, the real-number model with its block runs and sweeps, the capacitor
