@@ -20,8 +20,9 @@ the comparator core (comparator, choppers and timing capacitors) drawn and extra
 simulated from its SPICE; "model" is the real-number SystemVerilog model, with its parameters
 from block simulations at the same corner; "RTL" and "gates" are the counter's SystemVerilog and
 its netlist of sky130_fd_sc_hd cells. "CI run" is the sign-off run that ``.ci/run`` made on a
-clean clone of commit 6c9f455 on 25 Dec 2026; the spec group of the CI run of commit 7bc68c9,
-whose records the plots below were made from, gave the same figures.
+clean clone of commit 97d08b0 on 25 Dec 2026. The plots below were made from the records of the
+CI run of commit 7bc68c9, which read the second period after enable under the former simulator
+options; its periods are up to 0.08% longer than the third period read now.
 
 Pins
 ----
@@ -77,27 +78,27 @@ rows. Each figure is from the CI run unless the row names another run.
      - Source
    * - trim_accuracy, best code at 27 C and 1.8 V
      - at most 0.6%
-     - +0.032% (code 25)
-     - +0.441% (code 0)
-     - -0.283% (code 63)
+     - +0.034% (code 25)
+     - +0.442% (code 0)
+     - -0.281% (code 63)
      - extracted
    * - temperature_drift, 0 to 70 C at code 32
      - at most 2.5%
      - 2.19%
-     - 2.20%
+     - 2.21%
      - 2.17%
      - extracted
    * - temperature_drift_stretch
      - at most 1.5% (stretch)
      - 2.19%, missed
-     - 2.20%, missed
+     - 2.21%, missed
      - 2.17%, missed
      - extracted
    * - supply_drift, 1.62 to 1.98 V at code 32
      - at most 0.5%
-     - 0.026%
-     - 0.049%
-     - 0.010%
+     - 0.029%
+     - 0.052%
+     - 0.012%
      - extracted
    * - mismatch_sigma, period sigma over mean, 30 seeds at code 32
      - at most 1.5%
@@ -131,13 +132,13 @@ rows. Each figure is from the CI run unless the row names another run.
      - extracted
    * - function_corners, duty cycle at code 32
      - 45 to 55%
-     - 50.22%
-     - 50.15%
-     - 50.26%
+     - 50.20%
+     - 50.12%
+     - 50.27%
      - extracted
    * - bias_startup
      - at most 200 us
-     - 20.2 us
+     - 20.1 us
      - 22.1 us
      - 18.3 us
      - bias schematic
@@ -149,9 +150,9 @@ rows. Each figure is from the CI run unless the row names another run.
      - bias schematic
    * - model_agreement, period at code 32
      - at most 1%
-     - 0.088% (32.278 against 32.306 us)
-     - 0.086% (40.352 against 40.387 us)
-     - 0.087% (25.127 against 25.149 us)
+     - 0.090% (32.277 against 32.306 us)
+     - 0.087% (40.352 against 40.387 us)
+     - 0.092% (25.126 against 25.149 us)
      - model against extracted
    * - logic_bench, failed checks
      - 0
@@ -215,15 +216,15 @@ rows. Each figure is from the CI run unless the row names another run.
      - latch schematic
    * - chopping_suppression (own), period shift on over off, 36 mV applied
      - at most 0.1
-     - 0.00014
-     - 0.00072
-     - 0.0080
+     - 0.0040
+     - 0.0039
+     - 0.0047
      - extracted
    * - chopping_offset (own), offset read against applied
      - at most 20%
-     - 1.7%
-     - 1.3%
-     - 2.8%
+     - 1.4%
+     - 0.93%
+     - 2.5%
      - extracted
    * - model_mirror_ratio (own), IR/IC of the model
      - 0.98 to 1.02
@@ -231,6 +232,13 @@ rows. Each figure is from the CI run unless the row names another run.
      - 0.99888
      - 0.99886
      - model
+   * - trim_crossings (own, ``signoff/elvrcclock_crossings.toml``), best code at ss with
+       passives low and ff with passives high, 27 C and 1.8 V
+     - at most 0.6%
+     - ss, passives low: +0.381% (code 63)
+     - ff, passives high: -0.139% (code 0)
+     -
+     - extracted
    * - comparator_delay (own, ``signoff/elvrc_core.toml``)
      - at most 0.46 us
      - 0.436 us
@@ -285,12 +293,11 @@ Best codes at 27 C and 1.8 V, found by the trim bench on the extracted core:
 ==========================  ==========  ==========  ===================================================
 Corner                      Best code   Error       Run
 ==========================  ==========  ==========  ===================================================
-tt                          25          +0.032%     CI run, 32.779 kHz (code 26 32.502 kHz)
-slow_cold                   0           +0.441%     CI run, 32.913 kHz (code 1 32.553 kHz)
-fast_hot                    63          -0.283%     CI run, 32.675 kHz (code 62 32.878 kHz)
-ss, passives low            63          +0.380%     ``signoff sim trim`` with the crossings'
-                                                    configuration, commit 8f64ede
-ff, passives high           0           -0.141%     same
+tt                          25          +0.034%     CI run, 32.779 kHz (code 26 32.503 kHz)
+slow_cold                   0           +0.442%     CI run, 32.913 kHz (code 1 32.553 kHz)
+fast_hot                    63          -0.281%     CI run, 32.676 kHz (code 62 32.878 kHz)
+ss, passives low            63          +0.381%     CI run, row trim_crossings, 32.893 kHz
+ff, passives high           0           -0.139%     CI run, row trim_crossings, 32.723 kHz
 ==========================  ==========  ==========  ===================================================
 
 At the two passive crossings the target lies just beyond the range, inside the 0.6% window.
@@ -300,8 +307,8 @@ Duty cycle under mismatch
 
 Chopping cancels the comparator's offset in the period but not in the duty cycle, since the
 offset moves the edge inside the period. Over the 30 fixed mismatch seeds at tt (CI run,
-extracted) the duty cycle has a mean of 49.86% and a sigma of 1.44% (47.6 to 53.6%),
-so its 3-sigma spans 45.5 to 54.2%. The period's sigma over its mean is 0.78%.
+extracted) the duty cycle has a mean of 49.84% and a sigma of 1.43% (47.6 to 53.5%),
+so its 3-sigma spans 45.5 to 54.1%. The period's sigma over its mean is 0.78%.
 
 Jitter
 ------

@@ -589,7 +589,7 @@ Since about 90% of a deck's time points lie within a microsecond of a phase edge
 follows the number of edges simulated: at about 15 CPU s an edge (the clock deck at fast_hot),
 the rows' 341 CPU minutes stand for some 1,400 edges. Halving it needs either fewer edges per figure (a deck that stops when its
 figure's edges are recorded, rather than at the slowest corner's time) or cheaper edges (logic
-whose storage holds at looser tolerances). Neither is built; pending ci_time.
+whose storage holds at looser tolerances). Attempt 4 below builds both; pending ci_time.
 
 The drawn core's extraction adds 352 coupling and ground capacitors to the core's nets and the
 core's own configuration (DRC, LVS, extraction, its row and its fault, under a minute). The CI
@@ -608,6 +608,24 @@ corner, and its planted fault as much again: the CI run of commit b0d1c23 took 3
 the rows, 1014 s for the faults), 322 and 64 CPU minutes, the model bench 453, 410 and 544 CPU s.
 The CI run of commit a62cbc9, with no other load on the machine, took 3553 s (2451 s and 1082 s),
 283 and 69 CPU minutes, with the same figures.
+
+4. Options deck by deck with ``chgtol=1e-16`` and KLU, records that stop at the output's rising
+   edge that closes the period read at each corner, the third period read, the count deck's
+   tclk kept digital, and the two crossing rows added on two cores of their own (simulator
+   options above): the CI run of commit 97d08b0 took 2609 s (43 minutes), 1968 s for the
+   oscillator's rows and 618 s for the faults' reruns, with the crossing rows (513 s) beside
+   them. It counted 242 CPU minutes for the oscillator's rows, 17 for the crossing rows and 32
+   for the faults. In the trial with four runs at a time the same decks took 55 to 85% of
+   those CPU seconds (the rows 185 CPU minutes, with the power-up deck's fast_hot run cut
+   short), so a fully loaded machine counts more CPU seconds for the same work.
+
+What is left is the three decks on the former options. The sequence and count decks take about
+16 minutes each and start late in the spec group, and the faults group then reruns the sequence
+deck for the listed miss chop_rising_edge, so the run cannot end before about 35 minutes
+whatever the other decks cost. Their XSPICE bridges multiply the time steps at the new
+tolerances, and KLU loses the sequence deck's operating point. A sequence deck aimed by
+transistor gates of the bench instead of bridges, and a count deck that ends once its frame
+is sent, are the next attempts.
 
 Failures and fixes
 ------------------
@@ -854,8 +872,9 @@ Open points
 - The supply current is bounded at typical, 27 C and 1.8 V only (1.27 uA). Away from it it rises
   to 1.70 uA at tt and 70 C, 1.88 uA at ff, 27 C and 1.8 V, and 4.35 uA at ff, 1.98 V and 70 C
   (``signoff sim current`` with ``--at``, commit 89eb9d2); at 0 C and tt it is 1.11 uA. The split
-  between the blocks at ff, 1.98 V and 70 C has not been measured. The current deck's record is
-  sized for tt and gave no value at ss (two rising edges).
+  between the blocks at ff, 1.98 V and 70 C has not been measured. The current deck's record was
+  sized for tt and gave no value at ss (two rising edges); it now ends at the fourth rising edge
+  at any corner, but has not been run at slow_cold since.
 
 - The period settles to 0.01% only by the third period after enable (settling of the period):
   the start-up kick leaves vth 19% high when the ready timer releases the oscillator, and the

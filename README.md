@@ -81,41 +81,44 @@ the left.
 
 Figures of the drawn core's C-only extraction, with the other blocks on their schematics
 ("extracted core" below), unless the row names another netlist. Each comes from the sign-off run
-that `.ci/run` started on a clean clone of commit 6c9f455 on 25 Dec 2026 ("CI run"); corners are
+that `.ci/run` started on a clean clone of commit 97d08b0 on 25 Dec 2026 ("CI run"); corners are
 those of the locked limits (tt; slow_cold = ss, 1.62 V, 0 C, res and cap high; fast_hot = ff,
-1.98 V, 70 C, res and cap low). Simulator options `method=gear reltol=1e-5 trtol=1`. signoff's
+1.98 V, 70 C, res and cap low). Simulator options `method=gear reltol=1e-4 chgtol=1e-16 klu`,
+except the sequence, count and latch decks (the former `reltol=1e-5 trtol=1` on their own line)
+and the power-up deck (the sparse solver); every clock figure reads the third period after
+enable (design notes, simulator options and settling of the period). signoff's
 own table marks these rows "schematic", since blocks other than the core are simulated from
 their SPICE; each run's netlist holds the core's extraction. The model rows compare the
 real-number model, with its parameters from block runs on the same netlists, against the
-transistors. The CI runs of commits 8f64ede, c5de900, b0d1c23 and a62cbc9, and the spec group of
-commit 7bc68c9's (cut off in its faults group when the machine was shut down), gave the same
-figures for every row that they held. The counter's rows come from its RTL around the model, its reset
+transistors. The CI runs of commits 8f64ede to 6c9f455 read the second period under the former
+options; the design notes compare their figures with these. The counter's rows come from its RTL around the model, its reset
 test on the RTL and on a Yosys netlist of kit cells, and its layout from the stock OpenROAD flow.
 The full table, with the source of each figure, is in the datasheet.
 
 | Row | Limit | tt | slow_cold | fast_hot | Netlist | Run |
 |---|---|---|---|---|---|---|
-| trim_accuracy (best code) | at most 0.6% | 0.032% (code 25) | 0.441% (code 0) | 0.283% (code 63) | extracted core | CI run |
-| temperature_drift, 0 to 70 C | at most 2.5% | 2.19% | 2.20% | 2.17% | extracted core | CI run |
-| temperature_drift_stretch | at most 1.5% (stretch) | 2.19%, missed | 2.20%, missed | 2.17%, missed | extracted core | CI run |
-| supply_drift, 1.62 to 1.98 V | at most 0.5% | 0.026% | 0.049% | 0.010% | extracted core | CI run |
+| trim_accuracy (best code) | at most 0.6% | 0.034% (code 25) | 0.442% (code 0) | 0.281% (code 63) | extracted core | CI run |
+| temperature_drift, 0 to 70 C | at most 2.5% | 2.19% | 2.21% | 2.17% | extracted core | CI run |
+| temperature_drift_stretch | at most 1.5% (stretch) | 2.19%, missed | 2.21%, missed | 2.17%, missed | extracted core | CI run |
+| supply_drift, 1.62 to 1.98 V | at most 0.5% | 0.029% | 0.052% | 0.012% | extracted core | CI run |
 | mismatch_sigma, 30 seeds | at most 1.5% | 0.78% | | | extracted core | CI run |
 | supply_current | at most 1.5 uA | 1.27 uA | | | extracted core | CI run |
 | settling | at most 1 ms | 0.044 ms | 0.051 ms | 0.035 ms | extracted core | CI run |
-| bias_startup | at most 200 us | 20.2 us | 22.1 us | 18.3 us | bias schematic | CI run |
+| bias_startup | at most 200 us | 20.1 us | 22.1 us | 18.3 us | bias schematic | CI run |
 | bias_stability, loop gain | at most 0.8 | 0.43 | 0.44 | 0.42 | bias schematic | CI run |
-| function_corners, duty cycle | 45 to 55% | 50.22% | 50.15% | 50.26% | extracted core | CI run |
+| function_corners, duty cycle | 45 to 55% | 50.20% | 50.12% | 50.27% | extracted core | CI run |
 | function_typical, glitches (trim and chopping changes) | 0 | 0 (46 half-periods) | | | extracted core | CI run |
 | function_steps (own row), glitches (trim steps) | 0 | 0 (43 half-periods) | | | extracted core | CI run |
 | test_count | at most 2 counts | 0.11 (517 against 516.89) | | | extracted core | CI run |
-| chopping_suppression (own row) | at most 0.1 | 0.00014 | 0.00072 | 0.0080 | extracted core | CI run |
-| chopping_offset (own row), 36 mV applied | at most 20% | 1.7% | 1.3% | 2.8% | extracted core | CI run |
+| chopping_suppression (own row) | at most 0.1 | 0.0040 | 0.0039 | 0.0047 | extracted core | CI run |
+| chopping_offset (own row), 36 mV applied | at most 20% | 1.4% | 0.93% | 2.5% | extracted core | CI run |
 | latch_function (own row), errors | 0 | 0 | 0 | 0 | latch schematic | CI run |
 | headroom (own row) | at least 50 mV | | 143 mV | | extracted core | CI run |
 | powerup_en_high (own row) | at least 4 periods | 6 | 5 | 9 | extracted core | CI run |
 | powerup_forced (own row) | at least 3 periods | 3 | 3 | 5 | extracted core | CI run |
+| trim_crossings (own row, `signoff/elvrcclock_crossings.toml`), best code at the passive crossings | at most 0.6% | ss with passives low: 0.381% (code 63) | ff with passives high: 0.139% (code 0) | | extracted core | CI run |
 | comparator_delay (own row, `signoff/elvrc_core.toml`) | at most 0.46 us | 0.436 us | 0.418 us | 0.399 us | core extracted alone | CI run |
-| model_agreement, model against transistors at code 32 | at most 1% | 0.088% (32.278 against 32.306 us) | 0.086% (40.352 against 40.387 us) | 0.087% (25.127 against 25.149 us) | model; whole top on the extracted core | CI run |
+| model_agreement, model against transistors at code 32 | at most 1% | 0.090% (32.277 against 32.306 us) | 0.087% (40.352 against 40.387 us) | 0.092% (25.126 against 25.149 us) | model; whole top on the extracted core | CI run |
 | model_mirror_ratio (own row), IR/IC of the model | 0.98 to 1.02 | 0.99887 | 0.99888 | 0.99886 | model from the threshold schematic | CI run |
 | logic_bench, failed checks | 0 | 0 (67 checks, 60 frames) | | | RTL around the model | CI run |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | RTL and gates | CI run |
@@ -127,61 +130,57 @@ The full table, with the source of each figure, is in the datasheet.
 The core (`signoff/elvrc_core.toml`, CI run): SIGNOFF PASS, with no DRC error in the KLayout
 deck or Magic, LVS matched, 17,265 um² and 1,047 fF of extracted wiring capacitance; the planted
 layout fault `pair_pattern_slip` fails its LVS. Frequency at code 32 (clock bench, CI run):
-30.93 kHz at tt, 24.75 kHz at slow_cold and 39.76 kHz at fast_hot. On commit 23e95fe, with 0.75%
+30.95 kHz at tt, 24.76 kHz at slow_cold and 39.76 kHz at fast_hot. On commit 23e95fe, with 0.75%
 less timing capacitance, the clock ran at 32.103 us at tt on the extraction and at 30.337 us on
 the schematic (design notes, drawn core). Duty cycle over the 30 mismatch seeds at tt (CI run):
-mean 49.86%, sigma 1.44%, 47.6 to 53.6%, so its 3-sigma spans 45.5 to 54.2%. The trim register
+mean 49.84%, sigma 1.43%, 47.6 to 53.5%, so its 3-sigma spans 45.5 to 54.1%. The trim register
 loads a new code within 1.5 periods of its last bit, and the first half-period at the new code
-starts within 2 periods (1.50 and 1.68 in the two sequence decks, 1.21 in the latch deck). At the
-passive crossings on the extracted core (`signoff sim trim` with the crossings' configuration,
-commit 8f64ede) trim lands on code 63 at 0.380% with ss and passives low and on code 0 at 0.141%
-with ff and passives high (design notes). The counter's layout (flow bench, CI run) holds 251
+starts within 2 periods (1.50 and 1.68 in the two sequence decks, 1.21 in the latch deck). The counter's layout (flow bench, CI run) holds 251
 cells, 59 of them flip-flops, in 2,661 um² of cells on a 4,646 um² die, and the flow took 104 s on
 two cores. The supply current rises above 1.5 uA away from typical (1.70 uA at tt and 70 C, 1.88
 uA at ff and 27 C, 4.35 uA at ff, 1.98 V and 70 C, `signoff sim current` on commit 89eb9d2; the
 datasheet's supply current), where no row bounds it.
 
-CI wall time: the whole `.ci/run` of commit 6c9f455 took 4439 s (74 minutes) on 8 cores and
-ended with SIGNOFF PASS for the core and SIGNOFF OPEN, exit 0, for the oscillator, whose only
-open item is the listed miss chop_rising_edge. Its spec group took 2891 s, with one other simulation (a single-thread probe of the period's
-settling) beside it in its last five minutes, when four of its own runs were left;
-its faults group took 1526 s while another sign-off run (a trial of simulator options) shared
-the machine. `python3 -m elvrc.cputime` gave 342 CPU minutes for the rows and 69 for the faults.
-The table below is from the earlier CI run of commit a62cbc9, which had the machine to itself:
-it took 3553 s (59 minutes) on 8 cores and
-ended with SIGNOFF PASS for the core (`signoff/elvrc_core.toml`) and SIGNOFF OPEN, exit 0, for
-the oscillator: every item that failed is in `signoff/pending` (the logic and flow rows not built
-yet, and the listed miss chop_rising_edge). The oscillator's spec group took 2451 s and the
-planted faults' reruns 1082 s. That is about twice the 30-minute aim (pending ci_time; the CI
-runs of commits b0d1c23, c5de900 and 8f64ede took 3785, 3673 and 3933 s, the last two without
-the model bench). The runs took 283 CPU minutes for the rows and 69 for the faults, against the
-200 aimed at. CPU seconds of each bench run in that CI run (ngspice's total analysis time, the
-last total of each loading of the circuit, `python3 -m elvrc.cputime`; a deck's CPU seconds grow
-with the machine's load):
+CI wall time: the whole `.ci/run` of commit 97d08b0 took 2609 s (43 minutes) on 8 cores, with
+no other simulation on the machine, and ended with SIGNOFF PASS for the core and for the crossing
+rows and SIGNOFF OPEN, exit 0, for the oscillator, whose only open item is the listed miss
+chop_rising_edge. The oscillator's spec group took 1968 s and its faults' reruns 618 s; the
+crossing rows ran beside them on two cores (513 s). That is still over the 30-minute aim, and
+the CPU time, 258 CPU minutes for the rows (242 for the oscillator, 17 for the crossings) and
+32 for the faults, is over the 200 aimed at (pending ci_time). The sequence and count decks,
+about 16 minutes each, set the spec group's length, and the rerun of the sequence deck for the
+listed miss sets the faults'. The CI run of commit 6c9f455, under the former options with every
+record at the slowest corner's length, took 4439 s.
+
+CPU seconds and simulated periods (phi's rising edges) of each bench in the CI run of commit
+97d08b0, from `python3 -m elvrc.cputime` (ngspice's total analysis time, the last total of each
+loading of the circuit). A deck's CPU seconds grow with the machine's load: with eight runs and
+the crossing rows' two on 8 cores, the decks took up to twice the CPU seconds of the same decks
+in the trial with four runs at a time (design notes, simulator options).
 
 | Bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| clock | 115 | 86 | 170 |
-| current | 113 |  |  |
-| settle | 278 | 220 | 382 |
-| temperature | 445 | 372 | 563 |
-| supply | 277 | 249 | 364 |
-| mismatch (30 seeds, 101 to 141 s each) | 3644 |  |  |
-| trim | 626 | 589 | 695 |
-| model | 437 | 394 | 489 |
-| headroom |  | 82 |  |
-| bias_start | 3 | 3 | 3 |
-| bias_loop | 0 | 0 | 0 |
-| latch | 155 | 160 | 145 |
-| powerup | 605 | 550 | 782 |
-| chopping | 438 | 340 | 535 |
-| sequence | 895 |  |  |
-| sequence_steps | 870 |  |  |
-| count | 894 |  |  |
-| chopping, fault chop_enable_inverted | 431 | 352 | 538 |
-| latch, fault chop_rising_edge_latch | 158 | 155 | 145 |
-| sequence, fault chop_rising_edge | 807 |  |  |
-| model, fault ir_unit_missing | 490 | 464 | 599 |
+| clock | 126 s, 4 | 132 s, 4 | 112 s, 4 |
+| current | 108 s, 4 | | |
+| settle | 202 s, 7 | 212 s, 7 | 177 s, 7 |
+| temperature (three temperatures) | 518 s, 12 | 506 s, 12 | 487 s, 12 |
+| supply (three supplies) | 434 s, 12 | 445 s, 12 | 264 s, 12 |
+| mismatch (30 seeds) | 2985 s, 120 | | |
+| trim | 618 s, 16 | 628 s, 16 | 609 s, 16 |
+| trim at the crossings (`signoff/elvrcclock_crossings.toml`) | ss with passives low 505 s, 12 | ff with passives high 489 s, 12 | |
+| model (block decks and one whole-top run) | 267 s, 10 | 276 s, 10 | 257 s, 10 |
+| headroom | | 79 s, 2 | |
+| bias_start, bias_loop | 2 s | 2 s | 2 s |
+| latch | 123 s, 10 | 118 s, 10 | 99 s, 10 |
+| powerup (two runs) | 552 s, 18 | 420 s, 15 | 550 s, 25 |
+| chopping (four runs) | 251 s, 16 | 229 s, 16 | 213 s, 16 |
+| sequence | 973 s, 24 | | |
+| sequence_steps | 536 s, 22 | | |
+| count | 983 s, 24 | | |
+| chopping, fault chop_enable_inverted | 169 s, 16 | 187 s, 16 | 221 s, 16 |
+| latch, fault chop_rising_edge_latch | 79 s, 10 | 78 s, 10 | 74 s, 10 |
+| sequence, fault chop_rising_edge | 614 s, 24 | | |
+| model, fault ir_unit_missing | 158 s, 10 | 144 s, 10 | 188 s, 10 |
 
 The core's own configuration (DRC, LVS, extraction, its core bench at three corners and its
 layout fault) takes under a minute.
