@@ -423,9 +423,13 @@ from the third on, the period holds within 0.0015% of its final value (32.3053 u
 The figures now read the third period: the clock, current, mismatch, temperature, supply and
 chopping decks leave two periods out and stop at the output's fourth rising edge, the trim
 search and the model's transistor run read the same period, and the settle deck reads its own
-last five. This costs one period a record. A circuit that settles by the second period (a ready
-timer long enough for vth, and ich held near vth before the start, so that the mirror's drain
-does not step) would save that period but is not built; open points.
+last five. This costs one period a record. A longer ready timer alone does not save it: with the timer
+capacitor at 50 by 50 um instead of 27 by 27 um (same probe deck and options), rdy rose at
+133 us with vth settled at 445.1 mV, but the oscillator's start kicked vth to 479 mV and pbias
+down to 675 mV again, the first period was 0.27% short and the next seven moved within 0.015%
+of the last. The start of the oscillator, rather than the bias's kick, sets the settling. Holding
+ich near its working level before the start, so that the mirror's drain does not step, is
+the candidate fix; it is not built (open points).
 
 Simulator options
 -----------------
@@ -879,7 +883,8 @@ Open points
 - The period settles to 0.01% only by the third period after enable (settling of the period):
   the start-up kick leaves vth 19% high when the ready timer releases the oscillator, and the
   oscillator's start steps the IC mirror's drain. The benches read the third period. A longer
-  ready timer and ich held near vth before the start would let them read the second.
+  ready timer alone did not help (settling of the period); ich held near its working level
+  before the start may let them read the second.
 - With the chop flip-flop sampling on the rising edge of phi (review finding R1, planted as the
   fault ``chop_rising_edge``), the sequence deck at tt on a patched copy counts no glitch, so
   function_typical does not catch it; the latch deck does (two chop errors at tt), and the fault
