@@ -3,7 +3,7 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml %.blocks.toml,$(wildcard signoff/*.toml))
 
 # the klayout Python module draws the core
 PYTHON_EXE ?= python3
