@@ -3,8 +3,8 @@ elvrcclock latch: phase latch, chop flip-flop and trim register driven by a trip
 .include ../circuits/elvrc_latch.spice
 
 * this deck's own options, after the configuration's: under method=gear reltol=1e-4
-* chgtol=1e-16 with KLU the register at tt loaded code 47, never written, at 24.377 us, from a
-* write aimed at its sampling window (design notes, simulator options)
+* chgtol=1e-16 with KLU storage nodes flipped at tt on the falling edge of the trip pulse at
+* 24.377 us, with no load window open (design notes, simulator options)
 .options sparse reltol=1e-5 trtol=1 chgtol=1e-14
 
 vdd vdd 0 {vdd}

@@ -527,8 +527,8 @@ headroom            143.4 against 142.9 mV                          new
 trim                0.441 against 0.442% at slow_cold, codes        new; 384 to 396 CPU s a corner
                     25, 0 and 63 unchanged                          against 697 to 767
 model               period error 0.088 against 0.090% at tt         new
-latch               errors 0 against 1 at tt: code 47, never        own former options; 0 errors
-                    written, loaded at 24.377 us                    under them (123 CPU s)
+latch               errors 0 against 1 at tt: a flip at 24.377 us   own former options; 0 errors
+                    (below)                                         under them (123 CPU s)
 powerup             tt and slow_cold 6 and 5 periods; the           sparse solver with the new
                     forced run at fast_hot had not ended after      tolerances (below)
                     30 minutes (signoff's time-out)
@@ -562,6 +562,16 @@ the trials for this review). Its 1 ps bridge delays are not the cause: S1, the d
 glitch, latency 1.50 periods). The count deck, also built on XSPICE bridges, took 1.4 times the
 points under the new tolerances too, while the clock deck took about 17% fewer (22,398 points in
 330 us at tt against 11,432 in 140 us), so the multiplication follows the event-driven nodes.
+The latch deck's error at tt under the new options is a flip, not a load. After the write of
+32 to 15 at 24.000 us and the rise of phi at 24.040 us, the rising and falling samples differ, so
+the load window stays shut (at most 24 mV in the record). On the trip pulse's slow falling edge
+at 24.377 us the qualified register's bits 3 to 0 nonetheless took the rising sample while bit 5
+kept the old value, code 47 (``signoff sim latch --corner tt`` on commit 49f2ef3 with the deck's
+own options taken out). A rerun of the same deck with ten more nodes saved flipped phi instead, at the same instant, with no armed trip,
+and the latch bench counted it as a phase error. Nothing in the logic drives either node there,
+and which node flips follows the saved vectors, so the deck keeps the former options, under
+which it runs clean at every corner.
+
 The sequence_steps deck, whose writes are plain timed sources, took a third of its former CPU
 under the new options. Why the bridges multiply the steps is not found; the sequence and count
 decks keep the former options.
@@ -813,8 +823,24 @@ twelve pair devices and the two loads in the run's netlist by their nets.
 ``SIGNOFF FAIL`` (before its row was listed) kept the oscillator's configuration from running.
 Fix: every configuration runs to its end and the target fails afterwards.
 
+**The period took three periods to settle.** The clock, current, mismatch and model records read
+the second period after enable, which was still 0.06 to 0.08% long. Cause: the bias's start-up
+kick and the oscillator's own start move vth and pbias (settling of the period). Fix: the
+records read the third period, within 0.006% of the final one; a circuit that settles sooner is
+open.
+
 Bench failures
 --------------
+
+- The power-up deck's forced run at fast_hot did not end under KLU (signoff's 30-minute
+  time-out with the new tolerances, 9 CPU minutes and still running with the former ones),
+  while the sparse solver ran it in 173 CPU s. The deck sets ``.options sparse``.
+- The latch deck flipped at tt under the new options (simulator options, options deck by deck)
+  and keeps the former ones.
+- The sequence and count decks, whose writes and tclk pass XSPICE bridges, took 1.4 times the
+  time points under the new tolerances, so they keep the former options.
+- The count deck copied tclk back to analog through a bridge, which put a breakpoint at each of
+  its 1,600 edges; tclk now stays digital.
 
 - The model bench's first ramp deck wrote its stop time rounded to a nanosecond below the last
   half's end, and its record was refused as cut short (``signoff sim model --corner tt``, before
