@@ -629,7 +629,9 @@ The CI run of commit a62cbc9, with no other load on the machine, took 3553 s (24
    options above): the CI run of commit 97d08b0 took 2609 s (43 minutes), 1968 s for the
    oscillator's rows and 618 s for the faults' reruns, with the crossing rows (513 s) beside
    them. It counted 242 CPU minutes for the oscillator's rows, 17 for the crossing rows and 32
-   for the faults. In the trial with four runs at a time the same decks took 55 to 85% of
+   for the faults. The CI run of commit 4b09c6a, with the crossing rows sharing the oscillator's
+   configuration file and the same decks, took 2225 s (37 minutes): 1595 s for the rows and 610
+   s for the faults, 195, 11 and 32 CPU minutes. In the trial with four runs at a time the same decks took 55 to 85% of
    those CPU seconds (the rows 185 CPU minutes, with the power-up deck's fast_hot run cut
    short), so a fully loaded machine counts more CPU seconds for the same work.
 

@@ -81,7 +81,7 @@ the left.
 
 Figures of the drawn core's C-only extraction, with the other blocks on their schematics
 ("extracted core" below), unless the row names another netlist. Each comes from the sign-off run
-that `.ci/run` started on a clean clone of commit 97d08b0 on 25 Dec 2026 ("CI run"); corners are
+that `.ci/run` started on a clean clone of commit 4b09c6a on 25 Dec 2026 ("CI run"); corners are
 those of the locked limits (tt; slow_cold = ss, 1.62 V, 0 C, res and cap high; fast_hot = ff,
 1.98 V, 70 C, res and cap low). Simulator options `method=gear reltol=1e-4 chgtol=1e-16 klu`,
 except the sequence, count and latch decks (the former `reltol=1e-5 trtol=1` on their own line)
@@ -90,8 +90,9 @@ enable (design notes, simulator options and settling of the period). signoff's
 own table marks these rows "schematic", since blocks other than the core are simulated from
 their SPICE; each run's netlist holds the core's extraction. The model rows compare the
 real-number model, with its parameters from block runs on the same netlists, against the
-transistors. The CI runs of commits 8f64ede to 6c9f455 read the second period under the former
-options; the design notes compare their figures with these. The counter's rows come from its RTL around the model, its reset
+transistors. The CI run of commit 97d08b0 gave the same figures for every row. The CI runs of
+commits 8f64ede to 6c9f455 read the second period under the former options; the design notes
+compare their figures with these. The counter's rows come from its RTL around the model, its reset
 test on the RTL and on a Yosys netlist of kit cells, and its layout from the stock OpenROAD flow.
 The full table, with the source of each figure, is in the datasheet.
 
@@ -141,46 +142,46 @@ two cores. The supply current rises above 1.5 uA away from typical (1.70 uA at t
 uA at ff and 27 C, 4.35 uA at ff, 1.98 V and 70 C, `signoff sim current` on commit 89eb9d2; the
 datasheet's supply current), where no row bounds it.
 
-CI wall time: the whole `.ci/run` of commit 97d08b0 took 2609 s (43 minutes) on 8 cores, with
+CI wall time: the whole `.ci/run` of commit 4b09c6a took 2225 s (37 minutes) on 8 cores, with
 no other simulation on the machine, and ended with SIGNOFF PASS for the core and for the crossing
 rows and SIGNOFF OPEN, exit 0, for the oscillator, whose only open item is the listed miss
-chop_rising_edge. The oscillator's spec group took 1968 s and its faults' reruns 618 s; the
-crossing rows ran beside them on two cores (513 s). That is still over the 30-minute aim, and
-the CPU time, 258 CPU minutes for the rows (242 for the oscillator, 17 for the crossings) and
-32 for the faults, is over the 200 aimed at (pending ci_time). The sequence and count decks,
-about 16 minutes each, set the spec group's length, and the rerun of the sequence deck for the
-listed miss sets the faults'. The CI run of commit 6c9f455, under the former options with every
-record at the slowest corner's length, took 4439 s.
+chop_rising_edge. The oscillator's spec group took 1595 s and its faults' reruns 610 s; the
+crossing rows ran beside them on two cores (334 s). `python3 -m elvrc.cputime` counted 206 CPU
+minutes for the rows (195 for the oscillator, 11 for the crossings) and 32 for the faults, 238
+in all. That is over the 30-minute and 200-CPU-minute aim (pending ci_time); on a 2-core machine
+it would take about two hours, at CI's limit. The sequence and count decks, about 14 minutes
+each, and the rerun of the sequence deck for the listed miss set the length. The CI run of
+commit 97d08b0, with the same decks, took 2609 s and 290 CPU minutes; the CI run of commit
+6c9f455, under the former options with every record at the slowest corner's length, took 4439 s.
 
 CPU seconds and simulated periods (phi's rising edges) of each bench in the CI run of commit
-97d08b0, from `python3 -m elvrc.cputime` (ngspice's total analysis time, the last total of each
-loading of the circuit). A deck's CPU seconds grow with the machine's load: with eight runs and
-the crossing rows' two on 8 cores, the decks took up to twice the CPU seconds of the same decks
-in the trial with four runs at a time (design notes, simulator options).
+4b09c6a, from `python3 -m elvrc.cputime` (ngspice's total analysis time, the last total of each
+loading of the circuit). A deck's CPU seconds grow with the machine's load: the same decks took
+up to 1.7 times as many in the CI run of commit 97d08b0.
 
 | Bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| clock | 126 s, 4 | 132 s, 4 | 112 s, 4 |
-| current | 108 s, 4 | | |
-| settle | 202 s, 7 | 212 s, 7 | 177 s, 7 |
-| temperature (three temperatures) | 518 s, 12 | 506 s, 12 | 487 s, 12 |
-| supply (three supplies) | 434 s, 12 | 445 s, 12 | 264 s, 12 |
-| mismatch (30 seeds) | 2985 s, 120 | | |
-| trim | 618 s, 16 | 628 s, 16 | 609 s, 16 |
-| trim at the crossings (`signoff/elvrcclock_crossings.toml`) | ss with passives low 505 s, 12 | ff with passives high 489 s, 12 | |
-| model (block decks and one whole-top run) | 267 s, 10 | 276 s, 10 | 257 s, 10 |
-| headroom | | 79 s, 2 | |
-| bias_start, bias_loop | 2 s | 2 s | 2 s |
-| latch | 123 s, 10 | 118 s, 10 | 99 s, 10 |
-| powerup (two runs) | 552 s, 18 | 420 s, 15 | 550 s, 25 |
-| chopping (four runs) | 251 s, 16 | 229 s, 16 | 213 s, 16 |
-| sequence | 973 s, 24 | | |
-| sequence_steps | 536 s, 22 | | |
-| count | 983 s, 24 | | |
-| chopping, fault chop_enable_inverted | 169 s, 16 | 187 s, 16 | 221 s, 16 |
-| latch, fault chop_rising_edge_latch | 79 s, 10 | 78 s, 10 | 74 s, 10 |
-| sequence, fault chop_rising_edge | 614 s, 24 | | |
-| model, fault ir_unit_missing | 158 s, 10 | 144 s, 10 | 188 s, 10 |
+| clock | 83 s, 4 | 90 s, 4 | 92 s, 4 |
+| current | 85 s, 4 | | |
+| settle | 150 s, 7 | 153 s, 7 | 145 s, 7 |
+| temperature (three temperatures) | 336 s, 12 | 346 s, 12 | 310 s, 12 |
+| supply (three supplies) | 264 s, 12 | 255 s, 12 | 192 s, 12 |
+| mismatch (30 seeds) | 2513 s, 120 | | |
+| trim | 398 s, 16 | 432 s, 16 | 409 s, 16 |
+| trim at the crossings (`signoff/elvrcclock_crossings.toml`) | ss with passives low 325 s, 12 | ff with passives high 327 s, 12 | |
+| model (block decks and one whole-top run) | 216 s, 10 | 215 s, 10 | 207 s, 10 |
+| headroom | | 49 s, 2 | |
+| bias_start, bias_loop | 2 s | 1 s | 2 s |
+| latch | 105 s, 10 | 119 s, 10 | 120 s, 10 |
+| powerup (two runs) | 513 s, 18 | 429 s, 15 | 575 s, 25 |
+| chopping (four runs) | 256 s, 16 | 220 s, 16 | 194 s, 16 |
+| sequence | 880 s, 24 | | |
+| sequence_steps | 513 s, 22 | | |
+| count | 816 s, 24 | | |
+| chopping, fault chop_enable_inverted | 177 s, 16 | 210 s, 16 | 185 s, 16 |
+| latch, fault chop_rising_edge_latch | 92 s, 10 | 89 s, 10 | 82 s, 10 |
+| sequence, fault chop_rising_edge | 605 s, 24 | | |
+| model, fault ir_unit_missing | 151 s, 10 | 181 s, 10 | 170 s, 10 |
 
 The core's own configuration (DRC, LVS, extraction, its core bench at three corners and its
 layout fault) takes under a minute.
