@@ -4,9 +4,11 @@ elvrcclock count: the test counter's serial count against 16 periods measured he
 * mid-scale code 32, chopping on; test mode from the start, enable at 1 us
 .include dut.spice
 
-* this deck's own options, after the configuration's: under them the deck took 1.4 times the
-* time points and 1.13 times the CPU (design notes, simulator options)
-.options sparse reltol=1e-5 trtol=1 chgtol=1e-14
+* this deck's own tolerances, after the configuration's options: with any XSPICE instance in a
+* deck, chgtol 1e-16 nearly doubled the time points (the clock deck with one bridge on phi: 22,873
+* against 12,663), while the former tolerances take the same points with or without one; under
+* KLU the deck took 371 against 886 CPU s at tt (design notes, simulator options)
+.options klu reltol=1e-5 trtol=1 chgtol=1e-14
 
 ven en_in 0 pwl(0 0 1u 0 1.005u {vdd})
 vchop chop_dis_in 0 0

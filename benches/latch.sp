@@ -2,10 +2,11 @@ elvrcclock latch: phase latch, chop flip-flop and trim register driven by a trip
 .include ../circuits/elvrc_gates.spice
 .include ../circuits/elvrc_latch.spice
 
-* this deck's own options, after the configuration's: under method=gear reltol=1e-4
+* this deck's own tolerances, after the configuration's options: under method=gear reltol=1e-4
 * chgtol=1e-16 with KLU storage nodes flipped at tt on the falling edge of the trip pulse at
-* 24.377 us, with no load window open (design notes, simulator options)
-.options sparse reltol=1e-5 trtol=1 chgtol=1e-14
+* 24.377 us, with no load window open; the former tolerances run clean, with KLU in 64 to 69
+* CPU s a corner against 123 under the sparse solver (design notes, simulator options)
+.options klu reltol=1e-5 trtol=1 chgtol=1e-14
 
 vdd vdd 0 {vdd}
 vload vddload 0 {vdd}

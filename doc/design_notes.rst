@@ -527,18 +527,21 @@ headroom            143.4 against 142.9 mV                          new
 trim                0.441 against 0.442% at slow_cold, codes        new; 384 to 396 CPU s a corner
                     25, 0 and 63 unchanged                          against 697 to 767
 model               period error 0.088 against 0.090% at tt         new
-latch               errors 0 against 1 at tt: a flip at 24.377 us   own former options; 0 errors
-                    (below)                                         under them (123 CPU s)
+latch               errors 0 against 1 at tt: a flip at 24.377 us   own former tolerances with KLU;
+                    (below)                                         0 errors under them (123 CPU s
+                                                                    sparse, 64 to 69 s KLU)
 powerup             tt and slow_cold 6 and 5 periods; the           sparse solver with the new
                     forced run at fast_hot had not ended after      tolerances (below)
                     30 minutes (signoff's time-out)
-sequence            S1 below                                        own former options
+sequence            S1 below; aimed by stops instead of bridges     new, once the bridges were gone;
+                    (deck S2 below): no glitch, latency 1.502       278 against 964 CPU s; 1.62 V
+                    against 1.50 periods                            clean
 sequence_steps      no glitch, latency 1.676 against 1.676 periods  new; 249 against 747 CPU s;
                                                                     1.62 V clean
-count               under KLU the operating point came through      own former options
-                    dynamic gmin stepping; 1,003 CPU s and
-                    108,347 points against 886 s and 77,835,
-                    count 517 in both
+count               under KLU the operating point came through      own former tolerances with KLU:
+                    dynamic gmin stepping; 1,003 CPU s and          371 CPU s, count 517 (error
+                    108,347 points against 886 s and 77,835,        0.105); 1.62 V 0.045 counts,
+                    count 517 in both                               370 s
 ==================  ==============================================  ================================
 
 The power-up deck's forced run at fast_hot hangs under KLU: with the former tolerances and KLU
@@ -559,9 +562,43 @@ The sequence deck's steps multiply at the new tolerances without KLU (1.4 times 
 the trials for this review). Its 1 ps bridge delays are not the cause: S1, the deck with
 ``.options sparse reltol=1e-4 chgtol=1e-16`` and every 1 ps delay at 100 ps, took 1,052 CPU s and
 107,679 points against 964 s and 74,972 under its former options, with the same figures (no
-glitch, latency 1.50 periods). The count deck, also built on XSPICE bridges, took 1.4 times the
-points under the new tolerances too, while the clock deck took about 17% fewer (22,398 points in
-330 us at tt against 11,432 in 140 us), so the multiplication follows the event-driven nodes.
+glitch, latency 1.50 periods). The cause is any XSPICE instance together with ``chgtol=1e-16``.
+Runs of the clock deck at tt (``signoff sim clock --corner tt``, one at a time beside at most
+four others, 25 Dec 2026):
+
+==============================================  =============  ======  ==============
+deck                                            time points    CPU s   duty
+==============================================  =============  ======  ==============
+clock, configuration's options                  12,663         47      50.202%
+the same with an adc_bridge on phi, unused      22,873         79      50.2006%
+the same with a d_osc of 1 MHz, unused          22,873         82      50.2006%
+bridge, sparse solver                           22,898         121     50.2006%
+bridge, ``chgtol=1e-14``                        8,466          52      50.2014%
+former tolerances, sparse, with or without      16,367         88, 90  50.2001%
+the bridge
+bridge, former tolerances with KLU              16,384         61      50.2001%
+==============================================  =============  ======  ==============
+
+One instance that nothing reads nearly doubles the points, whether it turns phi into events or
+makes its own 1 MHz clock, and the count of events does not matter; at ``chgtol=1e-14`` or under
+the former tolerances the instance costs nothing. Since ``chgtol=1e-16`` is what keeps storage
+nodes from flipping at ``reltol=1e-4``, a deck that needs XSPICE keeps the former tolerances and
+takes KLU: the count deck (its counter runs in Verilator through d_cosim) and the latch deck.
+
+S2, the sequence deck without any XSPICE instance: the run stops at the phi edge that a write is
+aimed at (``stop when`` on phi after the write's time), the write's sources get new piecewise-linear
+waveforms with their edges a set time after that instant (``alter @vt5[pwl] = w5``, the times
+computed as vectors, since a ``$&`` substitution keeps only four digits), and the run resumes. A
+source altered during a run gets no breakpoints at its new corners, so the time-step control
+finds them by truncation error; the record shows each aimed input crossing vdd/2 0.109, 3.106,
+1.102 and 2.102 ns after phi's crossing for aims of 0.1, 3.1, 1.1 and 2.1 ns, and the run's own
+stop came 9 ps after phi's crossing. The sequence post now checks each aim within 0.3 ns, so a
+missed aim fails the bench. Under the configuration's options S2 took 278 CPU s (79,753 points)
+at tt with no glitch and a latency of 1.502 periods, and 305 s at 1.62 V with the same figures;
+its operating point came at once at tt and through dynamic gmin stepping at 1.62 V. Under S2 the
+planted chop_rising_edge still counts no glitch (a run on a patched copy), so that fault stays a
+listed miss on function_typical.
+
 The latch deck's error at tt under the new options is a flip, not a load. After the write of
 32 to 15 at 24.000 us and the rise of phi at 24.040 us, the rising and falling samples differ, so
 the load window stays shut (at most 24 mV in the record). On the trip pulse's slow falling edge
@@ -569,12 +606,14 @@ at 24.377 us the qualified register's bits 3 to 0 nonetheless took the rising sa
 kept the old value, code 47 (``signoff sim latch --corner tt`` on commit 49f2ef3 with the deck's
 own options taken out). A rerun of the same deck with ten more nodes saved flipped phi instead, at the same instant, with no armed trip,
 and the latch bench counted it as a phase error. Nothing in the logic drives either node there,
-and which node flips follows the saved vectors, so the deck keeps the former options, under
-which it runs clean at every corner.
+and which node flips follows the saved vectors, so the deck keeps the former tolerances, under
+which it runs clean at every corner; with KLU in place of the sparse solver it ran clean at tt,
+slow_cold and fast_hot in 64 to 69 CPU s against 123 (and at tt with 1.62 V), and the planted
+chop_enable_inverted still gave 8 chop errors at tt.
 
 The sequence_steps deck, whose writes are plain timed sources, took a third of its former CPU
-under the new options. Why the bridges multiply the steps is not found; the sequence and count
-decks keep the former options.
+under the new options. The sequence deck now has no XSPICE instance and takes the new options
+too (S2 above); the count deck keeps the former tolerances with KLU.
 
 The count deck now keeps tclk digital and reads sout at tclk's known falling edges: the analog
 copy of tclk had put a breakpoint into the analog solution at each of its 1,600 edges. The count

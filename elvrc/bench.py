@@ -204,6 +204,12 @@ EDGE_TOLERANCE = 50e-9
 SKEWED_LAST_BIT = 3e-9
 SKEWED_CODE = 32
 SEQUENCE_WRITES = ((275.005e-6, 15), (395.005e-6, 16))
+# the sequence deck's aimed writes as (input, time after which it is aimed, phi edge aimed at,
+# input's crossing of vdd/2 after that edge): the deck stops at the edge and gives the input's
+# source its edges after it, which are no breakpoints of the time step, so each is checked
+SEQUENCE_AIMS = (("v(t5)", SKEWED_WRITE, "rise", 0.1e-9), ("v(t4)", SKEWED_WRITE, "rise", 3.1e-9),
+                 ("v(chop_dis)", CHOP_OFF, "fall", 1.1e-9), ("v(chop_dis)", CHOP_ON, "rise", 2.1e-9))
+AIM_TOLERANCE = 0.3e-9
 # the code steps deck starts at 16 and writes each code at once
 STEPS_CHANGES = [140e-6, 250e-6, 425e-6, 555e-6]
 STEPS_WRITES = ((140.005e-6, 0), (250.005e-6, 63), (425.005e-6, 0), (555.005e-6, 32))
@@ -302,8 +308,25 @@ def glitch_count(wave, level, changes):
     return glitches, len(intervals)
 
 
+def sequence_aims(t, wave, level):
+    """Checks that each aimed write of the sequence deck crossed vdd/2 where it was aimed."""
+    for name, armed, edge, delay in SEQUENCE_AIMS:
+        edges = measure.crossings(t, wave[PHI], level, edge)
+        edges = edges[edges > armed]
+        moves = measure.crossings(t, wave[name], level, "both")
+        moves = moves[moves > armed]
+        if len(edges) == 0 or len(moves) == 0:
+            raise measure.MeasureError(
+                f"{name}: no {edge} of phi or no write after {armed * 1e6:.0f} us, where one is aimed")
+        if abs(moves[0] - edges[0] - delay) > AIM_TOLERANCE:
+            raise measure.MeasureError(
+                f"{name} crossed vdd/2 {(moves[0] - edges[0]) * 1e9:.3f} ns after the {edge} of phi "
+                f"at {edges[0] * 1e6:.4f} us, where the deck aims it at {delay * 1e9:.1f} ns")
+
+
 def sequence(folder, vdd):
-    names = [OUTPUT, PHI, "v(xdut.xlatch.r5)", "v(xdut.xlatch.r4)", "v(xdut.ch)"]
+    names = [OUTPUT, PHI, "v(xdut.xlatch.r5)", "v(xdut.xlatch.r4)", "v(xdut.ch)", "v(t5)", "v(t4)",
+             "v(chop_dis)"]
     wave = read_top(folder / "sequence.txt", names, vdd)
     t = wave["time"]
     level = vdd / 2
@@ -321,6 +344,7 @@ def sequence(folder, vdd):
         return
 
     # with a clean clock, the directed cases must have happened as aimed, or the run tests nothing
+    sequence_aims(t, wave, level)
     sample_time = aimed[0] + 1e-6
     r5 = float(np.interp(sample_time, t, wave["v(xdut.xlatch.r5)"]))
     r4 = float(np.interp(sample_time, t, wave["v(xdut.xlatch.r4)"]))
@@ -562,20 +586,23 @@ def core_rooms(folder):
     return rooms
 
 
-POWERUP_WINDOW = 250e-6
+# the power-up deck's records end at the rising edge that closes the periods a row asks for after
+# the window's start (4 from 200 us in the run with the supply ramp, 3 from 150 us in the forced
+# run), or at 450 and 300 us if the clock has not given them
+POWERUP_WINDOW_START = 200e-6
 # the deck's supply reaches its final value here; flips are looked for from then on
 SUPPLY_SETTLED = 110e-6
-# the forced run: the start gate clears phi and ch within a few ns of the start; its periods are
-# counted in the last 150 us of 300 us
+# the forced run: the start gate clears phi and ch within a few ns of the start
 FORCED_CLEARED = 1e-6
-FORCED_WINDOW = 150e-6
+FORCED_WINDOW_START = 150e-6
 
 
-def late_periods(wave, vdd, window, prefix):
-    """Prints the whole periods in the last window of a power-up record, and its first edge."""
+def late_periods(wave, vdd, start, prefix):
+    """Prints the whole periods of a power-up record from the window's start on, and its first
+    edge."""
     t = wave["time"]
     rises = measure.crossings(t, wave[OUTPUT], vdd / 2, "rise")
-    late = rises[rises > t[-1] - window]
+    late = rises[rises > start]
     figure(f"{prefix}periods", max(len(late) - 1, 0))
     if len(rises):
         figure(f"{prefix}first_edge_us", rises[0] * 1e6)
@@ -601,7 +628,7 @@ def forced_starts(path):
 
 def powerup(folder, vdd):
     wave = read_top(folder / "powerup.txt", [OUTPUT, "v(vdd)"], vdd, start=SUPPLY_SETTLED)
-    late_periods(wave, vdd, POWERUP_WINDOW, "")
+    late_periods(wave, vdd, POWERUP_WINDOW_START, "")
 
     # the forced run must start from phi and ch high, or it tests nothing; the start gate
     # clears them within the first time step, so the deck prints the initial conditions it set
@@ -614,7 +641,7 @@ def powerup(folder, vdd):
                 f"powerup_forced_start.txt: {name} is {starts[name]:.4g} V, not at 1")
     wave = read_top(folder / "powerup_forced.txt", [OUTPUT, "v(vdd)", "v(xdut.ch)"], vdd,
                     start=FORCED_CLEARED)
-    late_periods(wave, vdd, FORCED_WINDOW, "forced_")
+    late_periods(wave, vdd, FORCED_WINDOW_START, "forced_")
 
 
 # the chopping deck's runs, by chopping mode and offset applied

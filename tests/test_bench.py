@@ -115,17 +115,48 @@ def sequence_writes(halves, start=5e-6):
     return [(aimed + bench.SKEWED_LAST_BIT, bench.SKEWED_CODE)] + list(bench.SEQUENCE_WRITES)
 
 
-def sequence_columns(halves, t_end, writes=None):
-    """The clock of the given halves, recorded until t_end (held after its last edge)."""
+def aimed_steps(halves, late=0.0, start=5e-6):
+    """Steps of the aimed inputs as {name: [(crossing, level after)]}, each crossing vdd/2 where
+    the deck aims it after phi's crossing, or late by the given time."""
+    edges = start + np.concatenate([[0.0], np.cumsum(halves)]) + EDGE / 2
+    rises, falls = edges[0::2], edges[1::2]
+
+    def after(times, armed, delay, level):
+        # a clock that stopped before the aim leaves the input where it was, as in the deck
+        later = times[times > armed]
+        return [(later[0] + delay + late, level)] if len(later) else []
+
+    steps = {"v(t5)": after(rises, bench.SKEWED_WRITE, 0.1e-9, VDD),
+             "v(t4)": after(rises, bench.SKEWED_WRITE, 3.1e-9, 0.0),
+             "v(chop_dis)": (after(falls, bench.CHOP_OFF, 1.1e-9, VDD)
+                             + after(rises, bench.CHOP_ON, 2.1e-9, 0.0))}
+    return {name: moves for name, moves in steps.items() if moves}
+
+
+def sequence_columns(halves, t_end, writes=None, late=0.0):
+    """The clock of the given halves, recorded until t_end (held after its last edge), with the
+    aimed inputs stepping late by the given time."""
     wave_t, wave_v = clock_wave(halves)
-    t = np.union1d(wave_t[wave_t <= t_end], np.arange(0, t_end, 0.2e-6))
+    steps = aimed_steps(halves, late)
+    corners = np.array([time + offset for moves in steps.values() for time, _ in moves
+                        for offset in (-0.1e-9, 0.1e-9)])
+    t = np.union1d(np.union1d(wave_t[wave_t <= t_end], np.arange(0, t_end, 0.2e-6)), corners)
     v = np.interp(t, wave_t, wave_v)
+    inputs = {name: np.full_like(t, VDD if name == "v(t4)" else 0.0) for name in ("v(t5)", "v(t4)", "v(chop_dis)")}
+    for name, moves in steps.items():
+        level = VDD - moves[0][1]
+        corner_t, corner_v = [0.0], [level]
+        for time, after in moves:
+            corner_t += [time - 0.1e-9, time + 0.1e-9]
+            corner_v += [level, after]
+            level = after
+        inputs[name] = np.interp(t, corner_t, corner_v)
     # the directed cases happened as aimed: the rising sample read 63 after the skewed write,
     # ch low late in the chop-off segment and high again at the end
     r = np.where(t > bench.SKEWED_WRITE, VDD, 0.0)
     ch = np.where((t > bench.CHOP_OFF) & (t < bench.CHOP_ON), 0.0, v)
     columns = {"v(clkout)": v, "v(xdut.phi)": v, "v(xdut.xlatch.r5)": r, "v(xdut.xlatch.r4)": r,
-               "v(xdut.ch)": ch}
+               "v(xdut.ch)": ch, **inputs}
     columns.update(ramp_codes(t, halves, sequence_writes(halves) if writes is None else writes))
     return t, columns
 
@@ -141,6 +172,14 @@ def test_sequence_steady_clock_has_no_glitch(tmp_path, capsys):
     bench.sequence(tmp_path, VDD)
     printed = figures(capsys)
     assert float(printed["glitches"]) == 0
+
+
+def test_sequence_fails_on_a_write_off_its_aim(tmp_path):
+    # the deck's stops set each aimed write after a phi edge; one 1 ns late tests another case
+    t, columns = sequence_columns(steady_halves(735e-6), 735e-6, late=1e-9)
+    write(tmp_path / "sequence.txt", t, columns)
+    with pytest.raises(MeasureError, match="where the deck aims it"):
+        bench.sequence(tmp_path, VDD)
 
 
 def test_sequence_latency_of_the_slowest_write(tmp_path, capsys):
@@ -468,11 +507,20 @@ def test_latch_fails_on_inputs_that_differ_from_the_deck(tmp_path):
         bench.latch(tmp_path, VDD)
 
 
-def write_powerup(folder, starts="phi_start = 1.8e+00\nch_start = 1.8e+00\nchop_start = 1.8e+00\n"):
-    t, v = clock_wave([16e-6, 16e-6] * 14, start=120e-6)
+def cut_at(t, v, end):
+    """A record ended at end, as the deck's stop ends it."""
+    keep = t <= end
+    return t[keep], v[keep]
+
+
+def write_powerup(folder, starts="phi_start = 1.8e+00\nch_start = 1.8e+00\nchop_start = 1.8e+00\n",
+                  forced_end=254e-6 + 1.5 * EDGE):
+    # the deck ends the first record at the fifth rising edge after 200 us (216 to 344 us here)
+    # and the forced one at the fourth after 150 us (158 to 254 us)
+    t, v = cut_at(*clock_wave([16e-6, 16e-6] * 14, start=120e-6), 344e-6 + 1.5 * EDGE)
     supply = np.full_like(t, VDD)
     write(folder / "powerup.txt", t, {"v(clkout)": v, "v(vdd)": supply})
-    t, v = clock_wave([16e-6, 16e-6] * 7, start=30e-6)
+    t, v = cut_at(*clock_wave([16e-6, 16e-6] * 14, start=30e-6), forced_end)
     write(folder / "powerup_forced.txt", t, {"v(clkout)": v, "v(vdd)": np.full_like(t, VDD),
                                              "v(xdut.ch)": np.zeros_like(t)})
     (folder / "powerup_forced_start.txt").write_text(starts)
@@ -482,8 +530,20 @@ def test_powerup_counts_both_runs(tmp_path, capsys):
     write_powerup(tmp_path)
     bench.powerup(tmp_path, VDD)
     printed = figures(capsys)
-    assert int(printed["periods"]) >= 6
+    assert int(printed["periods"]) == 4
     assert int(printed["forced_periods"]) == 3
+    assert float(printed["first_edge_us"]) == pytest.approx(120 + 1e-3, abs=1e-3)
+
+
+def test_powerup_counts_a_clock_that_stops(tmp_path, capsys):
+    # a forced run whose clock stops high at 190 us runs on to the deck's cap of 299 us
+    t, v = cut_at(*clock_wave([16e-6, 16e-6] * 5 + [200e-6], start=30e-6), 299e-6)
+    write_powerup(tmp_path)
+    write(tmp_path / "powerup_forced.txt", t, {"v(clkout)": v, "v(vdd)": np.full_like(t, VDD),
+                                               "v(xdut.ch)": np.zeros_like(t)})
+    bench.powerup(tmp_path, VDD)
+    printed = figures(capsys)
+    assert int(printed["forced_periods"]) == 1
 
 
 def test_powerup_fails_when_the_forcing_did_not_take(tmp_path):
