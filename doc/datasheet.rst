@@ -20,8 +20,9 @@ the comparator core (comparator, choppers and timing capacitors) drawn and extra
 simulated from its SPICE; "model" is the real-number SystemVerilog model, with its parameters
 from block simulations at the same corner; "RTL" and "gates" are the counter's SystemVerilog and
 its netlist of sky130_fd_sc_hd cells. "CI run" is the sign-off run that ``.ci/run`` made on a
-clean clone of commit 4b09c6a on 25 Dec 2026; the CI run of commit 97d08b0 gave the same
-figures. The plots below were made from the records of the
+clean clone of commit b63a7e6 on 25 Dec 2026; the CI runs of commits 97d08b0 and 4b09c6a gave
+the same figures, but for the power-up rows, whose records now end at the periods their rows ask
+for. The plots below were made from the records of the
 CI run of commit 7bc68c9, which read the second period after enable under the former simulator
 options; its periods are up to 0.08% longer than the third period read now.
 
@@ -197,17 +198,19 @@ rows. Each figure is from the CI run unless the row names another run.
      -
      -
      - extracted
-   * - powerup_en_high (own), periods after a supply ramp with en high
+   * - powerup_en_high (own), whole periods from 200 us after a supply ramp with en high; the
+       record ends at the fourth
      - at least 4
-     - 6
-     - 5
-     - 9
+     - 4 (first edge 134.1 us)
+     - 4 (144.9 us)
+     - 4 (117.6 us)
      - extracted
-   * - powerup_forced (own), periods after a start with phi and ch at 1
+   * - powerup_forced (own), whole periods from 150 us after a start with phi and ch at 1; the
+       record ends at the third
      - at least 3
-     - 3
-     - 3
-     - 5
+     - 3 (first edge 44.2 us)
+     - 3 (50.8 us)
+     - 3 (35.5 us)
      - extracted
    * - latch_function (own), errors
      - 0

@@ -674,13 +674,35 @@ The CI run of commit a62cbc9, with no other load on the machine, took 3553 s (24
    those CPU seconds (the rows 185 CPU minutes, with the power-up deck's fast_hot run cut
    short), so a fully loaded machine counts more CPU seconds for the same work.
 
-What is left is the three decks on the former options. The sequence and count decks take about
-16 minutes each and start late in the spec group, and the faults group then reruns the sequence
-deck for the listed miss chop_rising_edge, so the run cannot end before about 35 minutes
-whatever the other decks cost. Their XSPICE bridges multiply the time steps at the new
-tolerances, and KLU loses the sequence deck's operating point. A sequence deck aimed by
-transistor gates of the bench instead of bridges, and a count deck that ends once its frame
-is sent, are the next attempts.
+5. The sequence deck aimed by stops on phi and altered sources, with no XSPICE instance, under
+   the configuration's options (S2 above); the count and latch decks on the former tolerances
+   with KLU; the power-up records ended at the rising edge that closes the periods their rows
+   ask for (4 from 200 us, 3 from 150 us in the forced run; the gate is the same, since a run
+   that gives those periods passes both ways, and the records end at most at the former 450
+   and 300 us); the planted chop_enable_inverted rerun on the latch row (8 chop errors at tt,
+   76 CPU s, against the chopping row at 190 s a corner); and the project's own rows with the
+   longest runs first. In ``signoff sim`` runs with at most four others beside them, against
+   the trials of the former decks above: sequence 278 against 964 CPU s at tt, count 371
+   against 886, latch 64 to 69 against 123, power-up at fast_hot 223 against 530. The CI run of commit
+   b63a7e6 took 2349 s (39 minutes), 1860 s for the rows and 464 s for the faults' reruns,
+   with the crossing rows (527 s) beside them, and counted 234, 17 and 21 CPU minutes (272).
+   The machine was slower than for commit 4b09c6a: the supply, temperature and trim decks,
+   unchanged between the two, took 1.3 to 1.6 times their CPU seconds there (supply at
+   slow_cold 411 against 255 s), so the two runs' minutes do not compare directly. Fully loaded,
+   each deck runs at about half the speed it had in the trials (sequence 697 CPU s in the spec group, 333 s as
+   the fault's rerun in the faults group, 278 s in the trial). The count and sequence decks,
+   which signoff started at 908 and 952 s, after the 30 mismatch seeds, since it starts the
+   runs in the rows' order, ended at 1811 and 1653 s, and the last power-up and chopping runs
+   at 1833 and 1859 s.
+
+What is left: about 90% of the CPU goes to phase edges, and every figure reads the third period
+after enable (settling of the period), so the records cannot be shortened further without a
+circuit that settles by the second: the first period is 0.30% short and the second 0.07% long
+at tt (0.57% and 0.07% at fast_hot), which the start-up kick sets. The count and sequence decks
+are the longest single runs and the locked rows start them late; the mismatch seeds (2,702 CPU s)
+and the trim search (1,733 s, and 1,027 s at the crossings) are the largest blocks. After five
+recorded attempts the limit stays pending (ci_time) until the specification's other parts are
+built.
 
 Failures and fixes
 ------------------
@@ -879,7 +901,9 @@ Bench failures
 - The latch deck flipped at tt under the new options (simulator options, options deck by deck)
   and keeps the former ones.
 - The sequence and count decks, whose writes and tclk pass XSPICE bridges, took 1.4 times the
-  time points under the new tolerances, so they keep the former options.
+  time points under the new tolerances. The cause is any XSPICE instance with ``chgtol=1e-16``
+  (simulator options, options deck by deck): the sequence deck now aims its writes without one
+  and takes the new options, and the count deck keeps the former tolerances with KLU.
 - The count deck copied tclk back to analog through a bridge, which put a breakpoint at each of
   its 1,600 edges; tclk now stays digital.
 

@@ -222,12 +222,16 @@ Findings R29 to R34
      - serious
      - CI took 59 minutes and 352 CPU minutes; looser tolerances had flipped because chgtol's
        default is more than a minimum gate node's charge.
-     - Configuration options ``method=gear reltol=1e-4 chgtol=1e-16 klu``. The decks that did
-       not gain or did not hold keep their own ``.options`` line: sequence and count (XSPICE
-       bridges), latch (a code loaded that was never written) and powerup (the sparse solver,
-       since the forced run at fast_hot hung under KLU). Records end at the output's rising edge that closes
-       the period read, at each corner; the count deck keeps tclk digital. The README keeps
-       the CPU seconds and periods of every bench, corner and fault.
+     - Configuration options ``method=gear reltol=1e-4 chgtol=1e-16 klu``. Any XSPICE
+       instance with ``chgtol=1e-16`` nearly doubles a deck's time points, so the sequence deck
+       aims its writes by stops on phi and altered sources instead of bridges and takes the
+       configuration's options; the count deck (its counter runs through XSPICE) and the latch
+       deck (a code loaded that was never written) keep the former tolerances with KLU on
+       their own line, and powerup the sparse solver, since its forced run at fast_hot hung
+       under KLU. Records end at the output's rising edge that closes the period read, at each
+       corner, and the power-up records at the edge that closes the periods their rows ask
+       for; the count deck keeps tclk digital; each fault reruns the shortest row that shows
+       it. The README keeps the CPU seconds and periods of every bench, corner and fault.
      - every whole-top record's flip test at the three corners, at 1.62 V at tt and over the 30
        mismatch seeds; the trials and figures in the design notes (simulator options); CI
        time in the README; pending ci_time while it is over 30 minutes.

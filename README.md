@@ -81,16 +81,17 @@ the left.
 
 Figures of the drawn core's C-only extraction, with the other blocks on their schematics
 ("extracted core" below), unless the row names another netlist. Each comes from the sign-off run
-that `.ci/run` started on a clean clone of commit 4b09c6a on 25 Dec 2026 ("CI run"); corners are
+that `.ci/run` started on a clean clone of commit b63a7e6 on 25 Dec 2026 ("CI run"); corners are
 those of the locked limits (tt; slow_cold = ss, 1.62 V, 0 C, res and cap high; fast_hot = ff,
 1.98 V, 70 C, res and cap low). Simulator options `method=gear reltol=1e-4 chgtol=1e-16 klu`,
-except the sequence, count and latch decks (the former `reltol=1e-5 trtol=1` on their own line)
-and the power-up deck (the sparse solver); every clock figure reads the third period after
+except the count and latch decks (the former `reltol=1e-5 trtol=1 chgtol=1e-14` with KLU on
+their own line) and the power-up deck (the sparse solver); every clock figure reads the third period after
 enable (design notes, simulator options and settling of the period). signoff's
 own table marks these rows "schematic", since blocks other than the core are simulated from
 their SPICE; each run's netlist holds the core's extraction. The model rows compare the
 real-number model, with its parameters from block runs on the same netlists, against the
-transistors. The CI run of commit 97d08b0 gave the same figures for every row. The CI runs of
+transistors. The CI runs of commits 97d08b0 and 4b09c6a gave the same figures for every row but
+the power-up rows, whose records now end at the periods their rows ask for. The CI runs of
 commits 8f64ede to 6c9f455 read the second period under the former options; the design notes
 compare their figures with these. The counter's rows come from its RTL around the model, its reset
 test on the RTL and on a Yosys netlist of kit cells, and its layout from the stock OpenROAD flow.
@@ -115,8 +116,8 @@ The full table, with the source of each figure, is in the datasheet.
 | chopping_offset (own row), 36 mV applied | at most 20% | 1.4% | 0.93% | 2.5% | extracted core | CI run |
 | latch_function (own row), errors | 0 | 0 | 0 | 0 | latch schematic | CI run |
 | headroom (own row) | at least 50 mV | | 143 mV | | extracted core | CI run |
-| powerup_en_high (own row) | at least 4 periods | 6 | 5 | 9 | extracted core | CI run |
-| powerup_forced (own row) | at least 3 periods | 3 | 3 | 5 | extracted core | CI run |
+| powerup_en_high (own row), whole periods from 200 us, the record ending at the fourth | at least 4 periods | 4 (first edge 134.1 us) | 4 (144.9 us) | 4 (117.6 us) | extracted core | CI run |
+| powerup_forced (own row), whole periods from 150 us, the record ending at the third | at least 3 periods | 3 (first edge 44.2 us) | 3 (50.8 us) | 3 (35.5 us) | extracted core | CI run |
 | trim_crossings (own row, `signoff/elvrcclock_crossings.toml`), best code at the passive crossings | at most 0.6% | ss with passives low: 0.381% (code 63) | ff with passives high: 0.139% (code 0) | | extracted core | CI run |
 | comparator_delay (own row, `signoff/elvrc_core.toml`) | at most 0.46 us | 0.436 us | 0.418 us | 0.399 us | core extracted alone | CI run |
 | model_agreement, model against transistors at code 32 | at most 1% | 0.090% (32.277 against 32.306 us) | 0.087% (40.352 against 40.387 us) | 0.092% (25.126 against 25.149 us) | model; whole top on the extracted core | CI run |
@@ -136,52 +137,57 @@ less timing capacitance, the clock ran at 32.103 us at tt on the extraction and 
 the schematic (design notes, drawn core). Duty cycle over the 30 mismatch seeds at tt (CI run):
 mean 49.84%, sigma 1.43%, 47.6 to 53.5%, so its 3-sigma spans 45.5 to 54.1%. The trim register
 loads a new code within 1.5 periods of its last bit, and the first half-period at the new code
-starts within 2 periods (1.50 and 1.68 in the two sequence decks, 1.21 in the latch deck). The counter's layout (flow bench, CI run) holds 251
+starts within 2 periods (1.50 and 1.68 in the two sequence decks, 1.21 in the latch deck, CI run). The counter's layout (flow bench, CI run) holds 251
 cells, 59 of them flip-flops, in 2,661 um² of cells on a 4,646 um² die, and the flow took 104 s on
 two cores. The supply current rises above 1.5 uA away from typical (1.70 uA at tt and 70 C, 1.88
 uA at ff and 27 C, 4.35 uA at ff, 1.98 V and 70 C, `signoff sim current` on commit 89eb9d2; the
 datasheet's supply current), where no row bounds it.
 
-CI wall time: the whole `.ci/run` of commit 4b09c6a took 2225 s (37 minutes) on 8 cores, with
+CI wall time: the whole `.ci/run` of commit b63a7e6 took 2349 s (39 minutes) on 8 cores, with
 no other simulation on the machine, and ended with SIGNOFF PASS for the core and for the crossing
 rows and SIGNOFF OPEN, exit 0, for the oscillator, whose only open item is the listed miss
-chop_rising_edge. The oscillator's spec group took 1595 s and its faults' reruns 610 s; the
-crossing rows ran beside them on two cores (334 s). `python3 -m elvrc.cputime` counted 206 CPU
-minutes for the rows (195 for the oscillator, 11 for the crossings) and 32 for the faults, 238
-in all. That is over the 30-minute and 200-CPU-minute aim (pending ci_time); on a 2-core machine
-it would take about two hours, at CI's limit. The sequence and count decks, about 14 minutes
-each, and the rerun of the sequence deck for the listed miss set the length. The CI run of
-commit 97d08b0, with the same decks, took 2609 s and 290 CPU minutes; the CI run of commit
-6c9f455, under the former options with every record at the slowest corner's length, took 4439 s.
+chop_rising_edge. The oscillator's spec group took 1860 s and its faults' reruns 464 s; the
+crossing rows ran beside them on two cores (527 s). `python3 -m elvrc.cputime` counted 234 CPU
+minutes for the oscillator's rows, 17 for the crossing rows and 21 for the faults, 272 in all.
+That is over the 30-minute and 200-CPU-minute aim (pending ci_time). The machine was slower
+than in the CI run of commit 4b09c6a (2225 s, 238 CPU minutes): the supply, temperature and
+trim decks, unchanged between the two commits, took 1.3 to 1.6 times their CPU seconds there.
+Against that run, commit b63a7e6 aims the sequence deck's writes without XSPICE under the
+configuration's options, runs the count and latch decks under KLU, ends the power-up records at
+the periods their rows ask for and reruns chop_enable_inverted on the latch row (design notes,
+CI time). Fully loaded, the machine runs each deck at about half the speed of a run with few
+others beside it: the sequence deck took 697 CPU s in the spec group and 333 s as the fault's
+rerun in the emptier faults group, against 278 s in a `signoff sim` run with at most four
+others. The count and sequence decks start only once the mismatch seeds have run (signoff
+starts the runs in the rows' order), at 908 and 952 s, and ran until 1811 and 1653 s.
 
 CPU seconds and simulated periods (phi's rising edges) of each bench in the CI run of commit
-4b09c6a, from `python3 -m elvrc.cputime` (ngspice's total analysis time, the last total of each
-loading of the circuit). A deck's CPU seconds grow with the machine's load: the same decks took
-up to 1.7 times as many in the CI run of commit 97d08b0.
+b63a7e6, from `python3 -m elvrc.cputime` (ngspice's total analysis time, the last total of each
+loading of the circuit). A deck's CPU seconds grow with the machine's load.
 
 | Bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| clock | 83 s, 4 | 90 s, 4 | 92 s, 4 |
-| current | 85 s, 4 | | |
-| settle | 150 s, 7 | 153 s, 7 | 145 s, 7 |
-| temperature (three temperatures) | 336 s, 12 | 346 s, 12 | 310 s, 12 |
-| supply (three supplies) | 264 s, 12 | 255 s, 12 | 192 s, 12 |
-| mismatch (30 seeds) | 2513 s, 120 | | |
-| trim | 398 s, 16 | 432 s, 16 | 409 s, 16 |
-| trim at the crossings (`signoff/elvrcclock_crossings.toml`) | ss with passives low 325 s, 12 | ff with passives high 327 s, 12 | |
-| model (block decks and one whole-top run) | 216 s, 10 | 215 s, 10 | 207 s, 10 |
-| headroom | | 49 s, 2 | |
-| bias_start, bias_loop | 2 s | 1 s | 2 s |
-| latch | 105 s, 10 | 119 s, 10 | 120 s, 10 |
-| powerup (two runs) | 513 s, 18 | 429 s, 15 | 575 s, 25 |
-| chopping (four runs) | 256 s, 16 | 220 s, 16 | 194 s, 16 |
-| sequence | 880 s, 24 | | |
-| sequence_steps | 513 s, 22 | | |
-| count | 816 s, 24 | | |
-| chopping, fault chop_enable_inverted | 177 s, 16 | 210 s, 16 | 185 s, 16 |
-| latch, fault chop_rising_edge_latch | 92 s, 10 | 89 s, 10 | 82 s, 10 |
-| sequence, fault chop_rising_edge | 605 s, 24 | | |
-| model, fault ir_unit_missing | 151 s, 10 | 181 s, 10 | 170 s, 10 |
+| clock | 110 s, 4 | 106 s, 4 | 99 s, 4 |
+| current | 109 s, 4 | | |
+| settle | 196 s, 7 | 211 s, 7 | 191 s, 7 |
+| temperature (three temperatures) | 503 s, 12 | 528 s, 12 | 498 s, 12 |
+| supply (three supplies) | 432 s, 12 | 411 s, 12 | 244 s, 12 |
+| mismatch (30 seeds) | 2702 s, 120 | | |
+| trim | 570 s, 16 | 589 s, 16 | 574 s, 16 |
+| trim at the crossings (`signoff/elvrcclock_crossings.toml`) | ss with passives low 510 s, 12 | ff with passives high 517 s, 12 | |
+| model (block decks and one whole-top run) | 275 s, 10 | 263 s, 10 | 272 s, 10 |
+| headroom | | 65 s, 2 | |
+| bias_start, bias_loop | 2 s | 2 s | 2 s |
+| latch | 109 s, 10 | 100 s, 10 | 107 s, 10 |
+| powerup (two runs) | 530 s, 16 | 466 s, 14 | 501 s, 18 |
+| chopping (four runs) | 372 s, 16 | 366 s, 16 | 252 s, 16 |
+| sequence | 697 s, 24 | | |
+| sequence_steps | 653 s, 22 | | |
+| count | 900 s, 24 | | |
+| latch, fault chop_enable_inverted | 79 s, 10 | 82 s, 10 | 74 s, 10 |
+| latch, fault chop_rising_edge_latch | 84 s, 10 | 72 s, 10 | 73 s, 10 |
+| sequence, fault chop_rising_edge | 333 s, 24 | | |
+| model, fault ir_unit_missing | 137 s, 10 | 178 s, 10 | 132 s, 10 |
 
 The core's own configuration (DRC, LVS, extraction, its core bench at three corners and its
 layout fault) takes under a minute.
