@@ -75,7 +75,7 @@ the left.
 | real-number model and its Icarus testbench | `model/elvrc_osc.sv`, `model/elvrc_osc_tb.sv` |
 | benches (plain ngspice decks) | `benches/*.sp`, shared load `benches/dut.spice`, the model bench's core and its loads `benches/model_core_dut.spice` |
 | sign-off configurations: the oscillator, the drawn core, and the trim row at the two passive crossings, the first and last sharing the options, blocks and benches | `signoff/elvrcclock.toml`, `signoff/elvrc_core.toml`, `signoff/elvrcclock_crossings.toml`, shared `signoff/elvrcclock.blocks.toml` |
-| measurement code, trim search, model bench and sweeps, the datasheet's curves | `elvrc/` (`waves`, `measure`, `bench`, `trim`, `model`, `sweep`, `cputime`, `curves`) |
+| measurement code, trim search, production trim procedure, model bench and sweeps, the datasheet's curves | `elvrc/` (`waves`, `measure`, `bench`, `trim`, `production_trim`, `model`, `sweep`, `cputime`, `curves`) |
 
 ## Results
 
