@@ -1,9 +1,13 @@
 """Trim search of elvrcclock, the command bench `trim`.
 
-The period is linear in the code, C(code) = C0 + code*Cu, so two codes give the landing code
-for 32.768 kHz. The landing code is simulated, then the next code towards the target, until two
-adjacent codes tried bracket it (or the end of the range is reached); since the period rises
+The period is linear in the code, C(code) = C0 + code*Cu, so the two end codes give the landing
+code for 32.768 kHz. The landing code is simulated, then the next code towards the target, until
+two adjacent codes tried bracket it (or the end of the range is reached); since the period rises
 with the code, the better of the two is the best code, and its error is the trimmed figure (R6).
+
+The production procedure (elvrc.production_trim) then picks a code from the two end codes'
+periods, each quantised as the test counter quantises it, in both of its tclk phases; every
+pick not yet simulated is simulated, and the worst pick is judged against the best code (R36).
 The bracket rests on a period that rises with the code, which the full sweep of design review R6
 is to show (pending sweep_full). Every simulation is a deck written here around
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST, run by ngspice on one thread in a folder of its own, one
@@ -20,15 +24,16 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import measure
-from .bench import FLIP_VECTORS, SKIP_PERIODS, TARGET_HZ, clock_edges, environment, figure, read_top, steady_periods
+from . import measure, production_trim
+from .bench import (FLIP_VECTORS, SKIP_PERIODS, TARGET_HZ, TCLK_HZ, clock_edges, environment, figure,
+                    read_top, steady_periods)
 
 ROOT = Path(__file__).resolve().parent.parent
-PROBE_CODES = (16, 48)
-# the first probe's record: bias ready by 70 us and a period of at most 40 us at code 16
-FIRST_STOP_US = 200
-# largest period ratio between the two probes, from a step of at most 1.25% of C0
-PROBE_RATIO = 1.34
+PROBE_CODES = (0, measure.CODE_MAX)
+# the first probe's record: bias ready by 70 us and a period of at most 32 us at code 0
+FIRST_STOP_US = 250
+# largest period ratio between the two probes, above the procedure's accepted count ratio
+PROBE_RATIO = 1.85
 # rising edges of a record: those of the periods left out, and the two that bound the period read
 EDGES = SKIP_PERIODS + 2
 # codes tried beyond the landing code, towards the target
@@ -191,6 +196,15 @@ def main():
             raise measure.MeasureError(f"the target is not bracketed after {EXTRA_RUNS} codes")
     best = best_code()
 
+    # the procedure's picks from the end codes' counts, in every pair of tclk phases
+    picks = []
+    for low_count in production_trim.counter_counts(periods[low], TCLK_HZ):
+        for high_count in production_trim.counter_counts(periods[high], TCLK_HZ):
+            picks.append(production_trim.pick_code({low: low_count, high: high_count}, TCLK_HZ))
+    for pick in sorted({pick.code for pick in picks}):
+        if pick not in periods:
+            run_code(pick, record_us(1.02 * expected(pick)))
+
     errors = {code: measure.error_pct(1 / period, TARGET_HZ) for code, period in periods.items()}
     for code in sorted(periods):
         figure(f"freq_code{code}_khz", 1e-3 / periods[code])
@@ -199,9 +213,21 @@ def main():
     figure("step_pct", abs(100 * (periods[high] - periods[low]) / periods[low] / (high - low)))
     figure("error_pct", abs(errors[best]))
 
+    worst = max(picks, key=lambda pick: (abs(pick.code - best), abs(errors[pick.code])))
+    for pick in picks:
+        print(f"note: procedure picks code {pick.code}, predicted {pick.error_pct:+.3f}% "
+              f"within {pick.prediction_pct:.3f}%, {errors[pick.code]:+.3f}% simulated")
+    figure("pick_distance", max(abs(pick.code - best) for pick in picks))
+    figure("pick_error_pct", max(abs(errors[pick.code]) for pick in picks))
+    figure("pick_prediction_pct", max(pick.prediction_pct for pick in picks))
+    figure("pick_excess_pct", max(abs(errors[pick.code])
+                                  - production_trim.neighbour_bound_pct(errors[best], pick.prediction_pct)
+                                  for pick in picks))
+    figure("pick_predicted_error_pct", worst.error_pct)
+
 
 if __name__ == "__main__":
     try:
         main()
-    except measure.MeasureError as error:
+    except (measure.MeasureError, production_trim.TrimError) as error:
         sys.exit(f"trim: {error}")
