@@ -19,12 +19,14 @@ vt2 t2_in 0 0
 vt1 t1_in 0 0
 vt0 t0_in 0 0
 
-* test enable, the tester's clock and the counter
+* enable and test enable, the tester's clock and the counter
 vtest test 0 pwl(0 0 2u 0 2.005u {vdd})
 vcontrol control 0 1
 atclk control dtclk tclk_osc
-aclk [test clk] [dtest dclk] tobit
-acount [dtest dtclk dclk] [dsout] counter
+aclk [en test clk] [den dtest dclk] tobit
+* the first element of a d_cosim vector is the wrapper's most significant bit, so this list is
+* din[3] down to din[0] (en, test_en, tclk, clk_osc)
+acount [den dtest dtclk dclk] [dsout] counter
 * only sout returns to analog: an analog copy of tclk put a breakpoint at each of its 1,600
 * edges, and the post takes tclk's edges from tclk_osc (rising at 0.5 us, falling on each
 * whole microsecond)

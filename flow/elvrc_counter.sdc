@@ -8,11 +8,11 @@ create_clock -name tclk -period $tclk_period [get_ports tclk]
 set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
-# tester pins
+# tester pins and en
 set_input_transition 0.5 [get_ports clk_osc]
-set_input_transition 1.0 [get_ports {tclk test_en}]
-set_input_delay -clock tclk -max 200 [get_ports test_en]
-set_input_delay -clock tclk -min 0 [get_ports test_en]
+set_input_transition 1.0 [get_ports {tclk en test_en}]
+set_input_delay -clock tclk -max 200 [get_ports {en test_en}]
+set_input_delay -clock tclk -min 0 [get_ports {en test_en}]
 set_output_delay -clock tclk -max 200 [get_ports sout]
 set_output_delay -clock tclk -min 0 [get_ports sout]
 set_load 0.05 [get_ports sout]
@@ -49,11 +49,11 @@ set_max_delay $crossing_bound -ignore_clock_latency -from [get_clocks tclk] -to 
 set_false_path -hold -from [get_clocks tclk] -to $tclk_to_osc
 
 # reset synchronisers
-# test_en clears both pipes, and through their clear arcs every register, with no clock, and
-# that assertion needs no check. Its release is resolved by the pipes' two stages, so it is
+# en and test_en clear both pipes, and through their clear arcs every register, with no clock,
+# and that assertion needs no check. The release is resolved by the pipes' two stages, so it is
 # bounded into the pipes like a crossing and has no removal check. The pipes' last stages
 # release each domain on its own clock and keep their recovery and removal checks.
 set reset_pipes [leaf_pins {osc_reset_pipe*/RESET_B tclk_reset_pipe*/RESET_B}]
 
-set_max_delay $crossing_bound -ignore_clock_latency -from [get_ports test_en] -to $reset_pipes
-set_false_path -hold -from [get_ports test_en] -to $reset_pipes
+set_max_delay $crossing_bound -ignore_clock_latency -from [get_ports {en test_en}] -to $reset_pipes
+set_false_path -hold -from [get_ports {en test_en}] -to $reset_pipes

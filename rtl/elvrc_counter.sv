@@ -3,6 +3,7 @@
 module elvrc_counter (
   input  logic clk_osc,
   input  logic tclk,
+  input  logic en,
   input  logic test_en,
   output logic sout
 );
@@ -24,6 +25,7 @@ module elvrc_counter (
     is_open = code[1] ^ code[0];
   endfunction
 
+  logic        enabled;
   logic [1:0]  osc_reset_pipe;
   logic [1:0]  tclk_reset_pipe;
   logic        osc_rst_n;
@@ -54,12 +56,16 @@ module elvrc_counter (
   logic        step_valid;
 
   // reset synchronisers
-  always_ff @(posedge clk_osc or negedge test_en)
-    if (!test_en) osc_reset_pipe <= 2'b00;
+  // the counter is also held while the oscillator is disabled, so that no window spans a
+  // stop and restart of clk_osc and closes with a count that looks valid.
+  assign enabled = en && test_en;
+
+  always_ff @(posedge clk_osc or negedge enabled)
+    if (!enabled) osc_reset_pipe <= 2'b00;
     else          osc_reset_pipe <= {osc_reset_pipe[0], 1'b1};
 
-  always_ff @(posedge tclk or negedge test_en)
-    if (!test_en) tclk_reset_pipe <= 2'b00;
+  always_ff @(posedge tclk or negedge enabled)
+    if (!enabled) tclk_reset_pipe <= 2'b00;
     else          tclk_reset_pipe <= {tclk_reset_pipe[0], 1'b1};
 
   assign osc_rst_n  = osc_reset_pipe[1];

@@ -10,6 +10,7 @@ module elvrc_counter_reset_tb;
 
   logic clk_osc;
   logic tclk;
+  logic en;
   logic test_en;
   wire  sout;
   bit   clocks_on = 1'b0;
@@ -19,6 +20,7 @@ module elvrc_counter_reset_tb;
   elvrc_counter counter (
     .clk_osc (clk_osc),
     .tclk    (tclk),
+    .en      (en),
     .test_en (test_en),
     .sout    (sout)
   );
@@ -34,8 +36,9 @@ module elvrc_counter_reset_tb;
     #(TCLK_PERIOD / 2) tclk = 1'b0;
   end
 
+  // the oscillator runs while en is high
   always begin
-    wait (clocks_on);
+    wait (clocks_on && en === 1'b1);
     #(OSC_PERIOD / 2) clk_osc = 1'b1;
     #(OSC_PERIOD / 2) clk_osc = 1'b0;
   end
@@ -74,19 +77,31 @@ module elvrc_counter_reset_tb;
 
   initial begin
     int ones;
+    int test_en_high;
+    int en_high;
 
-    // asserted by test_en going from X to 0, with every register still X
+    // asserted by test_en going from X to 0, with en and every register still X
     #10 test_en = 1'b0;
     #50 check_now("asserted");
     #5000 check_now("stopped");
 
+    en = 1'b1;
     clocks_on = 1'b1;
     check_cycles("held", HELD_CYCLES, ones);
 
     // released between edges of both clocks
     #237 test_en = 1'b1;
-    check_cycles("released", RELEASED_CYCLES, high_cycles);
+    check_cycles("released", RELEASED_CYCLES, test_en_high);
 
+    // asserted again by en, which stops the oscillator, then released by it
+    #237 en = 1'b0;
+    #50 check_now("en_asserted");
+    check_cycles("en_held", HELD_CYCLES, ones);
+    #237 en = 1'b1;
+    check_cycles("en_released", RELEASED_CYCLES, en_high);
+
+    // both releases must let sout rise
+    high_cycles = test_en_high < en_high ? test_en_high : en_high;
     $display("high_cycles %0d", high_cycles);
     $display("unknown_outputs %0d", unknown_outputs);
     $finish(0);

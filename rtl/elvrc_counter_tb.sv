@@ -14,7 +14,8 @@ module elvrc_counter_pair #(
   // a window closes on its 16th edge and the next one opens on the edge after
   localparam int FRAME_SPACING = WINDOW_PERIODS + 1;
   // a window voided by a tclk stop runs to its end before the next one opens, so the first frame
-  // after a change of test_en or tclk can take two windows and the handshake between the domains
+  // after a change of en, test_en or tclk can take two windows and the handshake between the
+  // domains
   localparam int FIRST_FRAME_EDGES = 2 * FRAME_SPACING + 4;
   // the closed window takes two synchroniser stages and the shifter's load, and the tester reads
   // the start bit half a tclk period later
@@ -24,6 +25,9 @@ module elvrc_counter_pair #(
   localparam int FRAME_BITS = 12;
   // about five windows at 3.9 kHz
   localparam int STOPPED_CYCLES = 20000;
+  // well short of full scale, so that a window spanning the stop would close with a count of
+  // about 1,600 that looks valid
+  localparam int CUT_CYCLES = 1100;
 
   logic       en;
   logic [5:0] trim;
@@ -57,6 +61,7 @@ module elvrc_counter_pair #(
   elvrc_counter counter (
     .clk_osc (clk_osc),
     .tclk    (tclk),
+    .en      (en),
     .test_en (test_en),
     .sout    (sout)
   );
@@ -75,6 +80,7 @@ module elvrc_counter_pair #(
   int    checks = 0;
   int    failures = 0;
   int    frames = 0;
+  int    last_count = -1;
   bit    done = 1'b0;
 
   function automatic void report(input bit pass, input string name, input string detail);
@@ -108,14 +114,20 @@ module elvrc_counter_pair #(
   int      bits_left = 0;
   event    frame_seen;
 
-  // after a change of test_en or tclk, no window opened before it may send a frame
+  // after a change of en, test_en or tclk, no window opened before it may send a frame
   function automatic void mark(input string name);
     last_event = $realtime;
     event_edge = rises.size();
     event_name = name;
     first_after_event = 1'b1;
     expected_close = -1;
-    deadline = (test_en === 1'b1 && tclk_on === 1'b1) ? rises.size() - 1 + FIRST_FRAME_EDGES : -1;
+    deadline = (en === 1'b1 && test_en === 1'b1 && tclk_on === 1'b1) ?
+               rises.size() - 1 + FIRST_FRAME_EDGES : -1;
+  endfunction
+
+  // mean period over the last 16 edges
+  function automatic realtime recent_period();
+    return (rises[rises.size() - 1] - rises[rises.size() - 1 - WINDOW_PERIODS]) / WINDOW_PERIODS;
   endfunction
 
   always @(posedge clk_osc) begin
@@ -141,6 +153,7 @@ module elvrc_counter_pair #(
     bit      pass;
 
     frames++;
+    last_count = count;
     close = rises.size() - 1;
     while (close >= 0 && rises[close] >= start) close--;
     if (close < WINDOW_PERIODS) begin
@@ -234,9 +247,30 @@ module elvrc_counter_pair #(
     mark(level ? "the rise of test_en" : "the fall of test_en");
   endtask
 
+  task automatic set_en(input logic level);
+    en = level;
+    mark(level ? "the rise of en" : "the fall of en");
+  endtask
+
   task automatic set_tclk(input logic on);
     tclk_on = on;
     mark(on ? "the start of tclk" : "the stop of tclk");
+  endtask
+
+  // en drops inside an open window and stops the oscillator. no frame may come while it is
+  // stopped, and the first one after the restart must come from a window that opened after it,
+  // not from the window that en cut.
+  task automatic stop_oscillator(input int edges, input realtime delay, input int cycles);
+    int sent;
+    wait_edges(edges);
+    #delay aimed("stop", 1'b1);
+    sent = frames;
+    set_en(1'b0);
+    wait_cycles(cycles);
+    report(frames == sent, "no_frame", $sformatf("%0d frames in %0d tclk cycles with en low",
+           frames - sent, cycles));
+    set_en(1'b1);
+    wait_frames(3);
   endtask
 
   task automatic start(input logic with_tclk);
@@ -264,7 +298,11 @@ module elvrc_counter_pair #(
   // every case after the first starts just after a frame, so the next window opens on the
   // following edge
   task automatic event_cases();
-    int sent;
+    int      sent;
+    int      old_count;
+    int      mixed_count;
+    int      new_count;
+    realtime slower_period;
 
     label = "late_tclk";
     start(1'b0);
@@ -304,17 +342,40 @@ module elvrc_counter_pair #(
     #1700 set_test_en(1'b1);
     wait_frames(3);
 
+    label = "en_cut";
+    stop_oscillator(7, 4000, CUT_CYCLES);
+
     label = "stopped_osc";
-    wait_edges(8);
-    #3000 aimed("stop", 1'b1);
+    stop_oscillator(8, 3000, STOPPED_CYCLES);
+
+    // a code written inside an open window gives that window a count between the two codes'
+    // counts. the tester writes a code with test_en low and waits two periods of the slower code
+    // before raising test_en, so that the first frame holds the new code alone.
+    label = "code_in_window";
+    old_count = last_count;
+    wait_edges(6);
+    #5000 aimed("write", 1'b1);
+    trim = 6'd63;
+    wait_frames(1);
+    mixed_count = last_count;
+    label = "code63";
+    wait_frames(2);
+    new_count = last_count;
+    report(mixed_count > old_count && mixed_count < new_count, "between",
+           $sformatf("count %0d, code 32 gives %0d and code 63 gives %0d", mixed_count, old_count,
+                     new_count));
+
+    label = "code_protocol";
+    slower_period = recent_period();
+    set_test_en(1'b0);
+    trim = 6'd32;
+    #(2 * slower_period) set_test_en(1'b1);
     sent = frames;
-    en = 1'b0;
-    wait_cycles(STOPPED_CYCLES);
-    report(frames == sent, "no_frame", $sformatf("%0d frames in %0d tclk cycles with en low",
-           frames - sent, STOPPED_CYCLES));
-    en = 1'b1;
-    label = "restart";
-    wait_frames(3);
+    wait_frames(1);
+    report(frames > sent && last_count >= old_count - 1 && last_count <= old_count + 1, "new_code",
+           $sformatf("first frame count %0d, code 32 gives %0d", last_count, old_count));
+    label = "code32";
+    wait_frames(2);
   endtask
 
   task automatic slow_cases();
@@ -328,14 +389,15 @@ module elvrc_counter_pair #(
     wait_frames(2);
   endtask
 
-  // test_en goes from X to 0 once the counter's processes wait on it, so its reset is asserted
+  // en and test_en go from X to 0 once the counter's processes wait on them, so its reset is
+  // asserted
   initial begin
-    en = 1'b0;
     trim = 6'd32;
     chop_dis = 1'b0;
     tclk_on = 1'b0;
     slow_period = 1e9 / 3000.0;
-    #1 test_en = 1'b0;
+    #1 en = 1'b0;
+    test_en = 1'b0;
     #999 en = 1'b1;
     case (CASES)
       "trim":   trim_cases();
