@@ -3,6 +3,10 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
 CONFIGS := $(filter-out %.limits.toml %.blocks.toml,$(wildcard signoff/*.toml))
 
 # the klayout Python module draws the core
@@ -108,4 +112,15 @@ plots: doc/curves.csv
 clean:
 	rm -rf build
 
-.PHONY: all cosim layout sim test crossings sweeps curves plots clean
+# production trim through the test counter on transistors: two counts under the tester's
+# protocol, the procedure's pick and the clock at it, at tt and the two passive crossings
+# (outside CI, some 45 periods a corner)
+CHAIN_CORNERS := tt ss_passives_low ff_passives_high
+
+trim_chain: cosim layout
+	mkdir -p build/trim_chain
+	signoff sim $(CROSSING_CONFIG) trim_chain --corner $(subst $(space),$(comma),$(CHAIN_CORNERS)) -j 3 \
+	  --out build/trim_chain > build/trim_chain.log 2>&1; status=$$?; \
+	grep -E "^trim_chain " build/trim_chain.log; exit $$status
+
+.PHONY: all cosim layout sim test crossings sweeps curves plots clean trim_chain

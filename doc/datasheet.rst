@@ -33,19 +33,20 @@ Pins
 Pin            Direction  Function
 =============  =========  ======================================================================
 vdd, vss       supply     1.62 to 1.98 V, one domain
-en             input      high runs the oscillator; low stops every current and holds clk low
+en             input      high runs the oscillator; low stops every current, holds clk low and
+                          holds the test counter in reset
 t5 to t0       input      trim code, binary; code 0 is the smallest capacitor, the highest
                           frequency
 chop_dis       input      high stops chopping
 clk            output     rail-to-rail clock
-test_en        input      high runs the test counter; low holds it in reset
+test_en        input      high runs the test counter while en is high; low holds it in reset
 tclk           input      tester clock, 1 MHz
 sout           output     serial count of the test counter
 =============  =========  ======================================================================
 
 Every input is asynchronous to the oscillator. The analog top ``elvrcclock`` holds vdd to clk;
-the counter ``elvrc_counter`` (SystemVerilog) takes clk as its clk_osc and holds test_en, tclk
-and sout.
+the counter ``elvrc_counter`` (SystemVerilog) takes clk as its clk_osc, en, and holds test_en,
+tclk and sout.
 
 Operating conditions
 --------------------
@@ -270,7 +271,7 @@ ff, 1.98 V, 70 C            4.35 uA      ``signoff sim current --corner fast_hot
 ==========================  ===========  ===========================================================
 
 Each is the average over whole periods at code 32 with chopping on and test mode off. The
-counter draws no current in the simulation (d_cosim); with test_en low it holds still.
+counter draws no current in the simulation (d_cosim); with en or test_en low it holds still.
 
 Start-up
 --------
@@ -344,7 +345,7 @@ comparator's term falls by about 0.7.
 Test counter
 ------------
 
-While test_en is high the counter measures 16 clk periods in tclk cycles and repeats. A window
+While en and test_en are high the counter measures 16 clk periods in tclk cycles and repeats. A window
 opens on a rising clk edge and closes 16 rising edges later. The window crosses into the tclk
 domain through two flip-flops, and a 12-bit counter counts tclk rising edges while it is open,
 saturating at 4095. A window is counted only if it opened after both domains left reset and
@@ -354,8 +355,9 @@ When a window closes, sout sends a start bit of 1, then bits 11 to 0, one per tc
 changing on the rising edge of tclk, then 0 until the next frame. The next window opens on the
 following rising clk edge, so frames follow each other every 17 periods. At 32.768 kHz the
 count is 488, and the period is 16 / (count · f_tclk) within one count. A stopped oscillator
-sends no frame, and one slower than 3.9 kHz sends 4095. test_en low resets both domains
-(asserted asynchronously, released on each domain's own clock).
+sends no frame, and one slower than 3.9 kHz sends 4095. en or test_en low resets both domains
+(asserted asynchronously, released on each domain's own clock), so no window spans a stop and
+restart of the oscillator.
 
 To read a code, the tester writes it with test_en low, waits two periods, raises test_en and
 takes the first frame. The first frame after test_en rises comes some 19 periods later. tclk
@@ -368,7 +370,7 @@ Figure                              Value                                       
 ==================================  ==================================================  ==========
 count error against 16 periods      0.11 counts (517 against 516.90 at tt)              extracted
                                                                                         core, RTL
-frames checked in the logic bench   60 frames, 67 checks, no failure, at 0, 27 and      RTL, model
+frames checked in the logic bench   69 frames, 81 checks, no failure, at 0, 27 and      RTL, model
                                     70 C and codes 0, 32 and 63
 unknown outputs after reset         0                                                   RTL, gates
 routing and DRC violations          0                                                   layout
@@ -382,6 +384,77 @@ area                                2,661 um² of cells on a 4,646 um² die, 251
 Each is from the CI run (rows test_count, logic_bench, logic_reset and flow_*). The counter's
 layout is the stock OpenROAD flow's on sky130hd, timed one corner at a time (ss at 1.60 V and
 100 C, ff at 1.95 V and -40 C) with a 5% derate.
+
+Production trim
+---------------
+
+The trim code is found on the tester from two counts of the test counter, N1 at code 0 and N2 at
+code 63. The period is taken as linear in the bank's nominal weight sum, which for the binary
+bank is the code itself, so T(c) = (N1 + (N2 - N1) c / 63) / (16 f_tclk), and the procedure
+returns the code whose predicted frequency lies nearest 32.768 kHz:
+
+    python3 -m elvrc.production_trim --tclk-hz 1e6 0=385 63=644
+
+It prints the code, its predicted frequency and error, the prediction error at that code and
+the bound on the true error at the pick, which is the predicted error plus the prediction error.
+It refuses a count of 4095 (the counter's mark for an oscillator below 3.9 kHz), a count that is
+zero, negative or not an integer, equal counts, a ratio N2/N1 outside 1.60 to 1.80 (the corners
+and crossings give 1.67 to 1.73, so a swapped pair fails here), and any code other than 0 and
+63.
+
+Each count is read by this protocol, which also holds after a change of chop_dis or en:
+
+====  ======================================================================================
+Step  Action
+====  ======================================================================================
+1     With en high and test_en low, write the code.
+2     Wait two periods of the slower of the two codes (about 105 us for code 63 at slow_cold).
+3     Raise test_en with tclk running and take the first frame, some 21 periods later.
+4     Lower test_en before the next write.
+====  ======================================================================================
+
+A frame read back to back with a write can hold periods of the old code, since the counter's
+windows follow each other while test_en is high. Read so, code 0 and then code 63 at tt gave
+617 counts where 651 were right, and the procedure picked code 29, 3.0% low (design review,
+R35).
+
+The prediction error has two parts, and the pick adds a third:
+
+======================================  ==============================================================
+Part                                    Size
+======================================  ==============================================================
+quantisation of each count              one count in 294 to 817 at the corners, 0.12 to 0.34%
+bank's departure from nominal weights   at most 0.2% of the period (the model's sweeps depart from the
+                                        line through codes 0 and 63 by up to 0.164%, at slow_cold code
+                                        15)
+step to the nearest code                half a step, up to 0.55% at code 0
+======================================  ==============================================================
+
+The prediction error at code c is (1 - c/63)/N1 + (c/63)/N2 plus the bank's 0.2%, about 0.41%
+at the landing codes. Where the pick is a neighbour of the best code, its error is at most the
+best code's error plus twice the prediction error (design review, R40). Averaging reads helps
+only where each read starts from its own test_en pulse at a varied delay: frames read back to
+back can keep one tclk phase (17 periods of 23.53 us are 400.0 us), so their quantisation does
+not average out.
+
+The trim bench applies the procedure to the periods of its own runs at codes 0 and 63, each
+quantised as the counter quantises it in both tclk phases, and judges every pick against the best
+code that it finds (rows trim_pick_distance and trim_pick_bound, and at the crossings
+trim_pick_distance_crossings and trim_pick_bound_crossings; ``signoff sim trim`` on commit
+ec2de5d):
+
+==========================  ==========  ==============  ========================  ===============
+Corner                      Best code   Picks           Error at the worst pick   Bound on it
+==========================  ==========  ==============  ========================  ===============
+tt                          25          25              +0.034%                   0.87%
+slow_cold                   0           0               +0.442%                   1.25%
+fast_hot                    63          63, 62          +0.336% (code 62)         1.09%
+ss, passives low            63          63              +0.381%                   1.19%
+ff, passives high           0           0               -0.139%                   0.95%
+==========================  ==========  ==============  ========================  ===============
+
+The bound is the neighbour bound above. At the range's ends the target lies beyond the range,
+and the pick is the end code.
 
 Curves
 ------

@@ -301,6 +301,22 @@ spans one clk edge or none leaves no trace in either domain, so the window is co
 the pause (489 counts against 516.4 for a 27 us pause at tt, a probe of the logic bench outside
 CI). The datasheet asks the tester to keep tclk running through a frame.
 
+The counter is held in reset while en is low as well as while test_en is low, so that no window
+spans a stop and restart of the oscillator: before, a window open when en dropped closed after
+the restart with about 1,600 counts, a valid-looking frame (design review, R39). A change of en
+now counts as an event for the bench, like a change of test_en or tclk. Two cases were added.
+In ``en_cut``, en drops inside an open window and stays low for 1,100 tclk cycles: no frame came
+during the stop, and the first frame after the restart read 517 against 516.44, from a window
+that opened after the restart. Against the former counter the same case read 1,637 counts from
+the cut window, and the bench failed it as opened before the rise of en. In ``code_in_window``,
+code 63 is written inside an open window at code 32: that window read 592 counts, between the
+two codes' 516 and 645, and the tester's protocol then gave 516 against 516 expected (design
+review, R35). The reset test also asserts and releases the counter through en. ``signoff sim
+logic flow`` on the counter with en (commit 30ff0a8): 81 checks on 69 frames with no failure, no
+unknown output on the RTL or on the Yosys netlist (171 cells, 61 ``dfrtp_1``), and the planted
+``window_fifteen_periods`` fails 68 of the 81 checks. The constraints bound en's release into
+the reset pipes as they bound test_en's.
+
 The counter's layout comes from the kit's stock OpenROAD flow on sky130hd (``flow/config.mk``,
 ``flow/elvrc_counter.sdc``), run by the command bench ``flow``. The flow repairs timing at two
 corners, ss at 1.60 V and 100 C and ff at 1.95 V and -40 C, which bound the IP's 1.62 to 1.98 V
@@ -329,6 +345,28 @@ pipe at the fast corner; the flow's own figure with both corners in one session 
 two cores in two runs, of which the front-end DRC took 10 s. Synthesis drops bit 1 of the echo synchroniser, since the echo check at a closed state
 accepts either value of it. HOLD_SLACK_MARGIN is 0.1 ns, because the flow times both corners in
 one session while the figures come from one corner at a time.
+
+Production trim
+---------------
+
+The procedure (``elvrc/production_trim.py``) takes the period as linear in the code between the
+counts at codes 0 and 63 and returns the code whose predicted frequency is nearest 32.768 kHz.
+Its tests hold known answers worked out from chosen periods (23.7 and 39.9 us at 1 MHz give
+379 and 638 counts and code 27), the counts in either order, a swapped pair (refused on its ratio
+of 0.594; with the range loosened it would pick code 36, 7.35% slow), a factor of 2 in tclk or
+the window, the clamp at both ends, every refused input, and all four pairs of tclk phases on
+straight lines through the model's sweeps at the three corners.
+
+The trim bench now probes codes 0 and 63 instead of 16 and 48, so that its probes are the
+procedure's reads. Its search then runs the landing code and its neighbour towards the target,
+which at slow_cold, fast_hot and the two crossings is an end code already probed: three runs at
+slow_cold and fast_hot and two at each crossing, against four and three before, with the same
+best codes and errors (``signoff sim trim`` on commit ec2de5d, 688 CPU s for the three corners
+beside two other simulations). Each probe's period is quantised to the two counts that the
+counter can send (one for each tclk phase), the procedure picks from every pair, and every pick
+is simulated and judged against the best code. At fast_hot two of the four pairs pick code 62,
+a neighbour of the best code 63, at +0.336% against a bound of 1.09%; everywhere else every pair
+picks the best code. The datasheet's production trim gives the table.
 
 Jitter estimate
 ---------------

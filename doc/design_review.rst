@@ -2,8 +2,9 @@ Design review
 =============
 
 The project's table of the findings of the plan's design review (R1 to R12), of its second
-review (cases 1 to 3), of the review of the first cut and the revised plan (R13 to R28) and of
-the review of the drawn core and the model (R29 to R34), each with the case that fails, its
+review (cases 1 to 3), of the review of the first cut and the revised plan (R13 to R28), of
+the review of the drawn core and the model (R29 to R34) and of the production trim's plan (R35
+to R40), each with the case that fails, its
 severity, the fix in the circuit, and
 the test or run that covers it here. "Row" is a row of ``signoff/elvrcclock.toml`` or of the
 locked limits that it includes; "pending" is a row of ``signoff/pending``.
@@ -271,6 +272,67 @@ Findings R29 to R34
      - R1's entry named the kit's falling-edge flip-flop.
      - R1's entry names the project's own latches.
      - this table.
+
+Findings R35 to R40
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix here
+     - Covered by
+   * - R35
+     - serious
+     - The counter's windows run back to back while test_en is high, so a frame read after a
+       write can hold periods of the old code: code 0 then 63 at tt read 617 counts where 651
+       are right, and the two-count procedure picks code 29, 3.0% low.
+     - The tester writes with test_en low, waits two periods of the slower code, raises test_en
+       and takes the first frame (datasheet, production trim).
+     - row logic_bench: the case code_in_window writes code 63 inside an open window at code 32
+       (592 counts, between 516 and 645) and then reads it by the protocol (516 against 516
+       expected).
+   * - R36
+     - serious
+     - The procedure's check through the counter on transistors costs some 45 periods, over
+       the budget of one CI run.
+     - The trim bench probes codes 0 and 63 and applies the procedure to its own two periods,
+       quantised as the counter quantises them in both tclk phases; the whole chain through the
+       counter is ``make trim_chain``, outside CI.
+     - rows trim_pick_distance and trim_pick_bound at the three corners and the two crossings;
+       the chain's results in the design notes (production trim).
+   * - R37
+     - serious
+     - On the model, at the range's ends, a row against 32.768 kHz reads the model's own error
+       there rather than the procedure's.
+     - The model's pick is judged against the model's own best code.
+     - not built yet (pending model_pick).
+   * - R38
+     - minor
+     - 4095, the counter's mark for a stopped or very slow oscillator, would be taken as a
+       count: 378 and 4095 give code 2, 26% fast.
+     - The procedure refuses 4095, zero, a count that is not an integer, equal counts, a ratio
+       outside 1.60 to 1.80 and any code other than 0 and 63.
+     - ``tests/test_production_trim.py``, with counts in both orders, a swapped pair and a
+       factor of 2.
+   * - R39
+     - minor
+     - The counter had no enable: a window open when en drops and the oscillator later
+       restarts closes with about 1,600 counts, a valid-looking frame.
+     - The counter is held in reset while en is low.
+     - row logic_bench: the case en_cut drops en inside an open window (no frame from it, the
+       first frame after the restart 517 against 516.44); the former counter sent 1,637 counts
+       from the cut window. Row logic_reset releases the counter through en too.
+   * - R40
+     - minor
+     - A neighbour pick can err by the best code's error plus twice the prediction error, and
+       back-to-back frames can keep one tclk phase, so averaging them gains nothing.
+     - The bound is stated so, and averaged reads each start from their own test_en pulse
+       (datasheet, production trim).
+     - row trim_pick_bound.
 
 Second review
 -------------

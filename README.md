@@ -56,7 +56,7 @@ the left.
        rdy to the latch, pbias to the core +------------------+                     v
                                                      ramps A and B load tq while in reset
 
-  tclk, test_en ---> elvrc_counter (SystemVerilog), clocked by clk ---> sout
+  en, tclk, test_en ---> elvrc_counter (SystemVerilog), clocked by clk ---> sout
 ```
 
 | Block | File |
@@ -75,7 +75,7 @@ the left.
 | real-number model and its Icarus testbench | `model/elvrc_osc.sv`, `model/elvrc_osc_tb.sv` |
 | benches (plain ngspice decks) | `benches/*.sp`, shared load `benches/dut.spice`, the model bench's core and its loads `benches/model_core_dut.spice` |
 | sign-off configurations: the oscillator, the drawn core, and the trim row at the two passive crossings, the first and last sharing the options, blocks and benches | `signoff/elvrcclock.toml`, `signoff/elvrc_core.toml`, `signoff/elvrcclock_crossings.toml`, shared `signoff/elvrcclock.blocks.toml` |
-| measurement code, trim search, production trim procedure, model bench and sweeps, the datasheet's curves | `elvrc/` (`waves`, `measure`, `bench`, `trim`, `production_trim`, `model`, `sweep`, `cputime`, `curves`) |
+| measurement code, trim search, production trim procedure and its chain through the counter, model bench and sweeps, the datasheet's curves | `elvrc/` (`waves`, `measure`, `bench`, `trim`, `production_trim`, `trim_chain`, `model`, `sweep`, `cputime`, `curves`) |
 
 ## Results
 
@@ -119,6 +119,9 @@ The full table, with the source of each figure, is in the datasheet.
 | powerup_en_high (own row), whole periods from 200 us, the record ending at the fourth | at least 4 periods | 4 (first edge 134.1 us) | 4 (144.9 us) | 4 (117.6 us) | extracted core | CI run |
 | powerup_forced (own row), whole periods from 150 us, the record ending at the third | at least 3 periods | 3 (first edge 44.2 us) | 3 (50.8 us) | 3 (35.5 us) | extracted core | CI run |
 | trim_crossings (own row, `signoff/elvrcclock_crossings.toml`), best code at the passive crossings | at most 0.6% | ss with passives low: 0.381% (code 63) | ff with passives high: 0.139% (code 0) | | extracted core | CI run |
+| trim_pick_distance (own row), the production procedure's pick from the best code, worst of four tclk phase pairs | at most 1 code | 0 | 0 | 1 (picks 63 and 62) | extracted core | CI run |
+| trim_pick_bound (own row), the pick's error less the neighbour bound | at most 0% | -0.84% | -0.81% | -0.76% | extracted core | CI run |
+| trim_pick_distance_crossings and trim_pick_bound_crossings (own rows, `signoff/elvrcclock_crossings.toml`) | at most 1 code, at most 0% | ss with passives low: 0, -0.81% | ff with passives high: 0, -0.81% | | extracted core | CI run |
 | comparator_delay (own row, `signoff/elvrc_core.toml`) | at most 0.46 us | 0.436 us | 0.418 us | 0.399 us | core extracted alone | CI run |
 | model_agreement, model against transistors at code 32 | at most 1% | 0.090% (32.277 against 32.306 us) | 0.087% (40.352 against 40.387 us) | 0.092% (25.126 against 25.149 us) | model; whole top on the extracted core | CI run |
 | model_mirror_ratio (own row), IR/IC of the model | 0.98 to 1.02 | 0.99887 | 0.99888 | 0.99886 | model from the threshold schematic | CI run |
@@ -228,6 +231,17 @@ Rerun each block's shortest bench at the crossings of process, supply, temperatu
 passives (outside CI, about 40 minutes):
 
     make crossings
+
+Find the trim code from the test counter's counts at codes 0 and 63 (the datasheet's production
+trim), for example:
+
+    python3 -m elvrc.production_trim --tclk-hz 1e6 0=385 63=644
+
+Run the production trim through the counter on transistors (two counts under the tester's
+protocol, the procedure's pick and the clock at it) at tt and the two passive crossings (outside
+CI, some 45 periods a corner):
+
+    make trim_chain
 
 ## Tools
 
