@@ -5,6 +5,10 @@ Each block is loaded by its next stage and fed through a real source impedance. 
 printed here comes from the model or its block runs, except transistor_period_us. A failed
 simulation or a record that cannot be read ends the bench with an error.
 
+The production trim procedure is judged on the model's clock: the test counter's RTL counts it
+at codes 0 and 63 under the tester's protocol, and the code picked from those counts is set
+against the model's own code nearest 32.768 kHz.
+
 The block decks are plain decks in benches/ (model_*.sp). Each is copied unchanged into a run
 folder of its own, next to corner.spice, which includes the corner's header and netlist, and,
 where the deck needs figures of the runs before it, stimulus.spice with its sources, .option and
@@ -19,12 +23,16 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, trim
-from .bench import environment, figure
+from . import measure, production_trim, trim
+from .bench import TARGET_HZ, environment, figure
 from .waves import WaveError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
+MODEL = ROOT / "model" / "elvrc_osc.sv"
+MODEL_BENCH = ROOT / "model" / "elvrc_osc_tb.sv"
+COUNTER = ROOT / "rtl" / "elvrc_counter.sv"
+PRODUCTION_BENCH = ROOT / "model" / "elvrc_production_trim_tb.sv"
 TEMPS = (0, 27, 70)
 CODE = 32
 # bias within 2% and vth within about 1% (bias_start and the design notes' vth figures)
@@ -409,18 +417,24 @@ def parameter_lines(parameters):
     return ", ".join(f".{name}({value:.9e})" for name, value in parameters.items())
 
 
-def run_model(folder, parameters, arguments):
-    """Compiles the model with these parameters in Icarus and returns its printed lines."""
+def build(folder, parameters, name, sources):
+    """Compiles a testbench of the model with these parameters in Icarus and returns its image."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "elvrc_osc_params.svh").write_text(
         "// written by elvrc.model from the block runs of this folder\n"
         f"`define ELVRC_OSC_PARAMS {parameter_lines(parameters)}\n")
-    build = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(folder / "elvrc_osc_tb"),
-                            str(ROOT / "model" / "elvrc_osc.sv"), str(ROOT / "model" / "elvrc_osc_tb.sv")],
-                           capture_output=True, text=True)
-    if build.returncode != 0:
-        raise ModelError(f"iverilog failed on the model: {build.stderr.strip()}")
-    result = subprocess.run(["vvp", "-n", str(folder / "elvrc_osc_tb")] + arguments, capture_output=True, text=True)
+    image = folder / name
+    result = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(image)] + [str(source) for source in sources],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelError(f"iverilog failed on {name}: {result.stderr.strip()}")
+    return image
+
+
+def run_model(folder, parameters, arguments):
+    """Compiles the model with these parameters in Icarus and returns its printed lines."""
+    image = build(folder, parameters, "elvrc_osc_tb", [MODEL, MODEL_BENCH])
+    result = subprocess.run(["vvp", "-n", str(image)] + arguments, capture_output=True, text=True)
     if result.returncode != 0 or "done" not in result.stdout.split():
         raise ModelError(f"the model's run failed: {result.stdout[-500:]} {result.stderr[-500:]}")
     return result.stdout.splitlines()
@@ -455,6 +469,66 @@ def sweep(folder, parameters):
     if len(points) != 127:
         raise ModelError(f"the sweep gave {len(points)} codes, 127 expected")
     return points
+
+
+def nearest_code(periods):
+    """The code whose period, of a mapping {code: period}, gives the frequency nearest 32.768 kHz."""
+    return min(periods, key=lambda code: abs(1 / periods[code] - TARGET_HZ))
+
+
+# production trim on the model
+
+def read_counts(lines):
+    """The counts at codes 0 and 63 that the production trim testbench printed, as {code: count}.
+
+    Each line but the last must be a count, and the last must be done."""
+    if not lines or lines[-1] != "done":
+        raise ModelError("the production trim testbench did not finish: "
+                         + (repr(lines[-1]) if lines else "it printed nothing"))
+    counts = {}
+    for line in lines[:-1]:
+        found = re.fullmatch(r"count (\d+) (\d+)", line)
+        if not found:
+            raise ModelError(f"unparsed line from the production trim testbench: {line!r}")
+        code, count = int(found.group(1)), int(found.group(2))
+        if code not in production_trim.END_CODES:
+            raise ModelError(f"the production trim testbench read code {code}, which the procedure does not read")
+        if code in counts:
+            raise ModelError(f"the production trim testbench printed the count at code {code} twice")
+        counts[code] = count
+    missing = [str(code) for code in production_trim.END_CODES if code not in counts]
+    if missing:
+        raise ModelError(f"the production trim testbench gave no count at code {' or '.join(missing)}")
+    return counts
+
+
+def production_counts(folder, parameters, wait):
+    """The test counter's first frame at codes 0 and 63 on the model's clock, under the tester's
+    protocol with wait seconds after each write."""
+    image = build(folder, parameters, "elvrc_production_trim_tb", [MODEL, COUNTER, PRODUCTION_BENCH])
+    result = subprocess.run(["vvp", "-n", str(image), f"+wait_ns={wait * 1e9:.3f}"], capture_output=True, text=True)
+    (folder / "elvrc_production_trim_tb.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise ModelError(f"the production trim testbench failed (exit {result.returncode}); "
+                         f"see {folder / 'elvrc_production_trim_tb.log'}")
+    return read_counts(result.stdout.splitlines())
+
+
+def judge_pick(counts, periods):
+    """The production pick from the counts against the model's own best code, of the periods
+    {code: period} of the model's sweep."""
+    pick = production_trim.pick_code(counts)
+    best = nearest_code(periods)
+    pick_error = measure.error_pct(1 / periods[pick.code], TARGET_HZ)
+    best_error = measure.error_pct(1 / periods[best], TARGET_HZ)
+    return {"trim_count_0": counts[0],
+            "trim_count_63": counts[measure.CODE_MAX],
+            "pick_code": pick.code,
+            "best_code": best,
+            "pick_distance": abs(pick.code - best),
+            "pick_error_pct": pick_error,
+            "best_error_pct": best_error,
+            "pick_excess_pct": abs(pick_error) - production_trim.neighbour_bound_pct(best_error, pick.prediction_pct)}
 
 
 def half_name(half):
@@ -571,6 +645,10 @@ def main():
     hot, _ = model_period(folder / "model_run", parameters, temp=70)
     typical, _ = model_period(folder / "model_run", parameters, temp=27)
 
+    # the tester waits two periods of the slower end code after each write
+    counts = production_counts(folder / "production_trim", parameters, 2 * max(points[0], points[63]))
+    pick = judge_pick(counts, points)
+
     figure("period_error_pct", abs(100 * (period / transistor - 1)))
     figure("model_period_us", period * 1e6)
     figure("transistor_period_us", transistor * 1e6)
@@ -581,10 +659,12 @@ def main():
     figure("model_step_pct", mean_step_pct(points))
     figure("model_tc_ppm_per_k", 1e6 * (typical / hot - typical / cold) / 70)
     figure("model_bank_check_pct", 100 * blocks["bank_check"])
+    for name, value in pick.items():
+        figure(name, value)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (ModelError, measure.MeasureError, WaveError) as error:
+    except (ModelError, measure.MeasureError, WaveError, production_trim.TrimError) as error:
         sys.exit(f"model: {error}")

@@ -35,7 +35,7 @@ def trim_figures(points):
     if sorted(up) != list(range(64)) or sorted(down) != list(range(64)):
         raise SweepError("the sweep does not hold every code up and down")
     steps = [100 * (up[code + 1] / up[code] - 1) for code in range(63)]
-    best = min(up, key=lambda code: abs(1 / up[code] - TARGET_HZ))
+    best = model.nearest_code(up)
     return {
         "low_khz": 1e-3 / up[63],
         "high_khz": 1e-3 / up[0],

@@ -4,7 +4,7 @@ import re
 import numpy as np
 import pytest
 
-from elvrc import model, sweep
+from elvrc import model, production_trim, sweep
 
 
 def test_temperature_fit_returns_known_coefficients():
@@ -310,3 +310,87 @@ def test_model_delay_follows_the_charge_time(tmp_path):
     # both halves at code 0 charge 1.6 pF less than at code 32
     shorter = 0.01 * 1600e-15 * 0.4 / 200e-9
     assert period == pytest.approx(hand_period(PARAMETERS, 0) - 2 * shorter, rel=1e-6)
+
+
+# production trim on the model
+
+def test_read_counts_of_both_reads():
+    assert model.read_counts(["count 0 385", "count 63 644", "done"]) == {0: 385, 63: 644}
+    assert model.read_counts(["count 63 644", "count 0 385", "done"]) == {0: 385, 63: 644}
+
+
+@pytest.mark.parametrize("lines, match", [
+    ([], "printed nothing"),
+    (["count 0 385", "count 63 644"], "did not finish: 'count 63 644'"),
+    (["count 0 385", "error: no frame at code 63 within 3200.0 us"], "did not finish: 'error: no frame"),
+    (["error: the wait after a write is not given as +wait_ns"], "not given as"),
+    (["count 0 385", "done"], "no count at code 63"),
+    (["done"], "no count at code 0 or 63"),
+    (["count 0 385", "count 0 386", "count 63 644", "done"], "code 0 twice"),
+    (["count 0 385", "count 32 500", "count 63 644", "done"], "code 32"),
+    (["count 0 385", "count 63 x", "done"], "unparsed line"),
+    (["count 0 385", "", "count 63 644", "done"], "unparsed line"),
+    (["count 0 385", " count 63 644", "done"], "unparsed line"),
+    (["count 0 385", "count 63 644", "$finish called at 1644000000 (1ps)", "done"], "unparsed line"),
+    (["count 0 385", "count 63 644", "done", "done"], "unparsed line"),
+])
+def test_read_counts_refuses_anything_else(lines, match):
+    with pytest.raises(model.ModelError, match=re.escape(match)):
+        model.read_counts(lines)
+
+
+def counter_periods(low_count=379, high_count=638):
+    """Periods of a bank that is exactly linear between the two counts, read at 1 MHz over 16 periods."""
+    return {code: (low_count + (high_count - low_count) * code / 63) / 16e6 for code in range(64)}
+
+
+def test_judge_pick_on_a_linear_bank():
+    # the known answer of the production trim: code 27 at 490 counts, -0.351%
+    figures = model.judge_pick({0: 379, 63: 638}, counter_periods())
+    prediction = 100 * ((36 / 63) / 379 + (27 / 63) / 638) + 0.2
+    assert figures["trim_count_0"] == 379 and figures["trim_count_63"] == 638
+    assert figures["pick_code"] == figures["best_code"] == 27
+    assert figures["pick_distance"] == 0
+    assert figures["pick_error_pct"] == figures["best_error_pct"] == pytest.approx(100 * (16e6 / 490 / 32768 - 1))
+    assert figures["pick_excess_pct"] == pytest.approx(-2 * prediction)
+
+
+def test_judge_pick_on_a_neighbour():
+    # code 26 runs 0.1% fast, nearer than the pick's -0.351%
+    periods = counter_periods()
+    periods[26] = 1 / (32768 * 1.001)
+    figures = model.judge_pick({0: 379, 63: 638}, periods)
+    prediction = 100 * ((36 / 63) / 379 + (27 / 63) / 638) + 0.2
+    assert (figures["pick_code"], figures["best_code"], figures["pick_distance"]) == (27, 26, 1)
+    assert figures["best_error_pct"] == pytest.approx(0.1)
+    assert figures["pick_excess_pct"] == pytest.approx(0.3508 - (0.1 + 2 * prediction), abs=1e-4)
+
+
+def test_judge_pick_beyond_its_bound():
+    periods = counter_periods()
+    periods[26] = 1 / (32768 * 1.001)
+    periods[27] *= 1.03
+    figures = model.judge_pick({0: 379, 63: 638}, periods)
+    assert figures["pick_distance"] == 1
+    assert figures["pick_error_pct"] == pytest.approx(100 * (16e6 / 490 / 1.03 / 32768 - 1))
+    assert figures["pick_excess_pct"] > 2
+
+
+def test_judge_pick_far_from_the_best_code():
+    # counts of an oscillator 6% faster than the sweep it is judged on: the sweep reaches the
+    # target's 460.6 counts at code 19.9
+    figures = model.judge_pick({0: 379, 63: 638}, {code: period * 1.06 for code, period in counter_periods().items()})
+    assert (figures["pick_code"], figures["best_code"], figures["pick_distance"]) == (27, 20, 7)
+
+
+def test_judge_pick_keeps_the_procedure_checks():
+    with pytest.raises(production_trim.TrimError, match="swapped"):
+        model.judge_pick({0: 638, 63: 379}, counter_periods())
+    with pytest.raises(production_trim.TrimError, match="saturation"):
+        model.judge_pick({0: 379, 63: 4095}, counter_periods())
+
+
+def test_nearest_code_is_nearest_in_frequency():
+    # 32.5 and 33.05 kHz: 268 Hz below and 282 Hz above, so the slower code is nearer
+    assert model.nearest_code({4: 1 / 33050.0, 5: 1 / 32500.0}) == 5
+    assert model.nearest_code({4: 1 / 33000.0, 5: 1 / 32500.0}) == 4
