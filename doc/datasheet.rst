@@ -456,6 +456,39 @@ ff, passives high           0           0               -0.139%                 
 The bound is the neighbour bound above. At the range's ends the target lies beyond the range,
 and the pick is the end code.
 
+On the model, the model bench lets the counter's RTL count the model's clock at codes 0 and 63
+under the protocol, and judges the pick against the model's own code nearest 32.768 kHz at the
+corner (rows model_pick_distance and model_pick_bound; model bench runs on commit d3081e0):
+
+==========================  ==============  ======  ==========  =======================
+Corner                      Counts          Pick    Best code   Error at the pick
+==========================  ==============  ======  ==========  =======================
+tt                          385 and 644     25      25          +0.150%
+slow_cold                   480 and 808     2       2           -0.476%
+fast_hot                    299 and 500     59      59          +0.033%
+==========================  ==============  ======  ==========  =======================
+
+The model's own error at the range's ends is not the procedure's, so these rows judge the pick
+against the model's best code and leave the 0.6% to the transistor rows (design review, R37).
+The planted fault ``trim_window_frame_spacing``, a procedure that takes the counter's window as
+17 periods (its frame spacing) instead of 16, picks code 33 at tt against the best code 25,
+6.2% away, and fails both rows.
+
+The whole chain on transistors, the two counts through the counter's RTL under the protocol, the
+pick and the clock at it (``make trim_chain``, outside CI, on commit f94c5f4 with the counter
+held in reset while en is low):
+
+==========================  ==============  ======  ===================  ===================
+Corner                      Counts          Pick    Clock at the pick    Bound on its error
+==========================  ==============  ======  ===================  ===================
+tt                          385 and 645     25      32.779 kHz, +0.034%  0.44%
+ss, passives low            292 and 486     63      32.893 kHz, +0.381%  0.88%
+ff, passives high           489 and 822     0       32.723 kHz, -0.139%  0.55%
+==========================  ==============  ======  ===================  ===================
+
+Each pick is the trim bench's best code at that corner, and each error lies within the bound
+that the procedure printed.
+
 Curves
 ------
 

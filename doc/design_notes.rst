@@ -368,6 +368,36 @@ is simulated and judged against the best code. At fast_hot two of the four pairs
 a neighbour of the best code 63, at +0.336% against a bound of 1.09%; everywhere else every pair
 picks the best code. The datasheet's production trim gives the table.
 
+On the model, the model bench runs the counter's RTL on the model's clock under the tester's
+protocol (``model/elvrc_production_trim_tb.sv``): en high, code 0 written with test_en low, a
+wait of twice the slower end code's period from the model's sweep, test_en raised and the first
+frame read, then the same at code 63. The pick is judged against the sweep's own code nearest
+32.768 kHz, since at the range's ends the model's error against 32.768 kHz is its own and not the
+procedure's (design review, R37). The testbench and the judging add about 0.03 s to a corner.
+The planted fault ``trim_window_frame_spacing`` takes the counter's window as 17 periods, its
+frame spacing, instead of 16: at tt it picked code 33 against the best code 25 (6.20% off, a
+margin of -5.24%) on a patched copy, and from the unpatched runs' counts and sweeps it would pick
+5 codes off at slow_cold and 4 at fast_hot.
+
+The whole chain through the counter on transistors is the command bench ``trim_chain`` (``make
+trim_chain``, outside CI). Its deck runs the oscillator with the counter's RTL through d_cosim
+under the count deck's tolerances, raises test_en at 130 us, stops 15 us after the first frame's
+start bit, then lowers test_en, writes code 63 1 us later and raises test_en 120 us after that,
+two periods of code 63 at the slowest corner, and stops after the second frame; the writes are
+set by altered sources, as in the sequence deck. A second run measures the clock at the pick.
+On commit f94c5f4 the first frames' start bits came at 670, 548 and 817 us (tt, ss with passives low, ff
+with passives high). The counts took about 18 CPU minutes a corner beside two other runs, and the clock at the pick about 1:
+
+==========================  ==============  ======  =========================  =========
+Corner                      Counts          Pick    Clock at the pick          Bound
+==========================  ==============  ======  =========================  =========
+tt                          385 and 645     25      32.779 kHz, +0.034%        0.44%
+ss, passives low            292 and 486     63      32.893 kHz, +0.381%        0.88%
+ff, passives high           489 and 822     0       32.723 kHz, -0.139%        0.55%
+==========================  ==============  ======  =========================  =========
+
+Every pick is the trim bench's best code, and every error lies within the procedure's bound.
+
 Jitter estimate
 ---------------
 

@@ -308,8 +308,10 @@ Findings R35 to R40
      - serious
      - On the model, at the range's ends, a row against 32.768 kHz reads the model's own error
        there rather than the procedure's.
-     - The model's pick is judged against the model's own best code.
-     - not built yet (pending model_pick).
+     - The model's pick is judged against the model's own best code; the absolute 0.6% stays
+       with the transistor rows.
+     - rows model_pick_distance and model_pick_bound at the three corners; the planted fault
+       trim_window_frame_spacing fails them.
    * - R38
      - minor
      - 4095, the counter's mark for a stopped or very slow oscillator, would be taken as a

@@ -528,7 +528,7 @@ def judge_pick(counts, periods):
             "pick_distance": abs(pick.code - best),
             "pick_error_pct": pick_error,
             "best_error_pct": best_error,
-            "pick_excess_pct": abs(pick_error) - production_trim.neighbour_bound_pct(best_error, pick.prediction_pct)}
+            "pick_margin_pct": production_trim.neighbour_bound_pct(best_error, pick.prediction_pct) - abs(pick_error)}
 
 
 def half_name(half):

@@ -220,9 +220,8 @@ def main():
     figure("pick_distance", max(abs(pick.code - best) for pick in picks))
     figure("pick_error_pct", max(abs(errors[pick.code]) for pick in picks))
     figure("pick_prediction_pct", max(pick.prediction_pct for pick in picks))
-    figure("pick_excess_pct", max(abs(errors[pick.code])
-                                  - production_trim.neighbour_bound_pct(errors[best], pick.prediction_pct)
-                                  for pick in picks))
+    figure("pick_margin_pct", min(production_trim.neighbour_bound_pct(errors[best], pick.prediction_pct)
+                                  - abs(errors[pick.code]) for pick in picks))
     figure("pick_predicted_error_pct", worst.error_pct)
 
 

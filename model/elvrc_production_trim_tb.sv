@@ -27,6 +27,7 @@ module elvrc_production_trim_tb;
 
   elvrc_counter counter (
     .clk_osc (clk_osc),
+    .en      (en),
     .tclk    (tclk),
     .test_en (test_en),
     .sout    (sout)

@@ -352,7 +352,7 @@ def test_judge_pick_on_a_linear_bank():
     assert figures["pick_code"] == figures["best_code"] == 27
     assert figures["pick_distance"] == 0
     assert figures["pick_error_pct"] == figures["best_error_pct"] == pytest.approx(100 * (16e6 / 490 / 32768 - 1))
-    assert figures["pick_excess_pct"] == pytest.approx(-2 * prediction)
+    assert figures["pick_margin_pct"] == pytest.approx(2 * prediction)
 
 
 def test_judge_pick_on_a_neighbour():
@@ -363,7 +363,7 @@ def test_judge_pick_on_a_neighbour():
     prediction = 100 * ((36 / 63) / 379 + (27 / 63) / 638) + 0.2
     assert (figures["pick_code"], figures["best_code"], figures["pick_distance"]) == (27, 26, 1)
     assert figures["best_error_pct"] == pytest.approx(0.1)
-    assert figures["pick_excess_pct"] == pytest.approx(0.3508 - (0.1 + 2 * prediction), abs=1e-4)
+    assert figures["pick_margin_pct"] == pytest.approx(0.1 + 2 * prediction - 0.3508, abs=1e-4)
 
 
 def test_judge_pick_beyond_its_bound():
@@ -373,7 +373,7 @@ def test_judge_pick_beyond_its_bound():
     figures = model.judge_pick({0: 379, 63: 638}, periods)
     assert figures["pick_distance"] == 1
     assert figures["pick_error_pct"] == pytest.approx(100 * (16e6 / 490 / 1.03 / 32768 - 1))
-    assert figures["pick_excess_pct"] > 2
+    assert figures["pick_margin_pct"] < -2
 
 
 def test_judge_pick_far_from_the_best_code():

@@ -73,7 +73,7 @@ def test_a_bank_far_from_its_nominal_weights_moves_the_pick_off(monkeypatch, tmp
     best = int(printed["best_code"])
     assert best < 24
     assert float(printed["pick_distance"]) >= 2
-    assert float(printed["pick_excess_pct"]) > 0
+    assert float(printed["pick_margin_pct"]) < 0
     assert {25, 26} & set(simulated)
 
 
@@ -81,7 +81,7 @@ def test_the_pick_of_every_tclk_phase_is_judged(monkeypatch, tmp_path, capsys):
     simulated, printed = search(monkeypatch, tmp_path, capsys, linear(25.5))
     # half way between two codes, one count either way can move the pick by one code
     assert float(printed["pick_distance"]) <= 1
-    assert float(printed["pick_excess_pct"]) < 0
+    assert float(printed["pick_margin_pct"]) > 0
     assert float(printed["pick_prediction_pct"]) == pytest.approx(
         100 * ((1 - 25 / 63) / 384 + (25 / 63) / 645) + production_trim.BANK_ERROR_PCT, abs=0.05)
 

@@ -120,8 +120,10 @@ The full table, with the source of each figure, is in the datasheet.
 | powerup_forced (own row), whole periods from 150 us, the record ending at the third | at least 3 periods | 3 (first edge 44.2 us) | 3 (50.8 us) | 3 (35.5 us) | extracted core | CI run |
 | trim_crossings (own row, `signoff/elvrcclock_crossings.toml`), best code at the passive crossings | at most 0.6% | ss with passives low: 0.381% (code 63) | ff with passives high: 0.139% (code 0) | | extracted core | CI run |
 | trim_pick_distance (own row), the production procedure's pick from the best code, worst of four tclk phase pairs | at most 1 code | 0 | 0 | 1 (picks 63 and 62) | extracted core | CI run |
-| trim_pick_bound (own row), the pick's error less the neighbour bound | at most 0% | -0.84% | -0.81% | -0.76% | extracted core | CI run |
-| trim_pick_distance_crossings and trim_pick_bound_crossings (own rows, `signoff/elvrcclock_crossings.toml`) | at most 1 code, at most 0% | ss with passives low: 0, -0.81% | ff with passives high: 0, -0.81% | | extracted core | CI run |
+| trim_pick_bound (own row), the neighbour bound less the pick's error | at least 0% | 0.84% | 0.81% | 0.76% | extracted core | CI run |
+| trim_pick_distance_crossings and trim_pick_bound_crossings (own rows, `signoff/elvrcclock_crossings.toml`) | at most 1 code, at least 0% | ss with passives low: 0, 0.81% | ff with passives high: 0, 0.81% | | extracted core | CI run |
+| model_pick_distance (own row), the procedure's pick on the model's counts from the model's best code | at most 1 code | 0 (code 25) | 0 (code 2) | 0 (code 59) | model, counter RTL | CI run |
+| model_pick_bound (own row), the neighbour bound less the model's error at the pick | at least 0% | 0.84% | 0.81% | 0.82% | model, counter RTL | CI run |
 | comparator_delay (own row, `signoff/elvrc_core.toml`) | at most 0.46 us | 0.436 us | 0.418 us | 0.399 us | core extracted alone | CI run |
 | model_agreement, model against transistors at code 32 | at most 1% | 0.090% (32.277 against 32.306 us) | 0.087% (40.352 against 40.387 us) | 0.092% (25.126 against 25.149 us) | model; whole top on the extracted core | CI run |
 | model_mirror_ratio (own row), IR/IC of the model | 0.98 to 1.02 | 0.99887 | 0.99888 | 0.99886 | model from the threshold schematic | CI run |
