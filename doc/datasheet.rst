@@ -20,9 +20,9 @@ the comparator core (comparator, choppers and timing capacitors) drawn and extra
 simulated from its SPICE; "model" is the real-number SystemVerilog model, with its parameters
 from block simulations at the same corner; "RTL" and "gates" are the counter's SystemVerilog and
 its netlist of sky130_fd_sc_hd cells. "CI run" is the sign-off run that ``.ci/run`` made on a
-clean clone of commit b63a7e6 on 25 Dec 2026; the CI runs of commits 97d08b0 and 4b09c6a gave
-the same figures, but for the power-up rows, whose records now end at the periods their rows ask
-for. The plots below were made from the records of the
+clean clone of commit 6327633 on 25 Dec 2026; the CI run of commit b63a7e6 gave the same
+figures for every row that it held, and the CI runs of commits 97d08b0 and 4b09c6a too but for
+the power-up rows, whose records now end at the periods their rows ask for. The plots below were made from the records of the
 CI run of commit 7bc68c9, which read the second period after enable under the former simulator
 options; its periods are up to 0.08% longer than the third period read now.
 
@@ -374,11 +374,11 @@ frames checked in the logic bench   69 frames, 81 checks, no failure, at 0, 27 a
                                     70 C and codes 0, 32 and 63
 unknown outputs after reset         0                                                   RTL, gates
 routing and DRC violations          0                                                   layout
-worst setup slack, ss and ff        299.6 ns (the test_en input, 200 ns in a 500 ns     layout
-                                    bound)
-worst hold slack, ss and ff         0.156 ns (a removal check at ff)                    layout
-area                                2,661 um² of cells on a 4,646 um² die, 251 cells,    layout
-                                    59 flip-flops
+worst setup slack, ss and ff        299.4 ns (the en and test_en inputs, 200 ns in a    layout
+                                    500 ns bound)
+worst hold slack, ss and ff         0.100 ns (a removal check at ff)                    layout
+area                                2,652.5 um² of cells on a 4,586.7 um² die, 252       layout
+                                    cells, 59 flip-flops
 ==================================  ==================================================  ==========
 
 Each is from the CI run (rows test_count, logic_bench, logic_reset and flow_*). The counter's
@@ -440,8 +440,7 @@ not average out.
 The trim bench applies the procedure to the periods of its own runs at codes 0 and 63, each
 quantised as the counter quantises it in both tclk phases, and judges every pick against the best
 code that it finds (rows trim_pick_distance and trim_pick_bound, and at the crossings
-trim_pick_distance_crossings and trim_pick_bound_crossings; ``signoff sim trim`` on commit
-ec2de5d):
+trim_pick_distance_crossings and trim_pick_bound_crossings; CI run):
 
 ==========================  ==========  ==============  ========================  ===============
 Corner                      Best code   Picks           Error at the worst pick   Bound on it
@@ -458,7 +457,7 @@ and the pick is the end code.
 
 On the model, the model bench lets the counter's RTL count the model's clock at codes 0 and 63
 under the protocol, and judges the pick against the model's own code nearest 32.768 kHz at the
-corner (rows model_pick_distance and model_pick_bound; model bench runs on commit d3081e0):
+corner (rows model_pick_distance and model_pick_bound; CI run):
 
 ==========================  ==============  ======  ==========  =======================
 Corner                      Counts          Pick    Best code   Error at the pick
@@ -471,8 +470,9 @@ fast_hot                    299 and 500     59      59          +0.033%
 The model's own error at the range's ends is not the procedure's, so these rows judge the pick
 against the model's best code and leave the 0.6% to the transistor rows (design review, R37).
 The planted fault ``trim_window_frame_spacing``, a procedure that takes the counter's window as
-17 periods (its frame spacing) instead of 16, picks code 33 at tt against the best code 25,
-6.2% away, and fails both rows.
+17 periods (its frame spacing) instead of 16, fails both rows at every corner in the CI run: it
+picks 8 codes off the best code at tt, 5 at slow_cold and 4 at fast_hot, with margins of -5.24,
+-4.26 and -1.65%.
 
 The whole chain on transistors, the two counts through the counter's RTL under the protocol, the
 pick and the clock at it (``make trim_chain``, outside CI, on commit f94c5f4 with the counter

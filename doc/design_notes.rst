@@ -375,9 +375,9 @@ frame read, then the same at code 63. The pick is judged against the sweep's own
 32.768 kHz, since at the range's ends the model's error against 32.768 kHz is its own and not the
 procedure's (design review, R37). The testbench and the judging add about 0.03 s to a corner.
 The planted fault ``trim_window_frame_spacing`` takes the counter's window as 17 periods, its
-frame spacing, instead of 16: at tt it picked code 33 against the best code 25 (6.20% off, a
-margin of -5.24%) on a patched copy, and from the unpatched runs' counts and sweeps it would pick
-5 codes off at slow_cold and 4 at fast_hot.
+frame spacing, instead of 16: in the CI run of commit 6327633 it picked code 33 against the best
+code 25 at tt (6.20% off, a margin of -5.24%), 5 codes off at slow_cold and 4 at fast_hot, so
+both rows failed at every corner.
 
 The whole chain through the counter on transistors is the command bench ``trim_chain`` (``make
 trim_chain``, outside CI). Its deck runs the oscillator with the counter's RTL through d_cosim
@@ -762,6 +762,12 @@ The CI run of commit a62cbc9, with no other load on the machine, took 3553 s (24
    which signoff started at 908 and 952 s, after the 30 mismatch seeds, since it starts the
    runs in the rows' order, ended at 1811 and 1653 s, and the last power-up and chopping runs
    at 1833 and 1859 s.
+
+The CI run of commit 6327633, which adds the production trim (the trim bench probing the end
+codes, so that slow_cold, fast_hot and the crossings need fewer runs, and the model bench rerun at
+three corners for its planted fault), took 2048 s (34 minutes): 1469 s for the rows, 560 s for
+the faults' reruns and the crossing rows (261 s) beside them, 184, 8 and 33 CPU minutes (225),
+on a machine that ran the unchanged decks about as fast as for commit 4b09c6a.
 
 What is left: about 90% of the CPU goes to phase edges, and every figure reads the third period
 after enable (settling of the period), so the records cannot be shortened further without a

@@ -81,7 +81,7 @@ the left.
 
 Figures of the drawn core's C-only extraction, with the other blocks on their schematics
 ("extracted core" below), unless the row names another netlist. Each comes from the sign-off run
-that `.ci/run` started on a clean clone of commit b63a7e6 on 25 Dec 2026 ("CI run"); corners are
+that `.ci/run` started on a clean clone of commit 6327633 on 25 Dec 2026 ("CI run"); corners are
 those of the locked limits (tt; slow_cold = ss, 1.62 V, 0 C, res and cap high; fast_hot = ff,
 1.98 V, 70 C, res and cap low). Simulator options `method=gear reltol=1e-4 chgtol=1e-16 klu`,
 except the count and latch decks (the former `reltol=1e-5 trtol=1 chgtol=1e-14` with KLU on
@@ -90,8 +90,9 @@ enable (design notes, simulator options and settling of the period). signoff's
 own table marks these rows "schematic", since blocks other than the core are simulated from
 their SPICE; each run's netlist holds the core's extraction. The model rows compare the
 real-number model, with its parameters from block runs on the same netlists, against the
-transistors. The CI runs of commits 97d08b0 and 4b09c6a gave the same figures for every row but
-the power-up rows, whose records now end at the periods their rows ask for. The CI runs of
+transistors. The CI run of commit b63a7e6 gave the same figures for every row that it held, and
+the CI runs of commits 97d08b0 and 4b09c6a too but for the power-up rows, whose records now end
+at the periods their rows ask for. The CI runs of
 commits 8f64ede to 6c9f455 read the second period under the former options; the design notes
 compare their figures with these. The counter's rows come from its RTL around the model, its reset
 test on the RTL and on a Yosys netlist of kit cells, and its layout from the stock OpenROAD flow.
@@ -111,7 +112,7 @@ The full table, with the source of each figure, is in the datasheet.
 | function_corners, duty cycle | 45 to 55% | 50.20% | 50.12% | 50.27% | extracted core | CI run |
 | function_typical, glitches (trim and chopping changes) | 0 | 0 (46 half-periods) | | | extracted core | CI run |
 | function_steps (own row), glitches (trim steps) | 0 | 0 (43 half-periods) | | | extracted core | CI run |
-| test_count | at most 2 counts | 0.11 (517 against 516.89) | | | extracted core | CI run |
+| test_count | at most 2 counts | 0.11 (517 against 516.89), the counter held in reset while en is low | | | extracted core | CI run |
 | chopping_suppression (own row) | at most 0.1 | 0.0040 | 0.0039 | 0.0047 | extracted core | CI run |
 | chopping_offset (own row), 36 mV applied | at most 20% | 1.4% | 0.93% | 2.5% | extracted core | CI run |
 | latch_function (own row), errors | 0 | 0 | 0 | 0 | latch schematic | CI run |
@@ -127,11 +128,11 @@ The full table, with the source of each figure, is in the datasheet.
 | comparator_delay (own row, `signoff/elvrc_core.toml`) | at most 0.46 us | 0.436 us | 0.418 us | 0.399 us | core extracted alone | CI run |
 | model_agreement, model against transistors at code 32 | at most 1% | 0.090% (32.277 against 32.306 us) | 0.087% (40.352 against 40.387 us) | 0.092% (25.126 against 25.149 us) | model; whole top on the extracted core | CI run |
 | model_mirror_ratio (own row), IR/IC of the model | 0.98 to 1.02 | 0.99887 | 0.99888 | 0.99886 | model from the threshold schematic | CI run |
-| logic_bench, failed checks | 0 | 0 (67 checks, 60 frames) | | | RTL around the model | CI run |
+| logic_bench, failed checks | 0 | 0 (81 checks, 69 frames) | | | RTL around the model | CI run |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | RTL and gates | CI run |
 | flow_routed, routing and DRC violations | 0 | 0 | | | routed counter | CI run |
-| flow_setup, ss and ff, 5% derate | at least 0 ns | 299.6 ns | | | routed counter | CI run |
-| flow_hold, ss and ff, 5% derate | at least 0 ns | 0.156 ns | | | routed counter | CI run |
+| flow_setup, ss and ff, 5% derate | at least 0 ns | 299.4 ns | | | routed counter | CI run |
+| flow_hold, ss and ff, 5% derate | at least 0 ns | 0.100 ns | | | routed counter | CI run |
 | period jitter, estimate from `.noise` (no row) | | 23.1 ns, 724 ppm | 30.0 ns, 751 ppm | 17.3 ns, 696 ppm | extracted core | `signoff sim noise`, commit d1a08f5 |
 
 The core (`signoff/elvrc_core.toml`, CI run): SIGNOFF PASS, with no DRC error in the KLayout
@@ -142,57 +143,55 @@ less timing capacitance, the clock ran at 32.103 us at tt on the extraction and 
 the schematic (design notes, drawn core). Duty cycle over the 30 mismatch seeds at tt (CI run):
 mean 49.84%, sigma 1.43%, 47.6 to 53.5%, so its 3-sigma spans 45.5 to 54.1%. The trim register
 loads a new code within 1.5 periods of its last bit, and the first half-period at the new code
-starts within 2 periods (1.50 and 1.68 in the two sequence decks, 1.21 in the latch deck, CI run). The counter's layout (flow bench, CI run) holds 251
-cells, 59 of them flip-flops, in 2,661 um² of cells on a 4,646 um² die, and the flow took 104 s on
-two cores. The supply current rises above 1.5 uA away from typical (1.70 uA at tt and 70 C, 1.88
+starts within 2 periods (1.50 and 1.68 in the two sequence decks, 1.21 in the latch deck, CI run). The counter's layout (flow bench, CI run) holds 252
+cells, 59 of them flip-flops, in 2,652.5 um² of cells on a 4,586.7 um² die, and the flow took 92 s
+on two cores. The supply current rises above 1.5 uA away from typical (1.70 uA at tt and 70 C, 1.88
 uA at ff and 27 C, 4.35 uA at ff, 1.98 V and 70 C, `signoff sim current` on commit 89eb9d2; the
 datasheet's supply current), where no row bounds it.
 
-CI wall time: the whole `.ci/run` of commit b63a7e6 took 2349 s (39 minutes) on 8 cores, with
+CI wall time: the whole `.ci/run` of commit 6327633 took 2048 s (34 minutes) on 8 cores, with
 no other simulation on the machine, and ended with SIGNOFF PASS for the core and for the crossing
 rows and SIGNOFF OPEN, exit 0, for the oscillator, whose only open item is the listed miss
-chop_rising_edge. The oscillator's spec group took 1860 s and its faults' reruns 464 s; the
-crossing rows ran beside them on two cores (527 s). `python3 -m elvrc.cputime` counted 234 CPU
-minutes for the oscillator's rows, 17 for the crossing rows and 21 for the faults, 272 in all.
-That is over the 30-minute and 200-CPU-minute aim (pending ci_time). The machine was slower
-than in the CI run of commit 4b09c6a (2225 s, 238 CPU minutes): the supply, temperature and
-trim decks, unchanged between the two commits, took 1.3 to 1.6 times their CPU seconds there.
-Against that run, commit b63a7e6 aims the sequence deck's writes without XSPICE under the
-configuration's options, runs the count and latch decks under KLU, ends the power-up records at
-the periods their rows ask for and reruns chop_enable_inverted on the latch row (design notes,
-CI time). Fully loaded, the machine runs each deck at about half the speed of a run with few
-others beside it: the sequence deck took 697 CPU s in the spec group and 333 s as the fault's
-rerun in the emptier faults group, against 278 s in a `signoff sim` run with at most four
-others. The count and sequence decks start only once the mismatch seeds have run (signoff
-starts the runs in the rows' order), at 908 and 952 s, and ran until 1811 and 1653 s.
+chop_rising_edge. The oscillator's spec group took 1469 s and its faults' reruns 560 s; the
+crossing rows ran beside them on two cores (261 s). `python3 -m elvrc.cputime` counted 184 CPU
+minutes for the oscillator's rows, 8 for the crossing rows and 33 for the faults, 225 in all.
+That is over the 30-minute and 200-CPU-minute aim (pending ci_time). Against the CI run of
+commit b63a7e6 (2349 s, 272 CPU minutes, on a slower machine), the trim bench probes the end
+codes, so slow_cold, fast_hot and the crossings need fewer runs, and the model bench reruns at
+three corners for the planted fault of the production trim. A deck's CPU seconds grow with the
+machine's load and differ between machines: the supply, temperature and trim decks took 1.3 to
+1.6 times as many in the CI run of commit b63a7e6 as in that of commit 4b09c6a with the same
+decks. The count and sequence decks start only once the mismatch seeds have run (signoff starts
+the runs in the rows' order), so they run until near the spec group's end.
 
 CPU seconds and simulated periods (phi's rising edges) of each bench in the CI run of commit
-b63a7e6, from `python3 -m elvrc.cputime` (ngspice's total analysis time, the last total of each
-loading of the circuit). A deck's CPU seconds grow with the machine's load.
+6327633, from `python3 -m elvrc.cputime` (ngspice's total analysis time, the last total of each
+loading of the circuit).
 
 | Bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| clock | 110 s, 4 | 106 s, 4 | 99 s, 4 |
-| current | 109 s, 4 | | |
-| settle | 196 s, 7 | 211 s, 7 | 191 s, 7 |
-| temperature (three temperatures) | 503 s, 12 | 528 s, 12 | 498 s, 12 |
-| supply (three supplies) | 432 s, 12 | 411 s, 12 | 244 s, 12 |
-| mismatch (30 seeds) | 2702 s, 120 | | |
-| trim | 570 s, 16 | 589 s, 16 | 574 s, 16 |
-| trim at the crossings (`signoff/elvrcclock_crossings.toml`) | ss with passives low 510 s, 12 | ff with passives high 517 s, 12 | |
-| model (block decks and one whole-top run) | 275 s, 10 | 263 s, 10 | 272 s, 10 |
-| headroom | | 65 s, 2 | |
+| clock | 75 s, 4 | 84 s, 4 | 74 s, 4 |
+| current | 86 s, 4 | | |
+| settle | 149 s, 7 | 133 s, 7 | 140 s, 7 |
+| temperature (three temperatures) | 326 s, 12 | 337 s, 12 | 325 s, 12 |
+| supply (three supplies) | 309 s, 12 | 272 s, 12 | 210 s, 12 |
+| mismatch (30 seeds) | 2639 s, 120 | | |
+| trim (probes 0 and 63, then the search and the procedure's picks) | 387 s, 16 | 332 s, 12 | 327 s, 12 |
+| trim at the crossings (`signoff/elvrcclock_crossings.toml`) | ss with passives low 255 s, 8 | ff with passives high 225 s, 8 | |
+| model (block decks, one whole-top run, the production trim on the model) | 224 s, 10 | 211 s, 10 | 193 s, 10 |
+| headroom | | 66 s, 2 | |
 | bias_start, bias_loop | 2 s | 2 s | 2 s |
-| latch | 109 s, 10 | 100 s, 10 | 107 s, 10 |
-| powerup (two runs) | 530 s, 16 | 466 s, 14 | 501 s, 18 |
-| chopping (four runs) | 372 s, 16 | 366 s, 16 | 252 s, 16 |
-| sequence | 697 s, 24 | | |
-| sequence_steps | 653 s, 22 | | |
-| count | 900 s, 24 | | |
-| latch, fault chop_enable_inverted | 79 s, 10 | 82 s, 10 | 74 s, 10 |
-| latch, fault chop_rising_edge_latch | 84 s, 10 | 72 s, 10 | 73 s, 10 |
-| sequence, fault chop_rising_edge | 333 s, 24 | | |
-| model, fault ir_unit_missing | 137 s, 10 | 178 s, 10 | 132 s, 10 |
+| latch | 94 s, 10 | 90 s, 10 | 92 s, 10 |
+| powerup (two runs) | 369 s, 16 | 380 s, 14 | 438 s, 18 |
+| chopping (four runs) | 297 s, 16 | 309 s, 16 | 239 s, 16 |
+| sequence | 573 s, 24 | | |
+| sequence_steps | 547 s, 22 | | |
+| count | 702 s, 24 | | |
+| latch, fault chop_enable_inverted | 87 s, 10 | 80 s, 10 | 90 s, 10 |
+| latch, fault chop_rising_edge_latch | 77 s, 10 | 84 s, 10 | 82 s, 10 |
+| sequence, fault chop_rising_edge | 438 s, 24 | | |
+| model, fault ir_unit_missing | 181 s, 10 | 204 s, 10 | 142 s, 10 |
+| model, fault trim_window_frame_spacing | 197 s, 10 | 192 s, 10 | 150 s, 10 |
 
 The core's own configuration (DRC, LVS, extraction, its core bench at three corners and its
 layout fault) takes under a minute.
@@ -263,7 +262,7 @@ extraction (Magic) itself.
 - `doc/datasheet.rst`: pins, operating conditions, every row with its figure at each corner and
   its source, supply current, start-up, trim, duty cycle, jitter estimate, the test counter, the
   curves and the layout.
-- `doc/design_review.rst`: the review findings R1 to R34 and the second review's cases, with
+- `doc/design_review.rst`: the review findings R1 to R40 and the second review's cases, with
   their fixes and the tests that cover them.
 - `doc/design_notes.rst`: design failures met here with cause and fix, the drawn core and what
   its extraction moves, the real-number model with its block runs and sweeps, the capacitor
