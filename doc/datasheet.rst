@@ -423,7 +423,8 @@ The prediction error has two parts, and the pick adds a third:
 ======================================  ==============================================================
 Part                                    Size
 ======================================  ==============================================================
-quantisation of each count              one count in 294 to 817 at the corners, 0.12 to 0.34%
+quantisation of each count              one count in about 290 to 820 at the corners and crossings,
+                                        0.12 to 0.35%
 bank's departure from nominal weights   at most 0.2% of the period (the model's sweeps depart from the
                                         line through codes 0 and 63 by up to 0.164%, at slow_cold code
                                         15)

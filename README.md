@@ -261,7 +261,7 @@ extraction (Magic) itself.
 
 - `doc/datasheet.rst`: pins, operating conditions, every row with its figure at each corner and
   its source, supply current, start-up, trim, duty cycle, jitter estimate, the test counter, the
-  curves and the layout.
+  production trim, the curves and the layout.
 - `doc/design_review.rst`: the review findings R1 to R40 and the second review's cases, with
   their fixes and the tests that cover them.
 - `doc/design_notes.rst`: design failures met here with cause and fix, the drawn core and what
