@@ -978,6 +978,20 @@ Bench failures
   time points under the new tolerances. The cause is any XSPICE instance with ``chgtol=1e-16``
   (simulator options, options deck by deck): the sequence deck now aims its writes without one
   and takes the new options, and the count deck keeps the former tolerances with KLU.
+- A probe deck for the sequence deck's aimed writes passed the stop time to ``alter`` through a
+  ``$&`` substitution, which printed 6.928E-08 for 6.9283e-08: four digits after the point, so an
+  edge aimed at 510 us could move by up to 50 ns. The times are now computed as vectors and
+  passed whole (``alter @vt5[pwl] = w5``), and the sequence post checks every aim to 0.3 ns.
+- The trim bench's first tests of the production procedure fed it periods rising by 1.19% a code
+  from code 0, a ratio of 2.1 between codes 63 and 0, which the procedure refuses; the tests now
+  use lines with the corners' ratio of 1.68.
+- The first rows of the production trim read an excess below a bound, at most 0, which signoff
+  fails when a figure meets a lone maximum only by being negative; they now read the margin, the
+  bound less the pick's error, at least 0, with the same pass and fail.
+- Icarus finds ``elvrc_osc_params.svh`` in its working folder before the ``-I`` folder, so a model
+  run from a folder that holds a stray copy takes another corner's parameters. The model bench
+  runs from the project's root, where there is none.
+
 - The count deck copied tclk back to analog through a bridge, which put a breakpoint at each of
   its 1,600 edges; tclk now stays digital.
 

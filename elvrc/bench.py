@@ -454,11 +454,11 @@ TCLK_FIRST_RISE = 0.5e-6
 SOUT_DELAY = 5e-9
 
 
-def count(folder, vdd):
-    wave = read_top(folder / "count.txt", [OUTPUT, "v(sout)"], vdd)
-    t = wave["time"]
+def sout_frames(t, sout):
+    """Counts that the counter sent on sout, a bridge's 0 to 1 output, in a deck clocked by
+    tclk_osc."""
     rises = TCLK_FIRST_RISE + np.arange(int((t[-1] - TCLK_FIRST_RISE) * TCLK_HZ) + 1) / TCLK_HZ
-    changes = measure.crossings(t, wave["v(sout)"], 0.5, "both")
+    changes = measure.crossings(t, sout, 0.5, "both")
     late = [time for time in changes
             if not 0 <= time - rises[np.searchsorted(rises, time) - 1] <= SOUT_DELAY]
     if late:
@@ -466,8 +466,13 @@ def count(folder, vdd):
             f"sout changed away from tclk's rising edges at {', '.join(f'{x * 1e6:.4f}' for x in late[:5])} us")
     # sout changes on the rising edge of tclk, so each bit is read at the falling edge
     samples = np.arange(1, int(t[-1] * TCLK_HZ) + 1) / TCLK_HZ
-    values = np.interp(samples, t, wave["v(sout)"])
-    frames = measure.decode_frames(samples, values, 0.5)
+    values = np.interp(samples, t, sout)
+    return measure.decode_frames(samples, values, 0.5)
+
+
+def count(folder, vdd):
+    wave = read_top(folder / "count.txt", [OUTPUT, "v(sout)"], vdd)
+    frames = sout_frames(wave["time"], wave["v(sout)"])
     if not frames:
         raise measure.MeasureError("the counter sent no frame")
     edges = steady_periods(wave, vdd / 2, count=8)

@@ -319,6 +319,11 @@ def decode_frames(sample_times, sout_values, level):
 
 # trim
 
+def nearest_code(periods, target_hz):
+    """The code whose period, of a mapping {code: period}, gives the frequency nearest target_hz."""
+    return min(periods, key=lambda code: abs(1 / periods[code] - target_hz))
+
+
 def landing_code(code_a, period_a, code_b, period_b, target_period):
     """Code that lands on target_period for a period linear in the code."""
     if code_a == code_b or period_a == period_b:

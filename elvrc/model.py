@@ -471,11 +471,6 @@ def sweep(folder, parameters):
     return points
 
 
-def nearest_code(periods):
-    """The code whose period, of a mapping {code: period}, gives the frequency nearest 32.768 kHz."""
-    return min(periods, key=lambda code: abs(1 / periods[code] - TARGET_HZ))
-
-
 # production trim on the model
 
 def read_counts(lines):
@@ -518,7 +513,7 @@ def judge_pick(counts, periods):
     """The production pick from the counts against the model's own best code, of the periods
     {code: period} of the model's sweep."""
     pick = production_trim.pick_code(counts)
-    best = nearest_code(periods)
+    best = measure.nearest_code(periods, TARGET_HZ)
     pick_error = measure.error_pct(1 / periods[pick.code], TARGET_HZ)
     best_error = measure.error_pct(1 / periods[best], TARGET_HZ)
     return {"trim_count_0": counts[0],

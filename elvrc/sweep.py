@@ -11,7 +11,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import model
+from . import measure, model
 from .bench import TARGET_HZ
 
 TEMPERATURES = range(0, 71, 5)
@@ -35,7 +35,7 @@ def trim_figures(points):
     if sorted(up) != list(range(64)) or sorted(down) != list(range(64)):
         raise SweepError("the sweep does not hold every code up and down")
     steps = [100 * (up[code + 1] / up[code] - 1) for code in range(63)]
-    best = model.nearest_code(up)
+    best = measure.nearest_code(up, TARGET_HZ)
     return {
         "low_khz": 1e-3 / up[63],
         "high_khz": 1e-3 / up[0],

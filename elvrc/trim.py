@@ -171,7 +171,7 @@ def main():
         run_code(landing, record_us(1.02 * expected(landing)))
 
     def best_code():
-        return min(periods, key=lambda code: abs(1 / periods[code] - TARGET_HZ))
+        return measure.nearest_code(periods, TARGET_HZ)
 
     def bracketed():
         """Two adjacent codes tried, the shorter period at or below the target, the other above."""

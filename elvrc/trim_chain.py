@@ -12,7 +12,7 @@ import sys
 from pathlib import Path
 
 from . import measure, production_trim
-from .bench import FLIP_VECTORS, TARGET_HZ, TCLK_HZ, environment, figure, read_top
+from .bench import FLIP_VECTORS, TARGET_HZ, TCLK_HZ, environment, figure, read_top, sout_frames
 from .trim import FIRST_STOP_US, ROOT, dut_lines, load_cell, simulate
 
 COSIM = ROOT / "build" / "cosim" / "elvrc_cosim.so"
@@ -132,12 +132,7 @@ def counts(folder, header, netlist, vdd):
         raise SystemExit(f"ngspice failed on the counts (exit {result.returncode}); see {run / 'run.log'}")
 
     wave = read_top(run / "chain.txt", ["v(clkout)", "v(sout)", "v(test)"], vdd)
-    t = wave["time"]
-    # sout changes on tclk's rising edges (0.5 us and every microsecond after), so each bit is
-    # read at a falling edge, on the whole microsecond
-    samples = measure.np.arange(1, int(t[-1] * TCLK_HZ) + 1) / TCLK_HZ
-    values = measure.np.interp(samples, t, wave["v(sout)"])
-    frames = measure.decode_frames(samples, values, 0.5)
+    frames = sout_frames(wave["time"], wave["v(sout)"])
     if len(frames) != 2:
         raise measure.MeasureError(f"the counter sent {len(frames)} frames, two expected")
     return frames

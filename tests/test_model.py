@@ -4,7 +4,7 @@ import re
 import numpy as np
 import pytest
 
-from elvrc import model, production_trim, sweep
+from elvrc import measure, model, production_trim, sweep
 
 
 def test_temperature_fit_returns_known_coefficients():
@@ -392,5 +392,5 @@ def test_judge_pick_keeps_the_procedure_checks():
 
 def test_nearest_code_is_nearest_in_frequency():
     # 32.5 and 33.05 kHz: 268 Hz below and 282 Hz above, so the slower code is nearer
-    assert model.nearest_code({4: 1 / 33050.0, 5: 1 / 32500.0}) == 5
-    assert model.nearest_code({4: 1 / 33000.0, 5: 1 / 32500.0}) == 4
+    assert measure.nearest_code({4: 1 / 33050.0, 5: 1 / 32500.0}, 32768.0) == 5
+    assert measure.nearest_code({4: 1 / 33000.0, 5: 1 / 32500.0}, 32768.0) == 4
