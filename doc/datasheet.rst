@@ -20,8 +20,8 @@ the comparator core (comparator, choppers and timing capacitors) drawn and extra
 simulated from its SPICE; "model" is the real-number SystemVerilog model, with its parameters
 from block simulations at the same corner; "RTL" and "gates" are the counter's SystemVerilog and
 its netlist of sky130_fd_sc_hd cells. "CI run" is the sign-off run that ``.ci/run`` made on a
-clean clone of commit 6327633 on 25 Dec 2026; the CI run of commit b63a7e6 gave the same
-figures for every row that it held, and the CI runs of commits 97d08b0 and 4b09c6a too but for
+clean clone of commit c229c9b on 25 Dec 2026; the CI run of commit 6327633 gave the same
+figures for every row, the CI run of commit b63a7e6 the same for every row that it held, and the CI runs of commits 97d08b0 and 4b09c6a too but for
 the power-up rows, whose records now end at the periods their rows ask for. The plots below were made from the records of the
 CI run of commit 7bc68c9, which read the second period after enable under the former simulator
 options; its periods are up to 0.08% longer than the third period read now.

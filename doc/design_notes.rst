@@ -767,7 +767,10 @@ The CI run of commit 6327633, which adds the production trim (the trim bench pro
 codes, so that slow_cold, fast_hot and the crossings need fewer runs, and the model bench rerun at
 three corners for its planted fault), took 2048 s (34 minutes): 1469 s for the rows, 560 s for
 the faults' reruns and the crossing rows (261 s) beside them, 184, 8 and 33 CPU minutes (225),
-on a machine that ran the unchanged decks about as fast as for commit 4b09c6a.
+on a machine that ran the unchanged decks about as fast as for commit 4b09c6a. The CI run of
+commit c229c9b, with the same decks, took 2281 s (38 minutes), 1764 s for the rows and 493 s for
+the faults, 222, 10 and 28 CPU minutes (260): the same decks took 1.05 to 1.5 times their CPU
+seconds of the run before, so the machine moves a run's minutes as much as the last changes did.
 
 What is left: about 90% of the CPU goes to phase edges, and every figure reads the third period
 after enable (settling of the period), so the records cannot be shortened further without a

@@ -81,7 +81,7 @@ the left.
 
 Figures of the drawn core's C-only extraction, with the other blocks on their schematics
 ("extracted core" below), unless the row names another netlist. Each comes from the sign-off run
-that `.ci/run` started on a clean clone of commit 6327633 on 25 Dec 2026 ("CI run"); corners are
+that `.ci/run` started on a clean clone of commit c229c9b on 25 Dec 2026 ("CI run"); corners are
 those of the locked limits (tt; slow_cold = ss, 1.62 V, 0 C, res and cap high; fast_hot = ff,
 1.98 V, 70 C, res and cap low). Simulator options `method=gear reltol=1e-4 chgtol=1e-16 klu`,
 except the count and latch decks (the former `reltol=1e-5 trtol=1 chgtol=1e-14` with KLU on
@@ -90,7 +90,8 @@ enable (design notes, simulator options and settling of the period). signoff's
 own table marks these rows "schematic", since blocks other than the core are simulated from
 their SPICE; each run's netlist holds the core's extraction. The model rows compare the
 real-number model, with its parameters from block runs on the same netlists, against the
-transistors. The CI run of commit b63a7e6 gave the same figures for every row that it held, and
+transistors. The CI run of commit 6327633 gave the same figures for every row, the CI run of
+commit b63a7e6 the same for every row that it held, and
 the CI runs of commits 97d08b0 and 4b09c6a too but for the power-up rows, whose records now end
 at the periods their rows ask for. The CI runs of
 commits 8f64ede to 6c9f455 read the second period under the former options; the design notes
@@ -149,49 +150,51 @@ on two cores. The supply current rises above 1.5 uA away from typical (1.70 uA a
 uA at ff and 27 C, 4.35 uA at ff, 1.98 V and 70 C, `signoff sim current` on commit 89eb9d2; the
 datasheet's supply current), where no row bounds it.
 
-CI wall time: the whole `.ci/run` of commit 6327633 took 2048 s (34 minutes) on 8 cores, with
+CI wall time: the whole `.ci/run` of commit c229c9b took 2281 s (38 minutes) on 8 cores, with
 no other simulation on the machine, and ended with SIGNOFF PASS for the core and for the crossing
 rows and SIGNOFF OPEN, exit 0, for the oscillator, whose only open item is the listed miss
-chop_rising_edge. The oscillator's spec group took 1469 s and its faults' reruns 560 s; the
-crossing rows ran beside them on two cores (261 s). `python3 -m elvrc.cputime` counted 184 CPU
-minutes for the oscillator's rows, 8 for the crossing rows and 33 for the faults, 225 in all.
-That is over the 30-minute and 200-CPU-minute aim (pending ci_time). Against the CI run of
-commit b63a7e6 (2349 s, 272 CPU minutes, on a slower machine), the trim bench probes the end
-codes, so slow_cold, fast_hot and the crossings need fewer runs, and the model bench reruns at
-three corners for the planted fault of the production trim. A deck's CPU seconds grow with the
-machine's load and differ between machines: the supply, temperature and trim decks took 1.3 to
-1.6 times as many in the CI run of commit b63a7e6 as in that of commit 4b09c6a with the same
-decks. The count and sequence decks start only once the mismatch seeds have run (signoff starts
-the runs in the rows' order), so they run until near the spec group's end.
+chop_rising_edge. The oscillator's spec group took 1764 s and its faults' reruns 493 s; the
+crossing rows ran beside them on two cores (318 s). `python3 -m elvrc.cputime` counted 222 CPU
+minutes for the oscillator's rows, 10 for the crossing rows and 28 for the faults, 260 in all.
+That is over the 30-minute and 200-CPU-minute aim (pending ci_time); on a 2-core machine it would
+take about two hours, at CI's limit. The CI run of commit 6327633, with the same decks (commit
+c229c9b changes only Python that reads their records), took 2048 s and 225 CPU minutes: the same
+decks took 1.05 to 1.5 times their CPU seconds in the later run (the mismatch seeds 3466 against
+2639 s), so a run's minutes move with the machine by as much as the last changes saved. Against
+the CI run of commit b63a7e6 (2349 s, 272 CPU minutes), the trim bench probes the end codes, so
+slow_cold, fast_hot and the crossings need fewer runs, and the model bench reruns at three
+corners for the planted fault of the production trim. The count and sequence decks start only
+once the mismatch seeds have run (signoff starts the runs in the rows' order), so they run until
+near the spec group's end.
 
 CPU seconds and simulated periods (phi's rising edges) of each bench in the CI run of commit
-6327633, from `python3 -m elvrc.cputime` (ngspice's total analysis time, the last total of each
+c229c9b, from `python3 -m elvrc.cputime` (ngspice's total analysis time, the last total of each
 loading of the circuit).
 
 | Bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| clock | 75 s, 4 | 84 s, 4 | 74 s, 4 |
-| current | 86 s, 4 | | |
-| settle | 149 s, 7 | 133 s, 7 | 140 s, 7 |
-| temperature (three temperatures) | 326 s, 12 | 337 s, 12 | 325 s, 12 |
-| supply (three supplies) | 309 s, 12 | 272 s, 12 | 210 s, 12 |
-| mismatch (30 seeds) | 2639 s, 120 | | |
-| trim (probes 0 and 63, then the search and the procedure's picks) | 387 s, 16 | 332 s, 12 | 327 s, 12 |
-| trim at the crossings (`signoff/elvrcclock_crossings.toml`) | ss with passives low 255 s, 8 | ff with passives high 225 s, 8 | |
-| model (block decks, one whole-top run, the production trim on the model) | 224 s, 10 | 211 s, 10 | 193 s, 10 |
-| headroom | | 66 s, 2 | |
+| clock | 112 s, 4 | 103 s, 4 | 92 s, 4 |
+| current | 118 s, 4 | | |
+| settle | 175 s, 7 | 187 s, 7 | 179 s, 7 |
+| temperature (three temperatures) | 440 s, 12 | 444 s, 12 | 416 s, 12 |
+| supply (three supplies) | 359 s, 12 | 368 s, 12 | 301 s, 12 |
+| mismatch (30 seeds) | 3466 s, 120 | | |
+| trim (probes 0 and 63, then the search and the procedure's picks) | 553 s, 16 | 438 s, 12 | 409 s, 12 |
+| trim at the crossings (`signoff/elvrcclock_crossings.toml`) | ss with passives low 307 s, 8 | ff with passives high 313 s, 8 | |
+| model (block decks, one whole-top run, the production trim on the model) | 232 s, 10 | 229 s, 10 | 213 s, 10 |
+| headroom | | 52 s, 2 | |
 | bias_start, bias_loop | 2 s | 2 s | 2 s |
-| latch | 94 s, 10 | 90 s, 10 | 92 s, 10 |
-| powerup (two runs) | 369 s, 16 | 380 s, 14 | 438 s, 18 |
-| chopping (four runs) | 297 s, 16 | 309 s, 16 | 239 s, 16 |
-| sequence | 573 s, 24 | | |
-| sequence_steps | 547 s, 22 | | |
-| count | 702 s, 24 | | |
-| latch, fault chop_enable_inverted | 87 s, 10 | 80 s, 10 | 90 s, 10 |
-| latch, fault chop_rising_edge_latch | 77 s, 10 | 84 s, 10 | 82 s, 10 |
-| sequence, fault chop_rising_edge | 438 s, 24 | | |
-| model, fault ir_unit_missing | 181 s, 10 | 204 s, 10 | 142 s, 10 |
-| model, fault trim_window_frame_spacing | 197 s, 10 | 192 s, 10 | 150 s, 10 |
+| latch | 97 s, 10 | 82 s, 10 | 86 s, 10 |
+| powerup (two runs) | 475 s, 16 | 428 s, 14 | 436 s, 18 |
+| chopping (four runs) | 312 s, 16 | 309 s, 16 | 230 s, 16 |
+| sequence | 600 s, 24 | | |
+| sequence_steps | 548 s, 22 | | |
+| count | 813 s, 24 | | |
+| latch, fault chop_enable_inverted | 81 s, 10 | 75 s, 10 | 65 s, 10 |
+| latch, fault chop_rising_edge_latch | 77 s, 10 | 72 s, 10 | 65 s, 10 |
+| sequence, fault chop_rising_edge | 327 s, 24 | | |
+| model, fault ir_unit_missing | 141 s, 10 | 177 s, 10 | 151 s, 10 |
+| model, fault trim_window_frame_spacing | 140 s, 10 | 183 s, 10 | 151 s, 10 |
 
 The core's own configuration (DRC, LVS, extraction, its core bench at three corners and its
 layout fault) takes under a minute.
