@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 renable vdd en 1k
 
 * the loop is opened at the gate of the mirror output XM4
-xcore vdd 0 en pbias rdy mirror_gate elvrc_bias_core
+xcore vdd 0 en pbias rdy mirror_gate elvrc_bias
 xthr vdd 0 pbias vth ich elvrc_threshold
 
 * the inductor closes the loop for the operating point and opens it across the sweep

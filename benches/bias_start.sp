@@ -15,7 +15,7 @@ renable enable en 1k
 * blocks, each on its own supply meter
 vbias vdd vdd_bias 0
 vthreshold vdd vdd_threshold 0
-xbias vdd_bias 0 en pbias rdy elvrc_bias
+xbias vdd_bias 0 en pbias rdy pbias elvrc_bias
 xthr vdd_threshold 0 pbias vth ich elvrc_threshold
 
 * loads

@@ -13,7 +13,7 @@ vdd vdd 0 {vdd}
 vload vddload 0 {vdd}
 
 * blocks
-xbias vdd 0 en pbias rdy elvrc_bias
+xbias vdd 0 en pbias rdy pbias elvrc_bias
 xthreshold vdd 0 pbias vth ich elvrc_threshold
 xramp_a vdd 0 ich ramp_a run_a tq5 tq4 tq3 tq2 tq1 tq0 elvrc_ramp
 xramp_b vdd 0 ich ramp_b run_b tq5 tq4 tq3 tq2 tq1 tq0 elvrc_ramp

@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 ven en_in 0 pwl(0 0 1u 0 1.005u {vdd})
 ren en_in en 1k
 
-xbias vdd 0 en pbias rdy elvrc_bias
+xbias vdd 0 en pbias rdy pbias elvrc_bias
 xthreshold vdd 0 pbias vth ich elvrc_threshold
 xramp_a vdd 0 ich ramp_a run_a tq5 tq4 tq3 tq2 tq1 tq0 elvrc_ramp
 xramp_b vdd 0 ich ramp_b run_b tq5 tq4 tq3 tq2 tq1 tq0 elvrc_ramp

@@ -5,7 +5,7 @@ elvrcclock model: bias and threshold
 vdd vdd 0 {vdd}
 ven en_in 0 pwl(0 0 1u 0 1.005u {vdd})
 ren en_in en 1k
-xbias vdd 0 en pbias rdy elvrc_bias
+xbias vdd 0 en pbias rdy pbias elvrc_bias
 xthreshold vdd 0 pbias vth ich elvrc_threshold
 
 * ich into the ramp's mid voltage (0.22 V) through the steering switch's resistance

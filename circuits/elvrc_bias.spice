@@ -1,6 +1,6 @@
-* the gate of the mirror output XM4 is the port mirror_gate, so that the loop-gain testbench
-* can open the loop there. elvrc_bias closes it.
-.subckt elvrc_bias_core vdd vss en pbias rdy mirror_gate
+* the gate of the mirror output XM4 is the port mirror_gate, so that the loop-gain bench can open
+* the loop there. every user joins it to pbias beside the block; its pin lies next to pbias's.
+.subckt elvrc_bias vdd vss en pbias rdy mirror_gate
 
 * beta multiplier
 XM3 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=20 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ the 50 nA unit, long for matching and output resistance
@@ -62,8 +62,4 @@ cw_pbias pbias vss 20f
 cw_n1 n1 vss 10f
 cw_sense sense vss 5f
 cw_timer timer vss 5f
-.ends elvrc_bias_core
-
-.subckt elvrc_bias vdd vss en pbias rdy
-x1 vdd vss en pbias rdy pbias elvrc_bias_core
 .ends elvrc_bias
