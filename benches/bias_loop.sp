@@ -27,11 +27,11 @@ vhold hold 0 0.2
 
 .control
 op
-let unit_na = abs(@m.xthr.xma1.msky130_fd_pr__pfet_01v8[id])*1e9
+* the unit current is read in the replica, since the drawn blocks' devices are renumbered in
+* their extraction
+let unit_na = abs(@m.xreplica.msky130_fd_pr__pfet_01v8[id])*1e9
 echo pbias $&v(pbias) V, n1 $&v(xcore.n1) V
-let startup_na = abs(@m.xcore.xm7.msky130_fd_pr__nfet_01v8[id])*1e9
 echo unit_na = $&unit_na
-echo startup_na = $&startup_na
 ac dec 20 1 100meg
 rusage time
 let gain = mag(v(pbias)/v(mirror_gate))

@@ -17,19 +17,10 @@ vt0 t0_in 0 0
 set numdgt=17
 set wr_singlescale
 set wr_vecnames
-* bias core and threshold mirrors by name; the comparator's tail, input pair and loads are read
-* from the show tables at two decisions, since the drawn core's devices are renumbered in its
-* extraction. Its second stage slews between the rails and is saturated only while it switches,
-* so it is not listed.
-set nmos = ( xdut.xbias.xm1 xdut.xbias.xm2a xdut.xbias.xm2b xdut.xbias.xm2c xdut.xbias.xm2d )
-set pmos = ( xdut.xbias.xm3 xdut.xbias.xm4 xdut.xthreshold.xma1 xdut.xthreshold.xma2 xdut.xthreshold.xma3 xdut.xthreshold.xma4 xdut.xthreshold.xmb1 xdut.xthreshold.xmb2 xdut.xthreshold.xmb3 xdut.xthreshold.xmb4 )
+* every MOS is read from the show tables at two decisions, since the drawn blocks' devices are
+* renumbered in their extraction. the comparator's second stage slews between the rails and is
+* saturated only while it switches, so it is not listed.
 set vectors = ( v(xdut.ramp_a) v(xdut.ramp_b) v(xdut.vth) v(xdut.phi) v(xdut.trip) v(xdut.xramp_a.q5) v(xdut.xramp_a.q4) v(xdut.xramp_a.q3) v(xdut.xramp_a.q2) v(xdut.xramp_a.q1) v(xdut.xramp_a.q0) v(xdut.xramp_b.q5) v(xdut.xramp_b.q4) v(xdut.xramp_b.q3) v(xdut.xramp_b.q2) v(xdut.xramp_b.q1) v(xdut.xramp_b.q0) )
-foreach device $nmos
-  set vectors = ( $vectors @m.{$device}.msky130_fd_pr__nfet_01v8[vds] @m.{$device}.msky130_fd_pr__nfet_01v8[vdsat] )
-end
-foreach device $pmos
-  set vectors = ( $vectors @m.{$device}.msky130_fd_pr__pfet_01v8[vds] @m.{$device}.msky130_fd_pr__pfet_01v8[vdsat] )
-end
 save $vectors
 
 * the run pauses just after each ramp crosses vth, once the clock has settled

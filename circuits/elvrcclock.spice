@@ -1,7 +1,7 @@
 .subckt elvrcclock vdd vss en t5 t4 t3 t2 t1 t0 chop_dis clk
 
 xbias vdd vss en pbias rdy pbias elvrc_bias
-xthreshold vdd vss pbias vth ich elvrc_threshold
+xthr vdd vss pbias vth ich elvrc_threshold
 xramp_a vdd vss ich ramp_a run_a tq5 tq4 tq3 tq2 tq1 tq0 elvrc_ramp
 xramp_b vdd vss ich ramp_b run_b tq5 tq4 tq3 tq2 tq1 tq0 elvrc_ramp
 xcore vdd vss pbias vth vth ramp_a ramp_b phi ch trip elvrc_core

@@ -485,16 +485,7 @@ def count(folder, vdd):
 
 def headroom(folder, vdd):
     path = folder / "headroom.txt"
-    header = path.read_text().split("\n", 1)[0].split()
-    devices = sorted({name[3:name.index("[")].rsplit(".", 1)[0]
-                      for name in header if name.startswith("@m.") and name.endswith("[vds]")})
-    if not devices:
-        raise measure.MeasureError("headroom.txt names no device")
     names = ["v(xdut.ramp_a)", "v(xdut.ramp_b)", "v(xdut.vth)", PHI]
-    for device in devices:
-        model = [name for name in header if name.startswith(f"@m.{device}.") and name.endswith("[vds]")][0]
-        model = model[len(f"@m.{device}."):-len("[vds]")]
-        names += [f"@m.{device}.{model}[vds]", f"@m.{device}.{model}[vdsat]"]
     wave = read_top(path, names, vdd)
     t = wave["time"]
     phi_low = wave[PHI] < vdd / 2
@@ -503,52 +494,74 @@ def headroom(folder, vdd):
     for ramp, running in (("v(xdut.ramp_a)", phi_low), ("v(xdut.ramp_b)", ~phi_low)):
         difference = np.where(running, wave[ramp] - wave["v(xdut.vth)"], -1.0)
         instants += list(measure.crossings(t, difference, 0.0, "rise"))
-    instants = sorted(instants)[-4:]
     if len(instants) < 4:
         raise measure.MeasureError(f"headroom needs four ramp crossings, found {len(instants)}")
-    worst = None
-    for device in devices:
-        vds, vdsat = [name for name in names if name.startswith(f"@m.{device}.")]
-        room = min(abs(np.interp(at, t, wave[vds])) - abs(np.interp(at, t, wave[vdsat])) for at in instants)
-        if worst is None or room < worst[0]:
-            worst = (room, device)
-    for device, room in core_rooms(folder).items():
-        if room < worst[0]:
-            worst = (room, device)
-    print(f"note: the least room is in {worst[1]}")
-    figure("margin_mv", worst[0] * 1e3)
+    rooms = device_rooms(folder)
+    worst = min(rooms, key=rooms.get)
+    print(f"note: the least room is in {worst}")
+    figure("margin_mv", rooms[worst] * 1e3)
 
 
-def core_devices(netlist):
-    """The comparator's tail units, input pair and mirror loads in the core's netlist, found by
-    their nets, so that an extraction's renumbered devices are found too; dummies are left out."""
-    lines, inside = [], False
+# the saturated devices whose room is read, by cell, with the count that each role must find
+HEADROOM_ROLES = {
+    "elvrc_core": {"tail": 4, "input pair": 12, "mirror load": 2},
+    "elvrc_bias": {"beta multiplier nmos": 5, "beta multiplier pmos": 2},
+    "elvrc_threshold": {"mirror unit": 8},
+}
+INSTANCES = {"elvrc_core": "xcore", "elvrc_bias": "xbias", "elvrc_threshold": "xthr"}
+
+
+def cell_devices(netlist, cell):
+    """The MOS lines (name, drain, gate, source, model) of one flat cell in a netlist."""
+    devices, inside = [], False
     for line in netlist.splitlines():
         words = line.split()
         if not words:
             continue
         if words[0].lower() == ".subckt":
-            inside = words[1] == "elvrc_core"
+            inside = words[1] == cell
         elif words[0].lower() == ".ends":
             inside = False
         elif inside and words[0][0] in "xX" and len(words) > 5 and "fet" in words[5]:
-            lines.append(words)
-    devices = {}
-    for name, drain, gate, source, _, model in (words[:6] for words in lines):
+            devices.append((words[0].lower(), words[1], words[2], words[3], words[5]))
+    return devices
+
+
+def device_role(cell, drain, gate, source, model):
+    if cell == "elvrc_core":
         nets = {drain, source}
-        if drain == gate == source:
-            continue
         if model.endswith("pfet_01v8") and "xcomparator_tail" in nets and gate == "pbias":
-            devices[name.lower()] = "tail"
-        elif model.endswith("pfet_01v8_lvt") and "xcomparator_tail" in nets:
-            devices[name.lower()] = "input pair"
-        elif model.endswith("nfet_01v8") and gate == "xcomparator_load":
-            devices[name.lower()] = "mirror load"
-    # a schematic core holds its comparator one level down, where none of these is found
-    roles = list(devices.values())
-    if roles.count("tail") != 4 or roles.count("input pair") != 12 or roles.count("mirror load") != 2:
-        raise measure.MeasureError(
-            f"the flat core (its extraction) should hold four tail units, twelve pair devices and two loads: {devices}")
+            return "tail"
+        if model.endswith("pfet_01v8_lvt") and "xcomparator_tail" in nets:
+            return "input pair"
+        if model.endswith("nfet_01v8") and gate == "xcomparator_load":
+            return "mirror load"
+    elif cell == "elvrc_bias":
+        if model.endswith("nfet_01v8") and gate == "n1" and drain in ("n1", "pbias"):
+            return "beta multiplier nmos"
+        if model.endswith("pfet_01v8") and (drain, gate) in (("pbias", "pbias"), ("n1", "mirror_gate")):
+            return "beta multiplier pmos"
+    elif cell == "elvrc_threshold":
+        if model.endswith("pfet_01v8") and gate == "pbias" and drain in ("vth", "ich"):
+            return "mirror unit"
+    return None
+
+
+def listed_devices(netlist):
+    """The saturated devices of the core, the bias and the threshold, found by their nets, so that
+    an extraction's renumbered devices are found too; shorted dummies are left out."""
+    devices = {}
+    for cell, roles in HEADROOM_ROLES.items():
+        found = {}
+        for name, drain, gate, source, model in cell_devices(netlist, cell):
+            role = None if drain == gate == source else device_role(cell, drain, gate, source, model)
+            if role:
+                found[f"{INSTANCES[cell]}.{name}"] = role
+        counts = {role: list(found.values()).count(role) for role in roles}
+        # a schematic core holds its comparator one level down, where none of these is found
+        if counts != roles:
+            raise measure.MeasureError(f"{cell} should hold {roles} at the top of its netlist, found {found}")
+        devices.update(found)
     return devices
 
 
@@ -571,22 +584,22 @@ def show_tables(log):
     return tables
 
 
-def core_rooms(folder):
-    """Least VDS - VDS,sat of each of the core's listed devices over the two decisions."""
-    devices = core_devices((folder / "cells.spice").read_text())
+def device_rooms(folder):
+    """Least VDS - VDS,sat of each listed device over the two decisions."""
+    devices = listed_devices((folder / "cells.spice").read_text())
     tables = show_tables((folder / "run.log").read_text())
     if len(tables) != 2:
         raise measure.MeasureError(f"the log holds {len(tables)} show tables at decisions, not two")
     rooms = {}
     for name, role in devices.items():
-        full = f"m.xdut.xcore.{name}."
+        full = f"m.xdut.{name}."
         for table in tables:
             shown = [key for key in table if full.startswith(key) or key.startswith(full)]
             if len(shown) != 1 or set(table[shown[0]]) != {"vds", "vdsat"}:
                 raise measure.MeasureError(f"{full} is not in one show table entry: {shown}")
             values = table[shown[0]]
             room = abs(values["vds"]) - abs(values["vdsat"])
-            key = f"xdut.xcore.{name} ({role})"
+            key = f"xdut.{name} ({role})"
             rooms[key] = min(room, rooms.get(key, room))
     return rooms
 

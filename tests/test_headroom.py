@@ -1,4 +1,5 @@
-"""The headroom bench's reading of the core's devices from a run's netlist and show tables."""
+"""The headroom bench's reading of the core's, bias's and threshold's devices from a run's netlist
+and show tables."""
 import pytest
 
 from elvrc import bench
@@ -30,6 +31,41 @@ def core_netlist(pair=12, loads=2):
     return "\n".join(lines) + "\n"
 
 
+def bias_netlist(units=4):
+    """The bias as an extraction gives it, with a dummy and devices that are not listed."""
+    lines = [".subckt elvrc_bias vdd vss en pbias rdy mirror_gate",
+             "X0 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4",
+             "X1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=4",
+             "X2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=20",
+             "X3 n1 mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=20",
+             "X4 sense pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=20",
+             "X5 sense n1 detect vss sky130_fd_pr__nfet_01v8 w=2 l=4",
+             "X6 pbias kick vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20"]
+    lines += [f"X{7 + k} pbias n1 source vss sky130_fd_pr__nfet_01v8 w=2 l=4" for k in range(units)]
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def threshold_netlist():
+    """The threshold as the schematic gives it."""
+    lines = [".subckt elvrc_threshold vdd vss pbias vth ich"]
+    lines += [f"XMA{k} vth pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=20" for k in range(1, 5)]
+    lines += [f"XMB{k} ich pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=20" for k in range(1, 5)]
+    lines += ["XR1 vth rt1 vss sky130_fd_pr__res_high_po w=2.5 l=572.2", ".ends"]
+    return "\n".join(lines) + "\n"
+
+
+def netlist(**bias):
+    return core_netlist() + bias_netlist(**bias) + threshold_netlist()
+
+
+def all_names():
+    names = [f"m.xdut.xcore.x{k}.msky130_fd_pr__pfet_01v8" for k in range(22)]
+    names += [f"m.xdut.xbias.x{k}.msky130_fd_pr__nfet_01v8" for k in range(11)]
+    names += [f"m.xdut.xthr.xm{side}{k}.msky130_fd_pr__pfet_01v8" for side in "ab" for k in range(1, 5)]
+    return names
+
+
 def show_log(names, vds, vdsat):
     """Two show tables as ngspice prints them, names cut to 21 characters."""
     text = []
@@ -47,53 +83,59 @@ def show_log(names, vds, vdsat):
 
 
 def test_devices_by_their_nets():
-    devices = bench.core_devices(core_netlist())
+    devices = bench.listed_devices(netlist())
     roles = sorted(devices.values())
     assert roles.count("tail") == 4
     assert roles.count("input pair") == 12
     assert roles.count("mirror load") == 2
-    assert "x16" not in devices and "x19" not in devices
+    assert roles.count("beta multiplier nmos") == 5
+    assert roles.count("beta multiplier pmos") == 2
+    assert roles.count("mirror unit") == 8
+    assert "xcore.x16" not in devices and "xcore.x19" not in devices
+    assert "xbias.x1" not in devices and "xbias.x4" not in devices and "xbias.x6" not in devices
+    assert "xthr.xma1" in devices
 
 
 def test_missing_pair_device_fails():
     with pytest.raises(MeasureError):
-        bench.core_devices(core_netlist(pair=11))
+        bench.listed_devices(core_netlist(pair=11) + bias_netlist() + threshold_netlist())
+
+
+def test_missing_bias_unit_fails():
+    with pytest.raises(MeasureError):
+        bench.listed_devices(netlist(units=3))
 
 
 def test_missing_tail_unit_fails():
-    netlist = core_netlist().replace("X3 xcomparator_tail pbias vdd vdd", "X3 xcomparator_tail xcomparator_tail vdd vdd")
+    text = netlist().replace("X3 xcomparator_tail pbias vdd vdd", "X3 xcomparator_tail xcomparator_tail vdd vdd")
     with pytest.raises(MeasureError):
-        bench.core_devices(netlist)
+        bench.listed_devices(text)
 
 
 def test_hierarchical_core_fails():
-    netlist = ".subckt elvrc_core vdd vss\nxcomparator vdd vss pbias inp inn cmp elvrc_comparator\n.ends\n"
+    core = ".subckt elvrc_core vdd vss\nxcomparator vdd vss pbias inp inn cmp elvrc_comparator\n.ends\n"
     with pytest.raises(MeasureError):
-        bench.core_devices(netlist)
+        bench.listed_devices(core + bias_netlist() + threshold_netlist())
 
 
 def test_rooms_from_show_tables(tmp_path):
-    netlist = core_netlist()
-    (tmp_path / "cells.spice").write_text(netlist)
-    names = [f"m.xdut.xcore.x{k}.msky130_fd_pr__pfet_01v8" for k in range(22)]
-    (tmp_path / "run.log").write_text(show_log(names, -0.5, -0.1))
-    rooms = bench.core_rooms(tmp_path)
-    assert len(rooms) == 18
+    (tmp_path / "cells.spice").write_text(netlist())
+    (tmp_path / "run.log").write_text(show_log(all_names(), -0.5, -0.1))
+    rooms = bench.device_rooms(tmp_path)
+    assert len(rooms) == 33
     assert all(room == pytest.approx(0.4) for room in rooms.values())
 
 
 def test_one_show_table_fails(tmp_path):
-    (tmp_path / "cells.spice").write_text(core_netlist())
-    names = [f"m.xdut.xcore.x{k}.msky130_fd_pr__pfet_01v8" for k in range(22)]
-    log = show_log(names, 0.5, 0.1)
+    (tmp_path / "cells.spice").write_text(netlist())
+    log = show_log(all_names(), 0.5, 0.1)
     (tmp_path / "run.log").write_text(log[:log.index("headroom show ramp_b")] + "headroom show end\n")
     with pytest.raises(MeasureError):
-        bench.core_rooms(tmp_path)
+        bench.device_rooms(tmp_path)
 
 
 def test_device_missing_from_table_fails(tmp_path):
-    (tmp_path / "cells.spice").write_text(core_netlist())
-    names = [f"m.xdut.xcore.x{k}.msky130_fd_pr__pfet_01v8" for k in range(10)]
-    (tmp_path / "run.log").write_text(show_log(names, 0.5, 0.1))
+    (tmp_path / "cells.spice").write_text(netlist())
+    (tmp_path / "run.log").write_text(show_log(all_names()[:30], 0.5, 0.1))
     with pytest.raises(MeasureError):
-        bench.core_rooms(tmp_path)
+        bench.device_rooms(tmp_path)
