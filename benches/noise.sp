@@ -70,6 +70,16 @@ xrramp_b ramp_b_src ramp_b 0 sky130_fd_pr__res_high_po w=0.69 l=20.3
 iramp 0 ramp_a dc 0 ac 0
 ibias 0 pbias dc 0 ac 0
 
+* IR, read in a replica of the four IR units whose gate and drain copy pbias and vth, since the
+* drawn threshold's devices are renumbered in its extraction; the copies load neither node and
+* take the replica's noise
+ereplica_gate replica_gate 0 pbias 0 1
+ereplica_drain replica_drain 0 vth 0 1
+xreplica_ir1 replica_drain replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=20 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xreplica_ir2 replica_drain replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=20 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xreplica_ir3 replica_drain replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=20 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xreplica_ir4 replica_drain replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=20 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+
 * latch input stage as load on trip
 xload_p trip load_p vdd 0 elvrc_inv
 xload_n trip load_n vdd 0 elvrc_inv
@@ -176,7 +186,7 @@ foreach state 0 1
     end
     let ir = 0
     foreach unit 1 2 3 4
-      let ir = ir + @m.xthreshold.xma{$unit}.msky130_fd_pr__pfet_01v8[id]
+      let ir = ir + @m.xreplica_ir{$unit}.msky130_fd_pr__pfet_01v8[id]
     end
     destroy op1
     echo "ramp_current = $&ramp_current" >> operating_{$label}.txt

@@ -11,12 +11,10 @@ BOLTZMANN = 1.380649e-23
 SPECTRUM = "onoise_spectrum"
 INPUT_SPECTRUM = "inoise_spectrum"
 FLICKER_SUFFIXES = (".1overf", "_1overf")
-# device groups by instance path
+# device groups by instance path; the threshold's are found by their nets (threshold_groups)
 CORE = "xcore."
-RT_SEGMENTS = "xthreshold.xr"
-IR_UNITS = "xthreshold.xma"
-IC_UNITS = "xthreshold.xmb"
 BIAS = "xbias."
+THRESHOLD = "xthreshold"
 # each group's spectra must add up to the analysis's total to this fraction
 GROUP_TOLERANCE = 0.01
 # the largest halving bracket at a decision that the servo may correct, in volts
@@ -86,6 +84,31 @@ def device_path(name):
     return rest if dot and len(kind) == 1 else path
 
 
+def threshold_groups(netlist):
+    """Instance paths of RT's segments and of the IR and IC mirror units in the threshold's
+    netlist, found by their models and nets, so that an extraction's renumbered devices are found
+    too; shorted dummies are left out."""
+    groups, inside = {"rt": [], "ir": [], "ic": []}, False
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == "elvrc_threshold"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xX" and len(words) > 4:
+            path = f"{THRESHOLD}.{words[0].lower()}."
+            if words[4].endswith("res_high_po") and words[1] != words[2]:
+                groups["rt"].append(path)
+            elif len(words) > 5 and words[5].endswith("pfet_01v8") and words[2] == "pbias" and words[1] in ("vth", "ich"):
+                groups["ir" if words[1] == "vth" else "ic"].append(path)
+    if len(groups["rt"]) != 30 or len(groups["ir"]) != 4 or len(groups["ic"]) != 4:
+        counts = {name: len(paths) for name, paths in groups.items()}
+        raise JitterError(f"the threshold's netlist should hold 30 RT segments and four IR and four IC units: {counts}")
+    return {name: tuple(paths) for name, paths in groups.items()}
+
+
 class NoiseRun:
     """One .noise analysis: the output and input spectra and each device's own spectrum."""
 
@@ -112,8 +135,8 @@ class NoiseRun:
         return self.table[SPECTRUM] / self.table[INPUT_SPECTRUM]
 
     def power(self, prefix, flicker=None):
-        """Output power density of the devices whose path starts with prefix; flicker True gives
-        their flicker part alone, False the rest."""
+        """Output power density of the devices whose path starts with prefix (or one of a tuple of
+        them); flicker True gives their flicker part alone, False the rest."""
         chosen = [name for name in self.devices if device_path(name).startswith(prefix)]
         if not chosen:
             raise JitterError(f"{self.path}: no device under {prefix}")
@@ -197,11 +220,11 @@ def comparator_noise(run, low):
     return math.sqrt(band_power(run.frequency, density, low, high)), high
 
 
-def threshold_noise(run, low):
+def threshold_noise(run, low, groups):
     """rms noise on vth from RT and the IR mirror: the white parts over the whole sweep, the
     flicker from low up."""
-    white = sum(run.power(prefix, flicker=False) for prefix in (RT_SEGMENTS, IR_UNITS))
-    flicker = sum(run.power(prefix, flicker=True) for prefix in (RT_SEGMENTS, IR_UNITS))
+    white = sum(run.power(groups[name], flicker=False) for name in ("rt", "ir"))
+    flicker = sum(run.power(groups[name], flicker=True) for name in ("rt", "ir"))
     first, last = run.frequency[0], run.frequency[-1]
     return math.sqrt(band_power(run.frequency, white, first, last) + band_power(run.frequency, flicker, low, last))
 
@@ -270,17 +293,18 @@ def jitter(folder, temperature):
         inputs[label] = comparator_noise(NoiseRun(folder / f"noise_{label}.txt"), low)
 
     # vth, and RT's thermal noise against 4kTR
+    groups = threshold_groups((folder / "cells.spice").read_text())
     threshold = NoiseRun(folder / "noise_vth.txt")
     resistance = vth / ir
-    ratio = threshold.power(RT_SEGMENTS)[0] / (4 * BOLTZMANN * (temperature + 273.15) * resistance)
+    ratio = threshold.power(groups["rt"])[0] / (4 * BOLTZMANN * (temperature + 273.15) * resistance)
     if not RT_RATIO_LIMITS[0] <= ratio <= RT_RATIO_LIMITS[1]:
         raise JitterError(f"RT's noise at {threshold.frequency[0]:.3g} Hz is {ratio:.3g} of 4kTR: "
                           "the poly resistors' thermal noise is missing from .noise")
-    vth_noise = threshold_noise(threshold, low)
+    vth_noise = threshold_noise(threshold, low, groups)
 
     # ramp current's density at the oscillation frequency
     ramp_run = NoiseRun(folder / "noise_ramp.txt")
-    current_density = ramp_run.power(IC_UNITS) / ramp_run.gain ** 2
+    current_density = ramp_run.power(groups["ic"]) / ramp_run.gain ** 2
     density_at_low = float(np.exp(np.interp(math.log(low), np.log(ramp_run.frequency), np.log(current_density))))
     ramp_noise = math.sqrt(ramp_variance(density_at_low, half_period, ramp_capacitance))
 

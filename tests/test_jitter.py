@@ -68,9 +68,30 @@ def write_operating(path, **values):
     path.write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
 
 
+def threshold_netlist(extracted=False, ir_units=4):
+    """The threshold's netlist as the schematic names it, or renumbered with dummies as an
+    extraction gives it."""
+    lines = [".subckt elvrc_threshold vdd vss pbias vth ich"]
+    nodes = ["vth"] + [f"rt{k}" for k in range(1, 30)] + ["vss"]
+    devices = [f"{nodes[k]} {nodes[k + 1]} vss sky130_fd_pr__res_high_po w=2.5 l=572.2" for k in range(30)]
+    devices += [f"vth pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=20"] * ir_units
+    devices += [f"ich pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=20"] * 4
+    if extracted:
+        devices += ["vss vss vss sky130_fd_pr__res_high_po w=2.5 l=572.2",
+                    "vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=20"]
+        lines += [f"X{k} {device}" for k, device in enumerate(devices)]
+    else:
+        names = [f"XR{k}" for k in range(1, 31)] + [f"XMA{k}" for k in range(1, ir_units + 1)]
+        names += [f"XMB{k}" for k in range(1, 5)]
+        lines += [f"{name} {device}" for name, device in zip(names, devices)]
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
 def synthetic_run(folder, rt_density=RT_DENSITY):
     flat = np.ones_like(FREQUENCY)
     gain = GAIN / np.sqrt(1 + (FREQUENCY / EDGE) ** 4)
+    (folder / "cells.spice").write_text(threshold_netlist())
     bench_resistor = 1e-7 * flat
     for label in ("ch_low", "ch_high"):
         write_noise(folder / f"noise_{label}.txt",
@@ -97,6 +118,25 @@ def synthetic_run(folder, rt_density=RT_DENSITY):
     write_ac(folder / "ac_ramp.txt", {"v(ramp_a)": impedance})
     write_ac(folder / "ac_pbias.txt", {"v(pbias)": flat + 0j, "v(vth)": PBIAS_TO_VTH * flat + 0j,
                                        "v(ramp_a)": 0j * flat})
+
+
+def test_threshold_groups_of_the_schematic():
+    groups = jitter.threshold_groups(threshold_netlist())
+    assert groups["rt"][0] == "xthreshold.xr1." and len(groups["rt"]) == 30
+    assert groups["ir"] == tuple(f"xthreshold.xma{k}." for k in range(1, 5))
+    assert groups["ic"] == tuple(f"xthreshold.xmb{k}." for k in range(1, 5))
+
+
+def test_threshold_groups_of_an_extraction():
+    groups = jitter.threshold_groups(threshold_netlist(extracted=True))
+    assert groups["rt"] == tuple(f"xthreshold.x{k}." for k in range(30))
+    assert groups["ir"] == tuple(f"xthreshold.x{k}." for k in range(30, 34))
+    assert groups["ic"] == tuple(f"xthreshold.x{k}." for k in range(34, 38))
+
+
+def test_threshold_missing_unit_raises():
+    with pytest.raises(jitter.JitterError, match="four IR"):
+        jitter.threshold_groups(threshold_netlist(ir_units=3))
 
 
 def test_band_power_of_white_and_flicker():
