@@ -9,18 +9,22 @@ space := $(empty) $(empty)
 
 CONFIGS := $(filter-out %.limits.toml %.blocks.toml,$(wildcard signoff/*.toml))
 
-# the klayout Python module draws the core
+# the klayout Python module draws the core and the threshold block
 PYTHON_EXE ?= python3
 
 all: cosim layout
 
 cosim: build/cosim/elvrc_cosim.so
 
-layout: build/layout/elvrc_core.gds
+layout: build/layout/elvrc_core.gds build/layout/elvrc_threshold.gds
 
 build/layout/elvrc_core.gds: layout/elvrc_core.py
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/elvrc_core.py $@
+
+build/layout/elvrc_threshold.gds: layout/elvrc_threshold.py
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/elvrc_threshold.py $@
 
 # ngspice exits with 0 even when Verilator fails, so the old library is
 # removed first and the new one checked for afterwards.

@@ -51,7 +51,5 @@ XR30 rt29 vss vss sky130_fd_pr__res_high_po w=2.5 l=572.2
 * so 1 pF is placed at vth.
 xcf vth vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* wire loads
-cw_vth vth vss 10f
-cw_ich ich vss 10f
+* the wiring capacitance of vth and ich comes from the extraction of the drawn layout
 .ends elvrc_threshold
