@@ -34,8 +34,8 @@ build/cosim/elvrc_cosim.so: rtl/elvrc_cosim.v rtl/elvrc_counter.sv
 	cd build/cosim && ngspice vlnggen ../../rtl/elvrc_cosim.v ../../rtl/elvrc_counter.sv
 	test -f $@
 
-# the layout plot of the datasheet, from the GDS
-doc/elvrc_core_layout.png: build/layout/elvrc_core.gds layout/plot.py
+# the layout plots of the datasheet, from the GDS
+doc/%_layout.png: build/layout/%.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
 
 # the oscillator at typical: prints its frequency and supply current
