@@ -9,18 +9,22 @@ space := $(empty) $(empty)
 
 CONFIGS := $(filter-out %.limits.toml %.blocks.toml,$(wildcard signoff/*.toml))
 
-# the klayout Python module draws the core
+# the klayout Python module draws the core and the bias
 PYTHON_EXE ?= python3
 
 all: cosim layout
 
 cosim: build/cosim/elvrc_cosim.so
 
-layout: build/layout/elvrc_core.gds
+layout: build/layout/elvrc_core.gds build/layout/elvrc_bias.gds
 
 build/layout/elvrc_core.gds: layout/elvrc_core.py
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/elvrc_core.py $@
+
+build/layout/elvrc_bias.gds: layout/elvrc_bias.py
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/elvrc_bias.py $@
 
 # ngspice exits with 0 even when Verilator fails, so the old library is
 # removed first and the new one checked for afterwards.
