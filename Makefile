@@ -9,14 +9,14 @@ space := $(empty) $(empty)
 
 CONFIGS := $(filter-out %.limits.toml %.blocks.toml,$(wildcard signoff/*.toml))
 
-# the klayout Python module draws the core and the threshold block
+# the klayout Python module draws the core, the threshold and the bias
 PYTHON_EXE ?= python3
 
 all: cosim layout
 
 cosim: build/cosim/elvrc_cosim.so
 
-layout: build/layout/elvrc_core.gds build/layout/elvrc_threshold.gds
+layout: build/layout/elvrc_core.gds build/layout/elvrc_threshold.gds build/layout/elvrc_bias.gds
 
 build/layout/elvrc_core.gds: layout/elvrc_core.py
 	mkdir -p build/layout
@@ -25,6 +25,10 @@ build/layout/elvrc_core.gds: layout/elvrc_core.py
 build/layout/elvrc_threshold.gds: layout/elvrc_threshold.py
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/elvrc_threshold.py $@
+
+build/layout/elvrc_bias.gds: layout/elvrc_bias.py
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/elvrc_bias.py $@
 
 # ngspice exits with 0 even when Verilator fails, so the old library is
 # removed first and the new one checked for afterwards.
