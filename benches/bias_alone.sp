@@ -1,11 +1,14 @@
 elvrc bias alone: start-up of the drawn bias under the oscillator's pbias load
 .include ../circuits/elvrc_bias.spice
 
-.param tstart=10u tramp=100u
+.param tstart=10u tramp=100u ten=150u
 
-* supply ramp, en tied to it
+* supply ramp with en low, then en raised once the supply has settled, so that the kick and the
+* ready timer start the loop (a start with en tied to the supply follows the ramp and is judged
+* by the oscillator's own start-up row)
 vsupply vdd 0 pwl(0 0 {tstart} 0 {tstart+tramp} {vdd})
-renable vdd en 1k
+venable enable 0 pwl(0 0 {ten} 0 {ten+5n} {vdd})
+renable enable en 1k
 
 * mirror_gate joined to pbias beside the block, as every user does
 xbias vdd 0 en pbias rdy pbias elvrc_bias
@@ -27,24 +30,20 @@ cl rdy_n 0 2f
 .control
 * every node starts at 0 V with the supply, so the run skips the operating point
 save i(vir) v(vdd) v(rdy)
-tran 100n 350u 0 200n uic
+* the record runs 30 us past the limit, so that a current that never settles, or never starts,
+* reads past it
+tran 100n 380u 0 200n uic
 rusage time
 
 * one unit's current, final over the last 20 us
 let unit = i(vir)/4
-let window = time ge 330u
+let window = time ge 360u
 let unit_final = mean(unit*window)/mean(window)
 
-* last time outside 2% of the final value, from vdd at its final value
+* last time outside 2% of the final value, from the en edge
 let outside = abs(unit - unit_final) gt 0.02*abs(unit_final)
 let last = vecmax(time*outside)
-let last_us = last*1e6
-echo unit current within 2% from $&last_us us on
-let late = last - 110u
-if late < 0
-  let late = 0
-end
-let settle_us = late*1e6
+let settle_us = (last - 150u)*1e6
 let unit_na = unit_final*1e9
 echo settle_us = $&settle_us
 echo unit_na = $&unit_na

@@ -497,6 +497,9 @@ def headroom(folder, vdd):
     if len(instants) < 4:
         raise measure.MeasureError(f"headroom needs four ramp crossings, found {len(instants)}")
     rooms = device_rooms(folder)
+    for instance in INSTANCES.values():
+        least = min((name for name in rooms if name.startswith(f"xdut.{instance}.")), key=rooms.get)
+        print(f"note: least room in {instance}: {rooms[least] * 1e3:.1f} mV in {least}")
     worst = min(rooms, key=rooms.get)
     print(f"note: the least room is in {worst}")
     figure("margin_mv", rooms[worst] * 1e3)
@@ -528,8 +531,9 @@ def cell_devices(netlist, cell):
 
 
 def device_role(cell, drain, gate, source, model):
+    # an extraction may give drain and source either way round
+    nets = {drain, source}
     if cell == "elvrc_core":
-        nets = {drain, source}
         if model.endswith("pfet_01v8") and "xcomparator_tail" in nets and gate == "pbias":
             return "tail"
         if model.endswith("pfet_01v8_lvt") and "xcomparator_tail" in nets:
@@ -537,12 +541,12 @@ def device_role(cell, drain, gate, source, model):
         if model.endswith("nfet_01v8") and gate == "xcomparator_load":
             return "mirror load"
     elif cell == "elvrc_bias":
-        if model.endswith("nfet_01v8") and gate == "n1" and drain in ("n1", "pbias"):
+        if model.endswith("nfet_01v8") and gate == "n1" and nets in ({"n1", "vss"}, {"pbias", "source"}):
             return "beta multiplier nmos"
-        if model.endswith("pfet_01v8") and (drain, gate) in (("pbias", "pbias"), ("n1", "mirror_gate")):
+        if model.endswith("pfet_01v8") and (gate, nets) in (("pbias", {"pbias", "vdd"}), ("mirror_gate", {"n1", "vdd"})):
             return "beta multiplier pmos"
     elif cell == "elvrc_threshold":
-        if model.endswith("pfet_01v8") and gate == "pbias" and drain in ("vth", "ich"):
+        if model.endswith("pfet_01v8") and gate == "pbias" and nets in ({"vth", "vdd"}, {"ich", "vdd"}):
             return "mirror unit"
     return None
 

@@ -101,8 +101,11 @@ def threshold_groups(netlist):
             path = f"{THRESHOLD}.{words[0].lower()}."
             if words[4].endswith("res_high_po") and words[1] != words[2]:
                 groups["rt"].append(path)
-            elif len(words) > 5 and words[5].endswith("pfet_01v8") and words[2] == "pbias" and words[1] in ("vth", "ich"):
-                groups["ir" if words[1] == "vth" else "ic"].append(path)
+            elif len(words) > 5 and words[5].endswith("pfet_01v8") and words[2] == "pbias":
+                # an extraction may give drain and source either way round
+                nets = {words[1], words[3]}
+                if nets in ({"vth", "vdd"}, {"ich", "vdd"}):
+                    groups["ir" if "vth" in nets else "ic"].append(path)
     if len(groups["rt"]) != 30 or len(groups["ir"]) != 4 or len(groups["ic"]) != 4:
         counts = {name: len(paths) for name, paths in groups.items()}
         raise JitterError(f"the threshold's netlist should hold 30 RT segments and four IR and four IC units: {counts}")

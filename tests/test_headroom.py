@@ -36,12 +36,13 @@ def bias_netlist(units=4):
     lines = [".subckt elvrc_bias vdd vss en pbias rdy mirror_gate",
              "X0 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4",
              "X1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=4",
-             "X2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=20",
+             "X2 vdd pbias pbias vdd sky130_fd_pr__pfet_01v8 w=1.25 l=20",
              "X3 n1 mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=20",
              "X4 sense pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=20",
              "X5 sense n1 detect vss sky130_fd_pr__nfet_01v8 w=2 l=4",
              "X6 pbias kick vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20"]
-    lines += [f"X{7 + k} pbias n1 source vss sky130_fd_pr__nfet_01v8 w=2 l=4" for k in range(units)]
+    lines += [f"X{7 + k} pbias n1 source vss sky130_fd_pr__nfet_01v8 w=2 l=4" for k in range(units - 1)]
+    lines += [f"X{6 + units} source n1 pbias vss sky130_fd_pr__nfet_01v8 w=2 l=4"]
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 

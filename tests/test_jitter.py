@@ -75,6 +75,8 @@ def threshold_netlist(extracted=False, ir_units=4):
     nodes = ["vth"] + [f"rt{k}" for k in range(1, 30)] + ["vss"]
     devices = [f"{nodes[k]} {nodes[k + 1]} vss sky130_fd_pr__res_high_po w=2.5 l=572.2" for k in range(30)]
     devices += [f"vth pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=20"] * ir_units
+    if extracted:
+        devices[30] = "vdd pbias vth vdd sky130_fd_pr__pfet_01v8 w=1.25 l=20"
     devices += [f"ich pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=20"] * 4
     if extracted:
         devices += ["vss vss vss sky130_fd_pr__res_high_po w=2.5 l=572.2",
