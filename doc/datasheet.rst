@@ -15,8 +15,9 @@ in cycles of a 1 MHz tester clock and sends the count on a serial pin. The IP dr
 typical from 1.8 V.
 
 Every figure below names its source: "extracted" is the whole oscillator on transistors with
-the comparator core (comparator, choppers and timing capacitors) drawn and extracted
-(capacitance only) and the other analog blocks on their schematics; "schematic" is a block
+the comparator core (comparator, choppers and timing capacitors), the threshold and the bias
+drawn and extracted (capacitance only) and the ramp banks and latch block on their schematics;
+"schematic" is a block
 simulated from its SPICE; "model" is the real-number SystemVerilog model, with its parameters
 from block simulations at the same corner; "RTL" and "gates" are the counter's SystemVerilog and
 its netlist of sky130_fd_sc_hd cells. "CI run" is the sign-off run that ``.ci/run`` made on a
@@ -144,13 +145,13 @@ rows. Each figure is from the CI run unless the row names another run.
      - 20.1 us
      - 22.1 us
      - 18.3 us
-     - bias schematic
+     - extracted
    * - bias_stability, loop gain
      - at most 0.8
      - 0.43
      - 0.44
      - 0.42
-     - bias schematic
+     - bias and threshold extracted
    * - model_agreement, period at code 32
      - at most 1%
      - 0.090% (32.277 against 32.306 us)
@@ -524,8 +525,25 @@ Layout
 
 The comparator core takes 17,265 um² (signoff's area figure of ``signoff/elvrc_core.toml``, CI
 run), with the timing capacitors at the bottom in A B B A over B A A B, the input chopper, the
-comparator and the output chopper above them, and the ports on met3 spines on the left. The bias,
-threshold, ramp banks and latch block have no layout and are simulated from their schematics, so
-the IP's total area is not known.
+comparator and the output chopper above them, and the ports on met3 spines on the left.
+
+.. image:: elvrc_threshold_layout.png
+   :alt: layout of elvrc_threshold
+
+The threshold takes {THR_AREA} um² (``signoff/elvrc_threshold.toml``, CI run), nearly all of it
+RT's serpentine of 30 strips of 2.5 by 572.2 um between dummy strips. The eight mirror units
+stand in one row (a b b a b a a b between dummies) at the top, the 1 pF filter capacitor beside
+the vth pin, and the pins along the top edge.
+
+.. image:: elvrc_bias_layout.png
+   :alt: layout of elvrc_bias
+
+The bias takes {BIAS_AREA} um² (``signoff/elvrc_bias.toml``, CI run): its resistor serpentine at
+the bottom, the matched rows (M2 M2 M1 M2 M2 and the M3, M4 pair, each between dummies) and the
+logic rows above it, the timer and sense capacitors on the right, and the ports on met3 at the
+top left, mirror_gate beside pbias, which the top level joins to it beside the block.
+
+The ramp banks and the latch block have no layout and are simulated from their schematics, so the
+IP's total area is not known; the three drawn blocks take {ALL_AREA} um².
 The counter, placed and routed by the stock OpenROAD flow on sky130hd, takes a 4,646 um² die
 (CI run).

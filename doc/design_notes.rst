@@ -115,7 +115,8 @@ Drawn core
 
 ``layout/elvrc_core.py`` draws elvrc_core as klayout.db shapes on the kit's layers (``make
 layout`` writes ``build/layout/elvrc_core.gds``; ``make doc/elvrc_core_layout.png`` plots it with
-``layout/plot.py``). The trim banks, the threshold, the bias and the latch block stay schematic.
+``layout/plot.py``). The threshold and the bias are drawn too (drawn threshold and bias); the trim
+banks and the latch block stay schematic.
 
 The devices stand in row pairs: an n-row at the bottom, a channel of horizontal met1 tracks, and a
 p-row in its n-well above, each device a single finger with a vertical gate, its gate contacted at
@@ -166,6 +167,101 @@ from a 50 nA pbias diode, vth through 5 kohm and the ramps through 10 kohm, and 
 copy of the latch block's Schmitt trigger. LVS matches the layout to the core's schematic, the
 KLayout deck and Magic find no DRC error, and the planted fault ``pair_pattern_slip`` (one letter
 of the pair's pattern slipped, so seven devices sit on inn) fails LVS.
+
+Drawn threshold and bias
+------------------------
+
+``layout/elvrc_threshold.py`` and ``layout/elvrc_bias.py`` draw the threshold and the bias in the
+same way as the core (``make layout``; ``make doc/elvrc_threshold_layout.png`` and ``make
+doc/elvrc_bias_layout.png`` plot them). Each script is specific to its block. The trim banks and
+the latch block stay schematic.
+
+The threshold's eight mirror units (1.25/20 um) stand in one row of vertical channels in the
+order a b b a b a a b (a for IR, b for IC) between two dummies, in one n-well with an n-tap
+at each end. The eight active units share one gate poly on pbias, contacted in every gap. Their
+drains face RT, whose 30 segments are 30 parallel strips of 2.5 by 572.2 um joined by met1 at
+alternate ends, with a dummy strip at each side on vss and a met1 vss ring with a p-tap around
+them. No other metal crosses the strips. The 1 pF filter capacitor lies at the top left beside
+the vth pin, and the pins are met3 columns along the top edge. The strips set the block's shape
+(about 100 by 610 um).
+
+The bias's M1 and its four M2 units stand as M2 M2 M1 M2 M2 between two dummies on vss, with
+the detector's two units outside them in the same row. M3 and M4 are one pair in a p-row with
+M5 and a dummy at each end. The small devices and the gates (written out transistor by
+transistor in ``circuits/elvrc_bias.spice``) form a row pair of their own. The twelve resistor
+segments (0.35 by 160 um) are one serpentine between dummy strips, with the source resistor's
+six strips next to each other and the detector's six after them. The detector only has to tell
+half the current from the whole, and the grouping lets each strip join only its neighbour. The
+timer and sense capacitors lie beside the rows on one vss bottom plate. The ports are met3
+spines at the top left, mirror_gate beside pbias. mirror_gate is the gate of M4, a port of its
+own so that the loop-gain bench can open the loop there, and every user joins it to pbias
+beside the block.
+
+RT's and the bias resistor's body capacitance (cap_p2ps in the kit's res_high_po model, about
+4.6 pF for RT) stays with the kit model in the schematic and in the extraction alike, since
+Magic extracts no resistor parasitics. It is not added as a wire load or in the scripts, and
+signal metal is kept off the strips. Both schematics lost their wire loads (cw_vth and cw_ich in
+the threshold, cw_pbias, cw_n1, cw_sense and cw_timer in the bias), which LVS would refuse. The
+extraction gives that capacitance now, and a run with ``--schematic`` has none on those nodes.
+
+================================  ==================  ==================
+figure ({CI})                      threshold           bias
+================================  ==================  ==================
+area                              {THR_AREA} um²       {BIAS_AREA} um²
+wiring capacitance                {THR_WIRE} fF         {BIAS_WIRE} fF
+================================  ==================  ==================
+
+In the threshold, vdd to vss takes 85 fF, vth to vss 54 fF (mostly around the filter
+capacitor's plate, where Magic counts the plate's edge as wiring, as it does in the core), RT's
+inner nodes 40 fF, pbias to vdd 33 fF and ich 3.6 fF. In the bias, timer carries 90 fF (77 fF to
+vss, again the MIM plate), pbias 51 fF and mirror_gate 21 fF. A first track order in the bias
+put n1 next to sense along the whole matched row, 10.8 fF between the loop's inner node and the
+detector's output. sense now lies next to vdd at the top of that channel and n1 next to vss.
+
+What the extraction of the two blocks moves at tt (the core extracted in both columns):
+
+=====================================  ===============  ===============  ======================================
+figure                                 schematic        extracted        runs
+=====================================  ===============  ===============  ======================================
+period at code 32 (clock deck)         32.306 us        {PERIOD} us       CI runs of commits c229c9b and {CI}
+IR over IC, threshold alone            0.99886          0.99886          ``signoff sim`` threshold at tt, with
+                                                                         and without ``--schematic``
+IR over IC, model (model bench)        0.99887          {MRATIO}          CI runs of commits c229c9b and {CI}
+supply current                         1.270 uA         {IDD} uA          CI runs of commits c229c9b and {CI}
+bias start-up from en (bias_start)     20.1 us          {BSTART} us       CI runs of commits c229c9b and {CI}
+bias start-up from en, bias alone      32.2 us          31.0 us          ``signoff sim`` bias_alone at tt, with
+                                                                         and without ``--schematic``
+period jitter estimate                 23.07 ns         22.85 ns         ``signoff sim noise`` at tt, commits
+                                                                         8f9bc8b (schematic blocks) and e49a59f
+=====================================  ===============  ===============  ======================================
+
+The period and IR over IC hardly move: the threshold's DC does not see its wiring, and the
+filter capacitor and RT's body capacitance outweigh the extra fF on vth. The start-up row of the
+whole bias bench reads its figure at the threshold's supply, and the drawn bias lengthens it. When
+rdy rises, rdy, timer and timer_mid step by up to 1.8 V next to pbias (0.82, 1.27 and 0.34 fF in
+the extraction) and pbias moves up by about 1.8 mV for a microsecond. The mirrors' gate
+capacitance to vdd then draws a displacement current from the threshold's supply, which dips to
+94% of its final value for some 10 ns and stays 1 to 2% low for about a microsecond. The
+schematic shows no such step (100.006% at least). The bench therefore reads the settling at rdy,
+35 us after en, where the current itself had settled at 20 us. The bias-alone bench, which reads
+a mirror unit's drain current, gives 31.0 us. With the couplings of pbias, mirror_gate, n1 and
+the source node to every switching net taken out of the extracted netlist by hand (a scratch
+run), the supply's dip was still 2.7%, so part of the step comes from the timer's own devices as
+drawn. It starts the oscillator's first period, which no figure reads, and is well inside the
+limit of 200 us.
+
+Each block has a configuration of kind analog with one row on the block alone. The threshold's
+(``signoff/elvrc_threshold.toml``) reads IR over IC from a bench that biases it from a 50 nA
+unit and holds ich at the ramp's mid voltage: {THR_ROW}. The bias's (``signoff/elvrc_bias.toml``)
+starts it from en with the supply settled, under the oscillator's pbias load made of kit
+devices, and reads a unit's current within 2% at {BIAS_ROW} against 200 us. Both
+have no DRC error in KLayout or Magic and match LVS ({CI}). The planted fault
+``threshold_unit_on_vth`` draws the row's last IC unit with its drain on vth, five units on RT
+against three on the ramp, and fails the threshold's LVS. The fault ``ir_unit_drain_open`` leaves
+out the via of the first IR unit's drain, so that three units feed RT: it fails the model's
+IR over IC on the oscillator's configuration ({FAULT_RATIO}, {CI2}) and the threshold's LVS. The
+schematic slip ``ir_unit_missing``, which moved the model before the threshold was drawn, now
+fails the threshold's LVS, since the layout still holds four IR units.
 
 Real-number model
 -----------------
@@ -968,6 +1064,49 @@ the second period after enable, which was still 0.06 to 0.08% long. Cause: the b
 kick and the oscillator's own start move vth and pbias (settling of the period). Fix: the
 records read the third period, within 0.006% of the final one; a circuit that settles sooner is
 open.
+
+**The threshold's dummies had contacts without metal.** The first DRC run of the drawn threshold
+flagged the two dummy mirror units, whose drain contacts had an mcon and no met1 over it. The
+dummies' drains reach vdd through li on the row's outer side, so the mcon is now drawn on the
+active units' drains alone.
+
+**The threshold's drain vias lacked met2 enclosure.** The met2 drops from the drains to the vth
+and ich tracks were 0.30 um wide and enclosed via1 by 0.075 um at the sides. Fix: 0.32 um drops
+that reach 0.02 um past the via.
+
+**The threshold's drains were too far from a tap.** With 20 um channels drawn vertically, the
+drain ends were more than 15 um from the n-tap beyond the sources, and Magic's latch-up rule
+flagged every unit. Fix: a second n-tap strip below the drains in the same n-well, joined to
+vdd through the dummies' li.
+
+**The threshold bench lost its values between operating points.** The first deck kept the
+settled vth and IC as vectors, which ngspice drops when the next ``op`` opens a plot of its
+own. Fix: the values are carried in plain variables, with ``numdgt`` raised.
+
+**The headroom and noise benches lost the threshold's and the bias's devices.** They read the
+mirror units, RT's segments and the beta multiplier's devices by their schematic names, which
+the extraction renumbers, and Magic gives a device's drain and source in either order. Fix: the
+headroom post finds every listed device in the run's netlist by its model, gate and the set of
+its drain and source, as it already found the core's, and reads them from the show tables; the
+top's threshold instance is ``xthr``, whose schematic device names the show table prints whole.
+The noise post finds RT's segments and the IR and IC units the same way, and the noise deck reads
+IR in a replica whose gate and drain copy pbias and vth. The loop-gain deck reads the unit current
+in its own replica.
+
+**The model's fault no longer reached the model.** ``ir_unit_missing`` patches the threshold's
+schematic, and the oscillator's benches now simulate the threshold's extraction. The first
+layout fault in its place, ``threshold_unit_on_vth`` (five units on RT), gave an IR over IC of
+1.664 at tt, but at slow_cold it lengthened the period by two thirds, and the model bench's
+whole-top record held three rising edges where it reads four. A run that gives no value is no
+catch, so the fault failed in the CI run of commit e49a59f. Fix: the model's row is guarded by
+``ir_unit_drain_open`` (three units on RT, a shorter period, as ``ir_unit_missing`` once gave),
+and ``threshold_unit_on_vth`` stays on the threshold's LVS, where ``ir_unit_missing`` now is too.
+
+**A bias start-up row that read zero.** The first bias-alone bench started the bias with en tied
+to the ramping supply, and the unit current followed the ramp to within 2% before the supply had
+settled, so the figure read 0 at tt and slow_cold and could not fail: its record also ended
+before the limit. Fix: en rises once the supply has settled, and the record runs 30 us past the
+limit, so that a bias that never starts reads past it.
 
 Bench failures
 --------------

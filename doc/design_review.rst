@@ -3,8 +3,8 @@ Design review
 
 The project's table of the findings of the plan's design review (R1 to R12), of its second
 review (cases 1 to 3), of the review of the first cut and the revised plan (R13 to R28), of
-the review of the drawn core and the model (R29 to R34) and of the production trim's plan (R35
-to R40), each with the case that fails, its
+the review of the drawn core and the model (R29 to R34) and of the plans for the production trim
+and the drawn threshold and bias (R35 to R41), each with the case that fails, its
 severity, the fix in the circuit, and
 the test or run that covers it here. "Row" is a row of ``signoff/elvrcclock.toml`` or of the
 locked limits that it includes; "pending" is a row of ``signoff/pending``.
@@ -195,7 +195,7 @@ Findings R13 to R28
      - minor
      - A SPICE patch to a drawn block changes nothing simulated.
      - Circuit faults stay in schematic blocks (the latch); the drawn core's fault is a patch to its layout script.
-     - fault ``pair_pattern_slip`` of ``signoff/elvrc_core.toml`` (one letter of the input pair's pattern, caught by LVS); fault ``ir_unit_missing`` (one IR unit left out of the threshold block) fails the own row model_mirror_ratio on the model bench, while model_agreement still holds.
+     - fault ``pair_pattern_slip`` of ``signoff/elvrc_core.toml`` (one letter of the input pair's pattern, caught by LVS); fault ``threshold_unit_on_vth`` (the drawn threshold's last IC unit with its drain on vth) fails the threshold's LVS and the own row model_mirror_ratio on the model bench; the schematic slip ``ir_unit_missing`` fails the threshold's LVS, since the threshold is now drawn and simulated from its extraction.
    * - R27
      - minor
      - Input capacitance budget below 20 fF held against R19.
@@ -273,7 +273,7 @@ Findings R29 to R34
      - R1's entry names the project's own latches.
      - this table.
 
-Findings R35 to R40
+Findings R35 to R41
 -------------------
 
 .. list-table::
@@ -335,6 +335,18 @@ Findings R35 to R40
      - The bound is stated so, and averaged reads each start from their own test_en pulse
        (datasheet, production trim).
      - row trim_pick_bound.
+   * - R41
+     - minor
+     - The plan had RT's poly capacitance extracted with the drawn threshold, but the kit's
+       res_high_po model already carries it (cap_p2ps, 4.56 pF for RT) and Magic extracts no
+       resistor parasitics; vth settles to 0.1% in 41 to 46 us, not in the 10 us of the settling
+       budget.
+     - RT's capacitance stays with the kit model in the schematic and the extraction; the layout
+       script adds none and keeps signal metal off the serpentine (design notes, drawn threshold
+       and bias). The settling budget gives vth 50 us, and every clock figure reads the third
+       period after enable (design notes, settling of the period).
+     - ``signoff/elvrc_threshold.toml`` (DRC, LVS, the row threshold_mirror_ratio); every row of
+       the oscillator on the extracted threshold.
 
 Second review
 -------------
