@@ -21,9 +21,8 @@ drawn and extracted (capacitance only) and the ramp banks and latch block on the
 simulated from its SPICE; "model" is the real-number SystemVerilog model, with its parameters
 from block simulations at the same corner; "RTL" and "gates" are the counter's SystemVerilog and
 its netlist of sky130_fd_sc_hd cells. "CI run" is the sign-off run that ``.ci/run`` made on a
-clean clone of commit c229c9b on 25 Dec 2026; the CI run of commit 6327633 gave the same
-figures for every row, the CI run of commit b63a7e6 the same for every row that it held, and the CI runs of commits 97d08b0 and 4b09c6a too but for
-the power-up rows, whose records now end at the periods their rows ask for. The plots below were made from the records of the
+clean clone of commit 570fab4 on 25 Dec 2026, the first with the threshold and bias drawn; the
+CI run of commit e49a59f gave the same figures for every row. The plots below were made from the records of the
 CI run of commit 7bc68c9, which read the second period after enable under the former simulator
 options; its periods are up to 0.08% longer than the third period read now.
 
@@ -82,9 +81,9 @@ rows. Each figure is from the CI run unless the row names another run.
      - Source
    * - trim_accuracy, best code at 27 C and 1.8 V
      - at most 0.6%
-     - +0.034% (code 25)
-     - +0.442% (code 0)
-     - -0.281% (code 63)
+     - +0.033% (code 25)
+     - +0.437% (code 0)
+     - -0.278% (code 63)
      - extracted
    * - temperature_drift, 0 to 70 C at code 32
      - at most 2.5%
@@ -101,12 +100,12 @@ rows. Each figure is from the CI run unless the row names another run.
    * - supply_drift, 1.62 to 1.98 V at code 32
      - at most 0.5%
      - 0.029%
-     - 0.052%
-     - 0.012%
+     - 0.053%
+     - 0.011%
      - extracted
    * - mismatch_sigma, period sigma over mean, 30 seeds at code 32
      - at most 1.5%
-     - 0.78%
+     - 0.87%
      -
      -
      - extracted
@@ -118,9 +117,9 @@ rows. Each figure is from the CI run unless the row names another run.
      - extracted
    * - settling, enable to every period within 1%
      - at most 1 ms
-     - 0.044 ms
-     - 0.051 ms
-     - 0.035 ms
+     - 0.045 ms
+     - 0.053 ms
+     - 0.036 ms
      - extracted
    * - test_count, count against 16 periods
      - at most 2 counts
@@ -138,13 +137,13 @@ rows. Each figure is from the CI run unless the row names another run.
      - 45 to 55%
      - 50.20%
      - 50.12%
-     - 50.27%
+     - 50.26%
      - extracted
    * - bias_startup
      - at most 200 us
-     - 20.1 us
-     - 22.1 us
-     - 18.3 us
+     - 35.5 us
+     - 37.8 us
+     - 29.6 us
      - extracted
    * - bias_stability, loop gain
      - at most 0.8
@@ -154,9 +153,9 @@ rows. Each figure is from the CI run unless the row names another run.
      - bias and threshold extracted
    * - model_agreement, period at code 32
      - at most 1%
-     - 0.090% (32.277 against 32.306 us)
-     - 0.087% (40.352 against 40.387 us)
-     - 0.092% (25.126 against 25.149 us)
+     - 0.089% (32.278 against 32.306 us)
+     - 0.085% (40.352 against 40.386 us)
+     - 0.089% (25.127 against 25.150 us)
      - model against extracted
    * - logic_bench, failed checks
      - 0
@@ -191,28 +190,28 @@ rows. Each figure is from the CI run unless the row names another run.
    * - headroom (own), least VDS - VDS,sat at the decisions
      - at least 50 mV
      -
-     - 143 mV
+     - 148 mV
      -
      - extracted
    * - function_steps (own), glitches at large trim steps
      - 0
-     - 0 (43 half-periods)
+     - 0 (42 half-periods)
      -
      -
      - extracted
    * - powerup_en_high (own), whole periods from 200 us after a supply ramp with en high; the
        record ends at the fourth
      - at least 4
-     - 4 (first edge 134.1 us)
-     - 4 (144.9 us)
-     - 4 (117.6 us)
+     - 4 (first edge 136.8 us)
+     - 4 (147.6 us)
+     - 4 (123.5 us)
      - extracted
    * - powerup_forced (own), whole periods from 150 us after a start with phi and ch at 1; the
        record ends at the third
      - at least 3
-     - 3 (first edge 44.2 us)
-     - 3 (50.8 us)
-     - 3 (35.5 us)
+     - 3 (first edge 47.1 us)
+     - 3 (53.6 us)
+     - 3 (38.5 us)
      - extracted
    * - latch_function (own), errors
      - 0
@@ -222,27 +221,27 @@ rows. Each figure is from the CI run unless the row names another run.
      - latch schematic
    * - chopping_suppression (own), period shift on over off, 36 mV applied
      - at most 0.1
-     - 0.0040
-     - 0.0039
-     - 0.0047
+     - 0.0034
+     - 0.0034
+     - 0.0054
      - extracted
    * - chopping_offset (own), offset read against applied
      - at most 20%
      - 1.4%
-     - 0.93%
+     - 0.88%
      - 2.5%
      - extracted
    * - model_mirror_ratio (own), IR/IC of the model
      - 0.98 to 1.02
      - 0.99887
-     - 0.99888
-     - 0.99886
-     - model
+     - 0.99887
+     - 0.99885
+     - model from the threshold's extraction
    * - trim_crossings (own, ``signoff/elvrcclock_crossings.toml``), best code at ss with
        passives low and ff with passives high, 27 C and 1.8 V
      - at most 0.6%
-     - ss, passives low: +0.381% (code 63)
-     - ff, passives high: -0.139% (code 0)
+     - ss, passives low: +0.380% (code 63)
+     - ff, passives high: -0.140% (code 0)
      -
      - extracted
    * - comparator_delay (own, ``signoff/elvrc_core.toml``)
@@ -251,6 +250,19 @@ rows. Each figure is from the CI run unless the row names another run.
      - 0.418 us
      - 0.399 us
      - core extracted alone
+   * - threshold_mirror_ratio (own, ``signoff/elvrc_threshold.toml``), IR over IC from a 50 nA
+       unit with ich at 0.22 V
+     - 0.98 to 1.02
+     - 0.99886
+     - 0.99848
+     - 0.99921
+     - threshold extracted alone
+   * - bias_alone_startup (own, ``signoff/elvrc_bias.toml``), from en with the supply settled
+     - at most 200 us
+     - 31.0 us
+     - 34.1 us
+     - 28.5 us
+     - bias extracted alone
 
 Supply current
 --------------
@@ -278,8 +290,8 @@ Start-up
 --------
 
 After en rises, ramp A is held in reset and clk held low until the bias reports ready, so the
-first half-period is a whole one. The bias settles within 2% in 18.3 to 22.1 us (row bias_startup),
-the first clock edge follows, and every period is within 1% of the final one 0.035 to 0.051 ms after en
+first half-period is a whole one. The bias settles within 2% in 29.6 to 37.8 us (row bias_startup),
+the first clock edge follows, and every period is within 1% of the final one 0.036 to 0.053 ms after en
 (row settling). A falling en stops the clock at once and may shorten the last high time, so the
 system must change its clock source first.
 
@@ -290,20 +302,20 @@ The frequency falls with the code. One step is about 1.1% at code 0 and 0.6% at 
 sweep, mean 0.82%). A code is taken at a phase boundary, and only when two samples of the trim
 pins agree, so a code written with skewed bits never reaches a capacitor. A new code loads at
 most 1.5 periods after its last bit is written, and the first half-period at the new code starts
-within 2 periods (1.21 periods in the latch bench; 1.50 and 1.68 in the two sequence benches of
+within 2 periods (1.21 periods in the latch bench; 1.50 and 1.73 in the two sequence benches of
 the CI run). Neither a trim write nor a change of chop_dis glitches the clock (rows
 function_typical and function_steps).
 
-Best codes at 27 C and 1.8 V, found by the trim bench on the extracted core:
+Best codes at 27 C and 1.8 V, found by the trim bench on the extracted blocks:
 
 ==========================  ==========  ==========  ===================================================
 Corner                      Best code   Error       Run
 ==========================  ==========  ==========  ===================================================
-tt                          25          +0.034%     CI run, 32.779 kHz (code 26 32.503 kHz)
-slow_cold                   0           +0.442%     CI run, 32.913 kHz (code 1 32.553 kHz)
-fast_hot                    63          -0.281%     CI run, 32.676 kHz (code 62 32.878 kHz)
-ss, passives low            63          +0.381%     CI run, row trim_crossings, 32.893 kHz
-ff, passives high           0           -0.139%     CI run, row trim_crossings, 32.723 kHz
+tt                          25          +0.033%     CI run, 32.779 kHz (code 26 32.502 kHz)
+slow_cold                   0           +0.437%     CI run, 32.911 kHz (code 1 32.551 kHz)
+fast_hot                    63          -0.278%     CI run, 32.677 kHz (code 62 32.879 kHz)
+ss, passives low            63          +0.380%     CI run, row trim_crossings, 32.893 kHz
+ff, passives high           0           -0.140%     CI run, row trim_crossings, 32.722 kHz
 ==========================  ==========  ==========  ===================================================
 
 At the two passive crossings the target lies just beyond the range, inside the 0.6% window.
@@ -313,8 +325,10 @@ Duty cycle under mismatch
 
 Chopping cancels the comparator's offset in the period but not in the duty cycle, since the
 offset moves the edge inside the period. Over the 30 fixed mismatch seeds at tt (CI run,
-extracted) the duty cycle has a mean of 49.84% and a sigma of 1.43% (47.6 to 53.5%),
-so its 3-sigma spans 45.5 to 54.1%. The period's sigma over its mean is 0.78%.
+extracted) the duty cycle has a mean of 49.55% and a sigma of 1.75% (45.1 to 52.9%),
+so its 3-sigma spans 44.3 to 54.8%. The period's sigma over its mean is 0.87%. Before the
+threshold and bias were drawn the same seeds gave 49.84%, 1.43% and 0.78% (CI run of commit
+c229c9b); the extraction renumbers the devices, so each seed's draws fall on other devices.
 
 Jitter
 ------
@@ -338,7 +352,9 @@ period jitter, rms          23.1 ns      30.0 ns      17.3 ns
 period jitter               724 ppm      751 ppm      696 ppm
 ==========================  ===========  ===========  ===========
 
-Each is from ``signoff sim noise --corner C`` on commit d1a08f5, with the core extracted. The
+Each is from ``signoff sim noise --corner C`` on commit d1a08f5, with the core extracted. With the
+threshold and bias extracted as well, the period jitter at tt is 22.9 ns rms, 717 ppm (``signoff
+sim noise --corner tt`` on commit 8f9bc8b). The
 comparator's own term dominates, and its band is set by the extracted core's slower decision, so
 the estimate is likely high: with the band cut at the decision's own rate (about 1.1 MHz) the
 comparator's term falls by about 0.7.
@@ -447,11 +463,11 @@ trim_pick_distance_crossings and trim_pick_bound_crossings; CI run):
 ==========================  ==========  ==============  ========================  ===============
 Corner                      Best code   Picks           Error at the worst pick   Bound on it
 ==========================  ==========  ==============  ========================  ===============
-tt                          25          25              +0.034%                   0.87%
-slow_cold                   0           0               +0.442%                   1.25%
-fast_hot                    63          63, 62          +0.336% (code 62)         1.09%
-ss, passives low            63          63              +0.381%                   1.19%
-ff, passives high           0           0               -0.139%                   0.95%
+tt                          25          25              +0.033%                   0.87%
+slow_cold                   0           0               +0.437%                   1.25%
+fast_hot                    63          63, 62          +0.339% (code 62)         1.09%
+ss, passives low            63          63              +0.380%                   1.19%
+ff, passives high           0           0               -0.140%                   0.95%
 ==========================  ==========  ==============  ========================  ===============
 
 The bound is the neighbour bound above. At the range's ends the target lies beyond the range,
@@ -474,7 +490,7 @@ against the model's best code and leave the 0.6% to the transistor rows (design 
 The planted fault ``trim_window_frame_spacing``, a procedure that takes the counter's window as
 17 periods (its frame spacing) instead of 16, fails both rows at every corner in the CI run: it
 picks 8 codes off the best code at tt, 5 at slow_cold and 4 at fast_hot, with margins of -5.24,
--4.26 and -1.65%.
+-4.26 and -1.66%.
 
 The whole chain on transistors, the two counts through the counter's RTL under the protocol, the
 pick and the clock at it (``make trim_chain``, outside CI, on commit f94c5f4 with the counter
@@ -530,7 +546,7 @@ comparator and the output chopper above them, and the ports on met3 spines on th
 .. image:: elvrc_threshold_layout.png
    :alt: layout of elvrc_threshold
 
-The threshold takes {THR_AREA} um² (``signoff/elvrc_threshold.toml``, CI run), nearly all of it
+The threshold takes 60,946 um² (``signoff/elvrc_threshold.toml``, CI run), nearly all of it
 RT's serpentine of 30 strips of 2.5 by 572.2 um between dummy strips. The eight mirror units
 stand in one row (a b b a b a a b between dummies) at the top, the 1 pF filter capacitor beside
 the vth pin, and the pins along the top edge.
@@ -538,12 +554,12 @@ the vth pin, and the pins along the top edge.
 .. image:: elvrc_bias_layout.png
    :alt: layout of elvrc_bias
 
-The bias takes {BIAS_AREA} um² (``signoff/elvrc_bias.toml``, CI run): its resistor serpentine at
+The bias takes 7,390 um² (``signoff/elvrc_bias.toml``, CI run): its resistor serpentine at
 the bottom, the matched rows (M2 M2 M1 M2 M2 and the M3, M4 pair, each between dummies) and the
 logic rows above it, the timer and sense capacitors on the right, and the ports on met3 at the
 top left, mirror_gate beside pbias, which the top level joins to it beside the block.
 
 The ramp banks and the latch block have no layout and are simulated from their schematics, so the
-IP's total area is not known; the three drawn blocks take {ALL_AREA} um².
+IP's total area is not known; the three drawn blocks take 85,600 um².
 The counter, placed and routed by the stock OpenROAD flow on sky130hd, takes a 4,646 um² die
 (CI run).

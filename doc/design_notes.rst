@@ -109,6 +109,7 @@ comparator deck). Over the 30 mismatch seeds at tt on the extracted core (CI run
 spans 45.6 to 54.2%, inside 45 to 55% with the systematic part included; the period's sigma over
 its mean is 0.78%. With the 0.42/8 loads on the schematic (CI run of commit 8507658) the duty
 cycle had a mean of 50.23% and a sigma of 0.72%, and the period 0.79%.
+With the threshold and bias drawn the same seeds give other figures (open points).
 
 Drawn core
 ----------
@@ -204,63 +205,69 @@ signal metal is kept off the strips. Both schematics lost their wire loads (cw_v
 the threshold, cw_pbias, cw_n1, cw_sense and cw_timer in the bias), which LVS would refuse. The
 extraction gives that capacitance now, and a run with ``--schematic`` has none on those nodes.
 
-================================  ==================  ==================
-figure ({CI})                      threshold           bias
-================================  ==================  ==================
-area                              {THR_AREA} um²       {BIAS_AREA} um²
-wiring capacitance                {THR_WIRE} fF         {BIAS_WIRE} fF
-================================  ==================  ==================
+=========================================  ===========  ===========
+figure (CI run of commit 570fab4)           threshold    bias
+=========================================  ===========  ===========
+area                                       60,946 um²   7,390 um²
+wiring capacitance                         234.3 fF     365.5 fF
+=========================================  ===========  ===========
 
-In the threshold, vdd to vss takes 85 fF, vth to vss 54 fF (mostly around the filter
+Of the threshold's wiring (``signoff extract`` of the same layout), vdd to vss takes 85 fF, vth to vss 54 fF (mostly around the filter
 capacitor's plate, where Magic counts the plate's edge as wiring, as it does in the core), RT's
 inner nodes 40 fF, pbias to vdd 33 fF and ich 3.6 fF. In the bias, timer carries 90 fF (77 fF to
 vss, again the MIM plate), pbias 51 fF and mirror_gate 21 fF. A first track order in the bias
 put n1 next to sense along the whole matched row, 10.8 fF between the loop's inner node and the
 detector's output. sense now lies next to vdd at the top of that channel and n1 next to vss.
 
-What the extraction of the two blocks moves at tt (the core extracted in both columns):
+What the extraction of the two blocks moves at tt (the core extracted in both columns; the
+schematic column is the CI run of commit c229c9b unless named, the extracted one the CI run of
+commit 570fab4):
 
-=====================================  ===============  ===============  ======================================
-figure                                 schematic        extracted        runs
-=====================================  ===============  ===============  ======================================
-period at code 32 (clock deck)         32.306 us        {PERIOD} us       CI runs of commits c229c9b and {CI}
-IR over IC, threshold alone            0.99886          0.99886          ``signoff sim`` threshold at tt, with
-                                                                         and without ``--schematic``
-IR over IC, model (model bench)        0.99887          {MRATIO}          CI runs of commits c229c9b and {CI}
-supply current                         1.270 uA         {IDD} uA          CI runs of commits c229c9b and {CI}
-bias start-up from en (bias_start)     20.1 us          {BSTART} us       CI runs of commits c229c9b and {CI}
-bias start-up from en, bias alone      32.2 us          31.0 us          ``signoff sim`` bias_alone at tt, with
-                                                                         and without ``--schematic``
-period jitter estimate                 23.07 ns         22.85 ns         ``signoff sim noise`` at tt, commits
-                                                                         8f9bc8b (schematic blocks) and e49a59f
-=====================================  ===============  ===============  ======================================
+======================================  ==========  ==========  ======================================
+figure                                  schematic   extracted   other runs
+======================================  ==========  ==========  ======================================
+period at code 32 (clock deck)          32.306 us   32.306 us   32.3058 against 32.3061 us
+IR over IC, threshold alone             0.99886     0.99886     ``signoff sim`` threshold at tt, with
+                                                                and without ``--schematic``
+IR over IC, model (model bench)         0.99887     0.99887
+supply current                          1.270 uA    1.270 uA    1.27027 against 1.27016 uA
+bias start-up from en (bias_start)      20.1 us     35.5 us
+bias start-up from en, bias alone       32.2 us     31.0 us     ``signoff sim`` bias_alone at tt, with
+                                                                and without ``--schematic``
+least headroom of the bias and the      (not read)  385 mV,     headroom bench at slow_cold
+threshold mirrors                                   1083 mV
+period jitter estimate                  23.07 ns    22.85 ns    ``signoff sim noise`` at tt, commits
+                                                                ce89d45 (blocks on their schematics)
+                                                                and 8f9bc8b
+======================================  ==========  ==========  ======================================
 
 The period and IR over IC hardly move: the threshold's DC does not see its wiring, and the
 filter capacitor and RT's body capacitance outweigh the extra fF on vth. The start-up row of the
 whole bias bench reads its figure at the threshold's supply, and the drawn bias lengthens it. When
 rdy rises, rdy, timer and timer_mid step by up to 1.8 V next to pbias (0.82, 1.27 and 0.34 fF in
-the extraction) and pbias moves up by about 1.8 mV for a microsecond. The mirrors' gate
+the extraction) and pbias moves up by about 1.8 mV for a microsecond (a scratch rerun of the
+bias_start deck's third run at tt on the netlists of commit 8f9bc8b). The mirrors' gate
 capacitance to vdd then draws a displacement current from the threshold's supply, which dips to
 94% of its final value for some 10 ns and stays 1 to 2% low for about a microsecond. The
 schematic shows no such step (100.006% at least). The bench therefore reads the settling at rdy,
 35 us after en, where the current itself had settled at 20 us. The bias-alone bench, which reads
 a mirror unit's drain current, gives 31.0 us. With the couplings of pbias, mirror_gate, n1 and
 the source node to every switching net taken out of the extracted netlist by hand (a scratch
-run), the supply's dip was still 2.7%, so part of the step comes from the timer's own devices as
-drawn. It starts the oscillator's first period, which no figure reads, and is well inside the
+run), the supply's dip was still 2.7%; where the rest comes from has not been found. It starts the oscillator's first period, which no figure reads, and is well inside the
 limit of 200 us.
 
 Each block has a configuration of kind analog with one row on the block alone. The threshold's
 (``signoff/elvrc_threshold.toml``) reads IR over IC from a bench that biases it from a 50 nA
-unit and holds ich at the ramp's mid voltage: {THR_ROW}. The bias's (``signoff/elvrc_bias.toml``)
-starts it from en with the supply settled, under the oscillator's pbias load made of kit
-devices, and reads a unit's current within 2% at {BIAS_ROW} against 200 us. Both
-have no DRC error in KLayout or Magic and match LVS ({CI}). The planted fault
+unit and holds ich at the ramp's mid voltage: 0.99886, 0.99848 and 0.99921 at tt, slow_cold and
+fast_hot. The bias's (``signoff/elvrc_bias.toml``) starts it from en with the supply settled, under the oscillator's pbias load made of kit
+devices, and reads a unit's current within 2% at 31.0, 34.1 and 28.5 us against 200 us. Both
+have no DRC error in KLayout or Magic and match LVS (CI run of commit 570fab4). The planted fault
 ``threshold_unit_on_vth`` draws the row's last IC unit with its drain on vth, five units on RT
 against three on the ramp, and fails the threshold's LVS. The fault ``ir_unit_drain_open`` leaves
 out the via of the first IR unit's drain, so that three units feed RT: it fails the model's
-IR over IC on the oscillator's configuration ({FAULT_RATIO}, {CI2}) and the threshold's LVS. The
-schematic slip ``ir_unit_missing``, which moved the model before the threshold was drawn, now
+IR over IC on the oscillator's configuration (0.7495 to 0.7496 at the three corners, CI run of
+commit 570fab4), and the threshold's LVS (``signoff extract`` on a patched copy). The schematic
+slip ``ir_unit_missing``, which moved the model before the threshold was drawn, now
 fails the threshold's LVS, since the layout still holds four IR units.
 
 Real-number model
@@ -355,7 +362,9 @@ took the chopped half's lower vth for a smaller capacitance.
 The planted fault ``ir_unit_missing`` leaves out one of the four IR units. In the CI run of
 commit b0d1c23 the model's IR/IC falls to 0.750 at all three corners and fails
 model_mirror_ratio, while model_agreement still holds (0.077%, 0.103% and 0.066%), since the
-model takes its parameters from the same patched circuit.
+model takes its parameters from the same patched circuit. Since the threshold is drawn and
+simulated from its extraction, the same slip is planted in its layout as ``ir_unit_drain_open``
+(drawn threshold and bias), and ``ir_unit_missing`` fails the threshold's LVS.
 
 The bench takes about 8 CPU minutes a corner: the whole top's 220 us 194 to 295 s, the latch deck
 about 45 s a temperature (some 1,100 time points at each trip pulse), the ramp deck 64 s, the
@@ -877,6 +886,12 @@ and the trim search (1,733 s, and 1,027 s at the crossings) are the largest bloc
 recorded attempts the limit stays pending (ci_time) until the specification's other parts are
 built.
 
+With the threshold and bias drawn, the CI run of commit 570fab4 took 2417 s, with 209 CPU minutes
+for the oscillator's rows, 8 for the crossing rows and 33 for the faults (250 in all). The two
+new configurations take under a minute together, and the extracted blocks add no deck: the
+same decks moved by as much from one machine's run to the next (the chopping deck at tt 722 s
+against 312 s in the CI run of commit c229c9b, the mismatch seeds 2,742 s against 3,466 s).
+
 Failures and fixes
 ------------------
 
@@ -1193,6 +1208,19 @@ Bench failures
 
 Open points
 -----------
+
+- With the threshold and bias drawn, the 30 mismatch seeds at tt give a period sigma over mean of
+  0.87% and duty cycles with a mean of 49.55%, a sigma of 1.75% and a range of 45.1 to 52.9% (CI
+  run of commit 570fab4), against 0.78%, 49.84%, 1.43% and 47.6 to 53.5% before (CI run of commit
+  c229c9b). The extraction renumbers the devices, so each seed's draws fall on other devices, and
+  whether the spread itself grew has not been separated from the new draws. The duty cycle's
+  3-sigma now reaches 44.3%, below the 45% of the duty row, which is judged at the corners
+  without mismatch (design notes, duty cycle under mismatch).
+- When rdy rises, the drawn bias's pbias steps up by about 1.8 mV for a microsecond (drawn
+  threshold and bias), which the start-up row reads at the threshold's supply as the settling
+  time (35.5 us at tt against 20.1 us on the schematic bias). With pbias's couplings to the
+  switching nets taken out of the netlist the supply still dipped by 2.7%, so a shield between
+  pbias and the rdy and timer tracks would not remove the step alone. Neither has been drawn.
 
 - The supply current is bounded at typical, 27 C and 1.8 V only (1.27 uA). Away from it it rises
   to 1.70 uA at tt and 70 C, 1.88 uA at ff, 27 C and 1.8 V, and 4.35 uA at ff, 1.98 V and 70 C

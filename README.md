@@ -17,8 +17,9 @@ transistor gates with junction areas and wire loads (`circuits/elvrc_gates.spice
 kit's standard cells appear only as the user's load buffer in the benches.
 
 Every block is on transistors. The core (the comparator, its choppers and the timing capacitors
-C0A and C0B) is drawn by a klayout.db script, and every bench of the oscillator simulates its
-C-only extraction by Magic; the bias, threshold, ramp banks and latch block stay schematic.
+C0A and C0B), the threshold (the IR and IC mirrors, RT and the vth filter) and the bias are drawn
+by klayout.db scripts, and every bench of the oscillator simulates their C-only extraction by
+Magic; the ramp banks and the latch block stay schematic.
 
 A real-number SystemVerilog model (`model/elvrc_osc.sv`, with the IP's ports en, trim, chop_dis
 and clk) gives each half-period from RT, IR/IC, the ramp capacitance at the code, the
@@ -33,6 +34,14 @@ The core's layout (`make doc/elvrc_core_layout.png`): the timing capacitors at t
 A over B A A B, the row pairs of the input chopper, the comparator's input pair and loads, its
 tail and output stages and the output chopper above them, and the met3 spines with the ports on
 the left.
+
+![layout of elvrc_threshold](doc/elvrc_threshold_layout.png) ![layout of elvrc_bias](doc/elvrc_bias_layout.png)
+
+The threshold's layout (`make doc/elvrc_threshold_layout.png`): the eight mirror units in one row
+(a b b a b a a b between dummies) and the 1 pF filter capacitor at the top, RT's 30 strips below
+them as one serpentine between dummy strips. The bias's layout (`make doc/elvrc_bias_layout.png`):
+the resistor serpentine at the bottom, the matched rows (M2 M2 M1 M2 M2 and the M3, M4 pair, each
+between dummies) and the logic rows above it, and the timer and sense capacitors on the right.
 
 ## Block diagram
 
@@ -62,142 +71,147 @@ the left.
 | Block | File |
 |---|---|
 | top, ports `vdd vss en t5 t4 t3 t2 t1 t0 chop_dis clk` | `circuits/elvrcclock.spice` |
-| beta-multiplier bias, start-up, ready flag | `circuits/elvrc_bias.spice` |
+| beta-multiplier bias, start-up, ready flag; the mirror output's gate is the port mirror_gate, which the top joins to pbias | `circuits/elvrc_bias.spice` |
 | IR and IC mirrors, RT, vth filter | `circuits/elvrc_threshold.spice` |
 | logic gates and latches of the IP | `circuits/elvrc_gates.spice` |
 | steering, reset, six-bit bank, code latches (two instances) | `circuits/elvrc_ramp.spice` |
 | C0A and C0B, choppers and comparator, trip blanked after each phase edge, core ports `vth_n vth_p` joined in the top | `circuits/elvrc_core.spice`, `elvrc_comparator.spice`, `elvrc_chopper_in.spice`, `elvrc_chopper_out.spice` |
-| the core's layout (klayout.db script) and its plot | `layout/elvrc_core.py`, `layout/plot.py` |
+| the layouts of the core, the threshold and the bias (klayout.db scripts) and their plot | `layout/elvrc_core.py`, `layout/elvrc_threshold.py`, `layout/elvrc_bias.py`, `layout/plot.py` |
 | phase latch with armed set and reset, Schmitt trigger, chop flip-flop, trim register, start gate, driver | `circuits/elvrc_latch.spice` |
 | test counter and its d_cosim wrapper | `rtl/elvrc_counter.sv`, `rtl/elvrc_cosim.v` |
 | the counter's self-checking bench around the model, and its reset test | `rtl/elvrc_counter_tb.sv`, `rtl/elvrc_counter_reset_tb.sv`, run by `elvrc/logic.py` |
 | the counter's OpenROAD flow (sky130hd) and its constraints | `flow/config.mk`, `flow/elvrc_counter.sdc`, run by `elvrc/flow.py` |
 | real-number model and its Icarus testbench | `model/elvrc_osc.sv`, `model/elvrc_osc_tb.sv` |
 | benches (plain ngspice decks) | `benches/*.sp`, shared load `benches/dut.spice`, the model bench's core and its loads `benches/model_core_dut.spice` |
-| sign-off configurations: the oscillator, the drawn core, and the trim row at the two passive crossings, the first and last sharing the options, blocks and benches | `signoff/elvrcclock.toml`, `signoff/elvrc_core.toml`, `signoff/elvrcclock_crossings.toml`, shared `signoff/elvrcclock.blocks.toml` |
+| sign-off configurations: the oscillator, the drawn core, threshold and bias, and the trim row at the two passive crossings, the first and last sharing the options, blocks and benches | `signoff/elvrcclock.toml`, `signoff/elvrc_core.toml`, `signoff/elvrc_threshold.toml`, `signoff/elvrc_bias.toml`, `signoff/elvrcclock_crossings.toml`, shared `signoff/elvrcclock.blocks.toml` |
 | measurement code, trim search, production trim procedure and its chain through the counter, model bench and sweeps, the datasheet's curves | `elvrc/` (`waves`, `measure`, `bench`, `trim`, `production_trim`, `trim_chain`, `model`, `sweep`, `cputime`, `curves`) |
 
 ## Results
 
-Figures of the drawn core's C-only extraction, with the other blocks on their schematics
-("extracted core" below), unless the row names another netlist. Each comes from the sign-off run
-that `.ci/run` started on a clean clone of commit c229c9b on 25 Dec 2026 ("CI run"); corners are
+Figures with the drawn core, threshold and bias extracted (C only) and the ramp banks and latch
+block on their schematics ("extracted" below), unless the row names another netlist. Each comes
+from the sign-off run that `.ci/run` started on a clean clone of commit 570fab4 on 25 Dec 2026
+("CI run"); corners are
 those of the locked limits (tt; slow_cold = ss, 1.62 V, 0 C, res and cap high; fast_hot = ff,
 1.98 V, 70 C, res and cap low). Simulator options `method=gear reltol=1e-4 chgtol=1e-16 klu`,
 except the count and latch decks (the former `reltol=1e-5 trtol=1 chgtol=1e-14` with KLU on
 their own line) and the power-up deck (the sparse solver); every clock figure reads the third period after
 enable (design notes, simulator options and settling of the period). signoff's
-own table marks these rows "schematic", since blocks other than the core are simulated from
-their SPICE; each run's netlist holds the core's extraction. The model rows compare the
+own table marks these rows "schematic", since the ramp banks and latch block are simulated from
+their SPICE; each run's netlist holds the three extractions. The model rows compare the
 real-number model, with its parameters from block runs on the same netlists, against the
-transistors. The CI run of commit 6327633 gave the same figures for every row, the CI run of
-commit b63a7e6 the same for every row that it held, and
-the CI runs of commits 97d08b0 and 4b09c6a too but for the power-up rows, whose records now end
-at the periods their rows ask for. The CI runs of
-commits 8f64ede to 6c9f455 read the second period under the former options; the design notes
-compare their figures with these. The counter's rows come from its RTL around the model, its reset
+transistors. The CI run of commit e49a59f gave the same figures for every row; its one failure
+was a planted fault that gave no value (design notes, failures and fixes). The design notes
+compare these figures with those of the CI run of commit c229c9b, on the schematic threshold and
+bias. The counter's rows come from its RTL around the model, its reset
 test on the RTL and on a Yosys netlist of kit cells, and its layout from the stock OpenROAD flow.
 The full table, with the source of each figure, is in the datasheet.
 
 | Row | Limit | tt | slow_cold | fast_hot | Netlist | Run |
 |---|---|---|---|---|---|---|
-| trim_accuracy (best code) | at most 0.6% | 0.034% (code 25) | 0.442% (code 0) | 0.281% (code 63) | extracted core | CI run |
-| temperature_drift, 0 to 70 C | at most 2.5% | 2.19% | 2.21% | 2.17% | extracted core | CI run |
-| temperature_drift_stretch | at most 1.5% (stretch) | 2.19%, missed | 2.21%, missed | 2.17%, missed | extracted core | CI run |
-| supply_drift, 1.62 to 1.98 V | at most 0.5% | 0.029% | 0.052% | 0.012% | extracted core | CI run |
-| mismatch_sigma, 30 seeds | at most 1.5% | 0.78% | | | extracted core | CI run |
-| supply_current | at most 1.5 uA | 1.27 uA | | | extracted core | CI run |
-| settling | at most 1 ms | 0.044 ms | 0.051 ms | 0.035 ms | extracted core | CI run |
-| bias_startup | at most 200 us | 20.1 us | 22.1 us | 18.3 us | bias schematic | CI run |
-| bias_stability, loop gain | at most 0.8 | 0.43 | 0.44 | 0.42 | bias schematic | CI run |
-| function_corners, duty cycle | 45 to 55% | 50.20% | 50.12% | 50.27% | extracted core | CI run |
-| function_typical, glitches (trim and chopping changes) | 0 | 0 (46 half-periods) | | | extracted core | CI run |
-| function_steps (own row), glitches (trim steps) | 0 | 0 (43 half-periods) | | | extracted core | CI run |
-| test_count | at most 2 counts | 0.11 (517 against 516.89), the counter held in reset while en is low | | | extracted core | CI run |
-| chopping_suppression (own row) | at most 0.1 | 0.0040 | 0.0039 | 0.0047 | extracted core | CI run |
-| chopping_offset (own row), 36 mV applied | at most 20% | 1.4% | 0.93% | 2.5% | extracted core | CI run |
+| trim_accuracy (best code) | at most 0.6% | 0.033% (code 25) | 0.437% (code 0) | 0.278% (code 63) | extracted | CI run |
+| temperature_drift, 0 to 70 C | at most 2.5% | 2.19% | 2.21% | 2.17% | extracted | CI run |
+| temperature_drift_stretch | at most 1.5% (stretch) | 2.19%, missed | 2.21%, missed | 2.17%, missed | extracted | CI run |
+| supply_drift, 1.62 to 1.98 V | at most 0.5% | 0.029% | 0.053% | 0.011% | extracted | CI run |
+| mismatch_sigma, 30 seeds | at most 1.5% | 0.87% | | | extracted | CI run |
+| supply_current | at most 1.5 uA | 1.27 uA | | | extracted | CI run |
+| settling | at most 1 ms | 0.045 ms | 0.053 ms | 0.036 ms | extracted | CI run |
+| bias_startup | at most 200 us | 35.5 us | 37.8 us | 29.6 us | extracted bias and threshold | CI run |
+| bias_stability, loop gain | at most 0.8 | 0.43 | 0.44 | 0.42 | extracted bias and threshold | CI run |
+| function_corners, duty cycle | 45 to 55% | 50.20% | 50.12% | 50.26% | extracted | CI run |
+| function_typical, glitches (trim and chopping changes) | 0 | 0 (46 half-periods) | | | extracted | CI run |
+| function_steps (own row), glitches (trim steps) | 0 | 0 (42 half-periods) | | | extracted | CI run |
+| test_count | at most 2 counts | 0.11 (517 against 516.89), the counter held in reset while en is low | | | extracted | CI run |
+| chopping_suppression (own row) | at most 0.1 | 0.0034 | 0.0034 | 0.0054 | extracted | CI run |
+| chopping_offset (own row), 36 mV applied | at most 20% | 1.4% | 0.88% | 2.5% | extracted | CI run |
 | latch_function (own row), errors | 0 | 0 | 0 | 0 | latch schematic | CI run |
-| headroom (own row) | at least 50 mV | | 143 mV | | extracted core | CI run |
-| powerup_en_high (own row), whole periods from 200 us, the record ending at the fourth | at least 4 periods | 4 (first edge 134.1 us) | 4 (144.9 us) | 4 (117.6 us) | extracted core | CI run |
-| powerup_forced (own row), whole periods from 150 us, the record ending at the third | at least 3 periods | 3 (first edge 44.2 us) | 3 (50.8 us) | 3 (35.5 us) | extracted core | CI run |
-| trim_crossings (own row, `signoff/elvrcclock_crossings.toml`), best code at the passive crossings | at most 0.6% | ss with passives low: 0.381% (code 63) | ff with passives high: 0.139% (code 0) | | extracted core | CI run |
-| trim_pick_distance (own row), the production procedure's pick from the best code, worst of four tclk phase pairs | at most 1 code | 0 | 0 | 1 (picks 63 and 62) | extracted core | CI run |
-| trim_pick_bound (own row), the neighbour bound less the pick's error | at least 0% | 0.84% | 0.81% | 0.76% | extracted core | CI run |
-| trim_pick_distance_crossings and trim_pick_bound_crossings (own rows, `signoff/elvrcclock_crossings.toml`) | at most 1 code, at least 0% | ss with passives low: 0, 0.81% | ff with passives high: 0, 0.81% | | extracted core | CI run |
+| headroom (own row) | at least 50 mV | | 148 mV (the input pair; bias 385 mV, threshold mirrors 1083 mV) | | extracted | CI run |
+| powerup_en_high (own row), whole periods from 200 us, the record ending at the fourth | at least 4 periods | 4 (first edge 136.8 us) | 4 (147.6 us) | 4 (123.5 us) | extracted | CI run |
+| powerup_forced (own row), whole periods from 150 us, the record ending at the third | at least 3 periods | 3 (first edge 47.1 us) | 3 (53.6 us) | 3 (38.5 us) | extracted | CI run |
+| trim_crossings (own row, `signoff/elvrcclock_crossings.toml`), best code at the passive crossings | at most 0.6% | ss with passives low: 0.380% (code 63) | ff with passives high: 0.140% (code 0) | | extracted | CI run |
+| trim_pick_distance (own row), the production procedure's pick from the best code, worst of four tclk phase pairs | at most 1 code | 0 | 0 | 1 (picks 63 and 62) | extracted | CI run |
+| trim_pick_bound (own row), the neighbour bound less the pick's error | at least 0% | 0.84% | 0.81% | 0.75% | extracted | CI run |
+| trim_pick_distance_crossings and trim_pick_bound_crossings (own rows, `signoff/elvrcclock_crossings.toml`) | at most 1 code, at least 0% | ss with passives low: 0, 0.81% | ff with passives high: 0, 0.81% | | extracted | CI run |
 | model_pick_distance (own row), the procedure's pick on the model's counts from the model's best code | at most 1 code | 0 (code 25) | 0 (code 2) | 0 (code 59) | model, counter RTL | CI run |
 | model_pick_bound (own row), the neighbour bound less the model's error at the pick | at least 0% | 0.84% | 0.81% | 0.82% | model, counter RTL | CI run |
 | comparator_delay (own row, `signoff/elvrc_core.toml`) | at most 0.46 us | 0.436 us | 0.418 us | 0.399 us | core extracted alone | CI run |
-| model_agreement, model against transistors at code 32 | at most 1% | 0.090% (32.277 against 32.306 us) | 0.087% (40.352 against 40.387 us) | 0.092% (25.126 against 25.149 us) | model; whole top on the extracted core | CI run |
-| model_mirror_ratio (own row), IR/IC of the model | 0.98 to 1.02 | 0.99887 | 0.99888 | 0.99886 | model from the threshold schematic | CI run |
+| threshold_mirror_ratio (own row, `signoff/elvrc_threshold.toml`), IR over IC from a 50 nA unit | 0.98 to 1.02 | 0.99886 | 0.99848 | 0.99921 | threshold extracted alone | CI run |
+| bias_alone_startup (own row, `signoff/elvrc_bias.toml`), from en with the supply settled | at most 200 us | 31.0 us | 34.1 us | 28.5 us | bias extracted alone | CI run |
+| model_agreement, model against transistors at code 32 | at most 1% | 0.089% (32.278 against 32.306 us) | 0.085% (40.352 against 40.386 us) | 0.089% (25.127 against 25.150 us) | model; whole top extracted | CI run |
+| model_mirror_ratio (own row), IR/IC of the model | 0.98 to 1.02 | 0.99887 | 0.99887 | 0.99885 | model from the threshold's extraction | CI run |
 | logic_bench, failed checks | 0 | 0 (81 checks, 69 frames) | | | RTL around the model | CI run |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | RTL and gates | CI run |
 | flow_routed, routing and DRC violations | 0 | 0 | | | routed counter | CI run |
 | flow_setup, ss and ff, 5% derate | at least 0 ns | 299.4 ns | | | routed counter | CI run |
 | flow_hold, ss and ff, 5% derate | at least 0 ns | 0.100 ns | | | routed counter | CI run |
-| period jitter, estimate from `.noise` (no row) | | 23.1 ns, 724 ppm | 30.0 ns, 751 ppm | 17.3 ns, 696 ppm | extracted core | `signoff sim noise`, commit d1a08f5 |
+| period jitter, estimate from `.noise` (no row) | | 22.9 ns, 717 ppm | 30.0 ns, 751 ppm | 17.3 ns, 696 ppm | tt extracted; slow_cold and fast_hot with the core alone extracted | `signoff sim noise`, commit 8f9bc8b at tt, commit d1a08f5 at the others |
 
 The core (`signoff/elvrc_core.toml`, CI run): SIGNOFF PASS, with no DRC error in the KLayout
 deck or Magic, LVS matched, 17,265 um² and 1,047 fF of extracted wiring capacitance; the planted
-layout fault `pair_pattern_slip` fails its LVS. Frequency at code 32 (clock bench, CI run):
-30.95 kHz at tt, 24.76 kHz at slow_cold and 39.76 kHz at fast_hot. On commit 23e95fe, with 0.75%
-less timing capacitance, the clock ran at 32.103 us at tt on the extraction and at 30.337 us on
-the schematic (design notes, drawn core). Duty cycle over the 30 mismatch seeds at tt (CI run):
-mean 49.84%, sigma 1.43%, 47.6 to 53.5%, so its 3-sigma spans 45.5 to 54.1%. The trim register
-loads a new code within 1.5 periods of its last bit, and the first half-period at the new code
-starts within 2 periods (1.50 and 1.68 in the two sequence decks, 1.21 in the latch deck, CI run). The counter's layout (flow bench, CI run) holds 252
-cells, 59 of them flip-flops, in 2,652.5 um² of cells on a 4,586.7 um² die, and the flow took 92 s
-on two cores. The supply current rises above 1.5 uA away from typical (1.70 uA at tt and 70 C, 1.88
-uA at ff and 27 C, 4.35 uA at ff, 1.98 V and 70 C, `signoff sim current` on commit 89eb9d2; the
-datasheet's supply current), where no row bounds it.
+layout fault `pair_pattern_slip` fails its LVS. The threshold (`signoff/elvrc_threshold.toml`)
+and the bias (`signoff/elvrc_bias.toml`): SIGNOFF PASS each, no DRC error, LVS matched, 60,946 um²
+and 234 fF, and 7,390 um² and 365 fF; the threshold's planted layout fault
+`threshold_unit_on_vth` and the schematic slip `ir_unit_missing` fail its LVS, and
+`ir_unit_drain_open` (one IR unit's drain left open in the layout) fails the model's
+model_mirror_ratio (0.7495 to 0.7496). Frequency at code 32 (clock bench, CI run): 30.95 kHz at
+tt, 24.76 kHz at slow_cold and 39.76 kHz at fast_hot, within 0.002% of the figures with the
+threshold and bias on their schematics (design notes, drawn threshold and bias). Duty cycle over
+the 30 mismatch seeds at tt (CI run): mean 49.55%, sigma 1.75%, 45.1 to 52.9%, so its 3-sigma
+spans 44.3 to 54.8% (the duty row itself is judged at the corners without mismatch; design
+notes, open points). The trim register loads a new code within 1.5 periods of its last bit, and
+the first half-period at the new code starts within 2 periods (1.50 and 1.73 in the two sequence
+decks, 1.21 in the latch deck, CI run). The counter's layout (flow bench, CI run) holds 252
+cells, 59 of them flip-flops, in 2,652.5 um² of cells on a 4,586.7 um² die. The supply current
+rises above 1.5 uA away from typical (1.70 uA at tt and 70 C, 1.88 uA at ff and 27 C, 4.35 uA at
+ff, 1.98 V and 70 C, `signoff sim current` on commit 89eb9d2; the datasheet's supply current),
+where no row bounds it.
 
-CI wall time: the whole `.ci/run` of commit c229c9b took 2281 s (38 minutes) on 8 cores, with
-no other simulation on the machine, and ended with SIGNOFF PASS for the core and for the crossing
-rows and SIGNOFF OPEN, exit 0, for the oscillator, whose only open item is the listed miss
-chop_rising_edge. The oscillator's spec group took 1764 s and its faults' reruns 493 s; the
-crossing rows ran beside them on two cores (318 s). `python3 -m elvrc.cputime` counted 222 CPU
-minutes for the oscillator's rows, 10 for the crossing rows and 28 for the faults, 260 in all.
-That is over the 30-minute and 200-CPU-minute aim (pending ci_time); on a 2-core machine it would
-take about two hours, at CI's limit. The CI run of commit 6327633, with the same decks (commit
-c229c9b changes only Python that reads their records), took 2048 s and 225 CPU minutes: the same
-decks took 1.05 to 1.5 times their CPU seconds in the later run (the mismatch seeds 3466 against
-2639 s), so a run's minutes move with the machine by as much as the last changes saved. Against
-the CI run of commit b63a7e6 (2349 s, 272 CPU minutes), the trim bench probes the end codes, so
-slow_cold, fast_hot and the crossings need fewer runs, and the model bench reruns at three
-corners for the planted fault of the production trim. The count and sequence decks start only
-once the mismatch seeds have run (signoff starts the runs in the rows' order), so they run until
-near the spec group's end.
+CI wall time: the whole `.ci/run` of commit 570fab4 took 2417 s (40 minutes) on 8 cores, with
+no other simulation on the machine, and ended with SIGNOFF PASS for the core, the threshold, the
+bias and the crossing rows and SIGNOFF OPEN, exit 0, for the oscillator, whose only open item is
+the listed miss chop_rising_edge. The oscillator's spec group took 1821 s and its faults' reruns
+564 s; the crossing rows ran beside them on two cores (257 s), and the three drawn blocks'
+configurations took under a minute together. `python3 -m elvrc.cputime` counted 209 CPU minutes
+for the oscillator's rows, 8 for the crossing rows and 33 for the faults, 250 in all. That is
+over the 30-minute and 200-CPU-minute aim (pending ci_time); on a 2-core machine it would take
+about two hours, at CI's limit. The CI run of commit c229c9b, on the schematic threshold and
+bias, took 2281 s and 260 CPU minutes; the same decks move by up to 1.5 times their CPU seconds
+from one run to the next with the machine (the chopping deck at tt took 722 s here against 312
+s there), so the drawn blocks' cost does not show apart from that. The count and sequence decks
+start only once the mismatch seeds have run (signoff starts the runs in the rows' order), so
+they run until near the spec group's end.
 
 CPU seconds and simulated periods (phi's rising edges) of each bench in the CI run of commit
-c229c9b, from `python3 -m elvrc.cputime` (ngspice's total analysis time, the last total of each
+570fab4, from `python3 -m elvrc.cputime` (ngspice's total analysis time, the last total of each
 loading of the circuit).
 
 | Bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| clock | 112 s, 4 | 103 s, 4 | 92 s, 4 |
-| current | 118 s, 4 | | |
-| settle | 175 s, 7 | 187 s, 7 | 179 s, 7 |
-| temperature (three temperatures) | 440 s, 12 | 444 s, 12 | 416 s, 12 |
-| supply (three supplies) | 359 s, 12 | 368 s, 12 | 301 s, 12 |
-| mismatch (30 seeds) | 3466 s, 120 | | |
-| trim (probes 0 and 63, then the search and the procedure's picks) | 553 s, 16 | 438 s, 12 | 409 s, 12 |
-| trim at the crossings (`signoff/elvrcclock_crossings.toml`) | ss with passives low 307 s, 8 | ff with passives high 313 s, 8 | |
-| model (block decks, one whole-top run, the production trim on the model) | 232 s, 10 | 229 s, 10 | 213 s, 10 |
-| headroom | | 52 s, 2 | |
-| bias_start, bias_loop | 2 s | 2 s | 2 s |
-| latch | 97 s, 10 | 82 s, 10 | 86 s, 10 |
-| powerup (two runs) | 475 s, 16 | 428 s, 14 | 436 s, 18 |
-| chopping (four runs) | 312 s, 16 | 309 s, 16 | 230 s, 16 |
-| sequence | 600 s, 24 | | |
-| sequence_steps | 548 s, 22 | | |
-| count | 813 s, 24 | | |
-| latch, fault chop_enable_inverted | 81 s, 10 | 75 s, 10 | 65 s, 10 |
-| latch, fault chop_rising_edge_latch | 77 s, 10 | 72 s, 10 | 65 s, 10 |
-| sequence, fault chop_rising_edge | 327 s, 24 | | |
-| model, fault ir_unit_missing | 141 s, 10 | 177 s, 10 | 151 s, 10 |
-| model, fault trim_window_frame_spacing | 140 s, 10 | 183 s, 10 | 151 s, 10 |
+| clock | 77 s, 4 | 100 s, 4 | 85 s, 4 |
+| current | 55 s, 4 | | |
+| settle | 160 s, 7 | 163 s, 7 | 143 s, 7 |
+| temperature (three temperatures) | 351 s, 12 | 338 s, 12 | 320 s, 12 |
+| supply (three supplies) | 268 s, 12 | 323 s, 12 | 227 s, 12 |
+| mismatch (30 seeds) | 2742 s, 120 | | |
+| trim (probes 0 and 63, then the search and the procedure's picks) | 409 s, 16 | 347 s, 12 | 357 s, 12 |
+| trim at the crossings (`signoff/elvrcclock_crossings.toml`) | ss with passives low 233 s, 8 | ff with passives high 250 s, 8 | |
+| model (block decks, one whole-top run, the production trim on the model) | 255 s, 10 | 238 s, 10 | 257 s, 10 |
+| headroom | | 80 s, 2 | |
+| bias_start, bias_loop | 2 s | 3 s | 2 s |
+| latch | 110 s, 10 | 108 s, 10 | 108 s, 10 |
+| powerup (two runs) | 440 s, 15 | 432 s, 14 | 507 s, 18 |
+| chopping (four runs) | 722 s, 16 | 369 s, 16 | 323 s, 16 |
+| sequence | 655 s, 24 | | |
+| sequence_steps | 630 s, 22 | | |
+| count | 842 s, 24 | | |
+| latch, fault chop_enable_inverted | 84 s, 10 | 76 s, 10 | 75 s, 10 |
+| latch, fault chop_rising_edge_latch | 83 s, 10 | 78 s, 10 | 79 s, 10 |
+| sequence, fault chop_rising_edge | 410 s, 24 | | |
+| model, fault ir_unit_drain_open | 199 s, 10 | 205 s, 10 | 137 s, 10 |
+| model, fault trim_window_frame_spacing | 190 s, 10 | 199 s, 10 | 139 s, 10 |
 
-The core's own configuration (DRC, LVS, extraction, its core bench at three corners and its
-layout fault) takes under a minute.
+Each drawn block's own configuration (DRC, LVS, extraction, its bench at three corners and its
+layout faults) takes under a minute.
 
 ## Commands
 
