@@ -18,15 +18,15 @@ cosim: build/cosim/elvrc_cosim.so
 
 layout: build/layout/elvrc_core.gds build/layout/elvrc_threshold.gds build/layout/elvrc_bias.gds
 
-build/layout/elvrc_core.gds: layout/elvrc_core.py
+build/layout/elvrc_core.gds: layout/elvrc_core.py layout/kit.py
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/elvrc_core.py $@
 
-build/layout/elvrc_threshold.gds: layout/elvrc_threshold.py
+build/layout/elvrc_threshold.gds: layout/elvrc_threshold.py layout/kit.py
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/elvrc_threshold.py $@
 
-build/layout/elvrc_bias.gds: layout/elvrc_bias.py
+build/layout/elvrc_bias.gds: layout/elvrc_bias.py layout/kit.py
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/elvrc_bias.py $@
 

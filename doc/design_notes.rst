@@ -174,8 +174,10 @@ Drawn threshold and bias
 
 ``layout/elvrc_threshold.py`` and ``layout/elvrc_bias.py`` draw the threshold and the bias in the
 same way as the core (``make layout``; ``make doc/elvrc_threshold_layout.png`` and ``make
-doc/elvrc_bias_layout.png`` plot them). Each script is specific to its block. The trim banks and
-the latch block stay schematic.
+doc/elvrc_bias_layout.png`` plot them). The kit's layers and the shapes that every block draws
+(boxes, labels, via stacks, taps, single-finger MOS devices and MIM plates) are in
+``layout/kit.py``, which the core's script uses too; each block's placement and wiring stay in its
+own script. The trim banks and the latch block stay schematic.
 
 The threshold's eight mirror units (1.25/20 um) stand in one row of vertical channels in the
 order a b b a b a a b (a for IR, b for IC) between two dummies, in one n-well with an n-tap

@@ -5,54 +5,11 @@ Run with the klayout Python module: python3 layout/elvrc_threshold.py build/layo
 
 import sys
 
-import klayout.db as db
+from kit import Drawing
 
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "poly_res": (66, 13), "rpm": (86, 20), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
-    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
-    "met3_label": (70, 5),
-}
-
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("elvrc_threshold")
-index = {name: layout.layer(*number) for name, number in LAYERS.items()}
-
-
-def box(layer, x1, y1, x2, y2):
-    top.shapes(index[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def square(layer, x, y, half):
-    box(layer, x - half, y - half, x + half, y + half)
-
-
-def text(name, x, y):
-    top.shapes(index["met3_label"]).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
-
-
-def via_stack_to_met3(x, y):
-    """met1 to met3 at one point."""
-    box("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-    box("met2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-    box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-
-
-def draw_tap(x1, x2, y_centre, kind, rail=True):
-    """A tap strip, with its met1 rail unless rail is False; kind n is an n-tap in the n-well."""
-    box("tap", x1, y_centre - 0.205, x2, y_centre + 0.205)
-    box("nsdm" if kind == "n" else "psdm", x1 - 0.125, y_centre - 0.33, x2 + 0.125, y_centre + 0.33)
-    x = x1 + 0.2
-    while x + 0.2 + 0.17 <= x2:
-        box("licon", x, y_centre - 0.085, x + 0.17, y_centre + 0.085)
-        if rail:
-            box("mcon", x, y_centre - 0.085, x + 0.17, y_centre + 0.085)
-        x += 0.51
-    box("li", x1 + 0.12, y_centre - 0.085, x - 0.34 + 0.08 + 0.17, y_centre + 0.085)
-    if rail:
-        box("met1", x1 + 0.12, y_centre - 0.15, x2 - 0.12, y_centre + 0.15)
+drawing = Drawing("elvrc_threshold")
+box, square, text = drawing.box, drawing.square, drawing.text
+via_stack_to_met3, draw_tap, mim = drawing.via_stack_to_met3, drawing.tap, drawing.mim
 
 
 # RT in 32 vertical strips, the outer two dummies
@@ -187,17 +144,6 @@ def mirrors(x0, y_gate):
 PLATE = 22.0
 
 
-def mim(x, y, size):
-    """One MIM plate with its lower left corner at x, y; the met4 over it joins the top."""
-    box("capm", x, y, x + size, y + size)
-    box("met4", x + 0.3, y + 0.3, x + size - 0.3, y + size - 0.3)
-    count = int((size - 1.0) / 2.0) + 1
-    offset = (size - (count - 1) * 2.0) / 2
-    for i in range(count):
-        for j in range(count):
-            square("via3", x + offset + 2.0 * i, y + offset + 2.0 * j, 0.1)
-
-
 def main(path):
     bottom, top_span = resistor()
     x_ring_left, x_ring_right = 1.0, strip_x(STRIPS - 1) + STRIP_W + 2.0
@@ -263,7 +209,7 @@ def main(path):
         text(net, x, y_top - 0.2)
     text("vss", x_ring_right, y_top - 0.2)
 
-    layout.write(path)
+    drawing.write(path)
 
 
 if __name__ == "__main__":

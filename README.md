@@ -76,7 +76,7 @@ between dummies) and the logic rows above it, and the timer and sense capacitors
 | logic gates and latches of the IP | `circuits/elvrc_gates.spice` |
 | steering, reset, six-bit bank, code latches (two instances) | `circuits/elvrc_ramp.spice` |
 | C0A and C0B, choppers and comparator, trip blanked after each phase edge, core ports `vth_n vth_p` joined in the top | `circuits/elvrc_core.spice`, `elvrc_comparator.spice`, `elvrc_chopper_in.spice`, `elvrc_chopper_out.spice` |
-| the layouts of the core, the threshold and the bias (klayout.db scripts) and their plot | `layout/elvrc_core.py`, `layout/elvrc_threshold.py`, `layout/elvrc_bias.py`, `layout/plot.py` |
+| the layouts of the core, the threshold and the bias (klayout.db scripts) and their plot | `layout/elvrc_core.py`, `layout/elvrc_threshold.py`, `layout/elvrc_bias.py`, their layers and shapes `layout/kit.py`, `layout/plot.py` |
 | phase latch with armed set and reset, Schmitt trigger, chop flip-flop, trim register, start gate, driver | `circuits/elvrc_latch.spice` |
 | test counter and its d_cosim wrapper | `rtl/elvrc_counter.sv`, `rtl/elvrc_cosim.v` |
 | the counter's self-checking bench around the model, and its reset test | `rtl/elvrc_counter_tb.sv`, `rtl/elvrc_counter_reset_tb.sv`, run by `elvrc/logic.py` |
