@@ -509,14 +509,14 @@ def headroom(folder, vdd):
 HEADROOM_ROLES = {
     "elvrc_core": {"tail": 4, "input pair": 12, "mirror load": 2},
     "elvrc_bias": {"beta multiplier nmos": 5, "beta multiplier pmos": 2},
-    "elvrc_threshold": {"mirror unit": 8},
+    "elvrc_threshold": {"IR unit": 4, "IC unit": 4},
 }
 INSTANCES = {"elvrc_core": "xcore", "elvrc_bias": "xbias", "elvrc_threshold": "xthr"}
 
 
-def cell_devices(netlist, cell):
-    """The MOS lines (name, drain, gate, source, model) of one flat cell in a netlist."""
-    devices, inside = [], False
+def cell_instances(netlist, cell):
+    """The words of each subcircuit instance line (a kit device's too) of one cell in a netlist."""
+    lines, inside = [], False
     for line in netlist.splitlines():
         words = line.split()
         if not words:
@@ -525,9 +525,15 @@ def cell_devices(netlist, cell):
             inside = words[1] == cell
         elif words[0].lower() == ".ends":
             inside = False
-        elif inside and words[0][0] in "xX" and len(words) > 5 and "fet" in words[5]:
-            devices.append((words[0].lower(), words[1], words[2], words[3], words[5]))
-    return devices
+        elif inside and words[0][0] in "xX":
+            lines.append(words)
+    return lines
+
+
+def cell_devices(netlist, cell):
+    """The MOS lines (name, drain, gate, source, model) of one flat cell in a netlist."""
+    return [(words[0].lower(), words[1], words[2], words[3], words[5])
+            for words in cell_instances(netlist, cell) if len(words) > 5 and "fet" in words[5]]
 
 
 def device_role(cell, drain, gate, source, model):
@@ -547,7 +553,7 @@ def device_role(cell, drain, gate, source, model):
             return "beta multiplier pmos"
     elif cell == "elvrc_threshold":
         if model.endswith("pfet_01v8") and gate == "pbias" and nets in ({"vth", "vdd"}, {"ich", "vdd"}):
-            return "mirror unit"
+            return "IR unit" if "vth" in nets else "IC unit"
     return None
 
 

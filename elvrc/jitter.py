@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .bench import environment, figure, run_dir
+from .bench import cell_devices, cell_instances, device_role, environment, figure, run_dir
 from .waves import read_wrdata
 
 BOLTZMANN = 1.380649e-23
@@ -86,26 +86,16 @@ def device_path(name):
 
 def threshold_groups(netlist):
     """Instance paths of RT's segments and of the IR and IC mirror units in the threshold's
-    netlist, found by their models and nets, so that an extraction's renumbered devices are found
-    too; shorted dummies are left out."""
-    groups, inside = {"rt": [], "ir": [], "ic": []}, False
-    for line in netlist.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1] == "elvrc_threshold"
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0][0] in "xX" and len(words) > 4:
-            path = f"{THRESHOLD}.{words[0].lower()}."
-            if words[4].endswith("res_high_po") and words[1] != words[2]:
-                groups["rt"].append(path)
-            elif len(words) > 5 and words[5].endswith("pfet_01v8") and words[2] == "pbias":
-                # an extraction may give drain and source either way round
-                nets = {words[1], words[3]}
-                if nets in ({"vth", "vdd"}, {"ich", "vdd"}):
-                    groups["ir" if "vth" in nets else "ic"].append(path)
+    netlist, found by their models and nets as the headroom bench finds them, so that an
+    extraction's renumbered devices are found too; shorted dummies are left out."""
+    groups = {"rt": [], "ir": [], "ic": []}
+    for words in cell_instances(netlist, "elvrc_threshold"):
+        if len(words) > 4 and words[4].endswith("res_high_po") and words[1] != words[2]:
+            groups["rt"].append(f"{THRESHOLD}.{words[0].lower()}.")
+    for name, drain, gate, source, model in cell_devices(netlist, "elvrc_threshold"):
+        role = device_role("elvrc_threshold", drain, gate, source, model)
+        if role:
+            groups["ir" if role == "IR unit" else "ic"].append(f"{THRESHOLD}.{name}.")
     if len(groups["rt"]) != 30 or len(groups["ir"]) != 4 or len(groups["ic"]) != 4:
         counts = {name: len(paths) for name, paths in groups.items()}
         raise JitterError(f"the threshold's netlist should hold 30 RT segments and four IR and four IC units: {counts}")

@@ -91,7 +91,8 @@ def test_devices_by_their_nets():
     assert roles.count("mirror load") == 2
     assert roles.count("beta multiplier nmos") == 5
     assert roles.count("beta multiplier pmos") == 2
-    assert roles.count("mirror unit") == 8
+    assert roles.count("IR unit") == 4
+    assert roles.count("IC unit") == 4
     assert "xcore.x16" not in devices and "xcore.x19" not in devices
     assert "xbias.x1" not in devices and "xbias.x4" not in devices and "xbias.x6" not in devices
     assert "xthr.xma1" in devices
