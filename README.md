@@ -83,7 +83,7 @@ between dummies) and the logic rows above it, and the timer and sense capacitors
 | the counter's OpenROAD flow (sky130hd) and its constraints | `flow/config.mk`, `flow/elvrc_counter.sdc`, run by `elvrc/flow.py` |
 | real-number model and its Icarus testbench | `model/elvrc_osc.sv`, `model/elvrc_osc_tb.sv` |
 | benches (plain ngspice decks) | `benches/*.sp`, shared load `benches/dut.spice`, the model bench's core and its loads `benches/model_core_dut.spice` |
-| sign-off configurations: the oscillator, the drawn core, threshold and bias, and the trim row at the two passive crossings, the first and last sharing the options, blocks and benches | `signoff/elvrcclock.toml`, `signoff/elvrc_core.toml`, `signoff/elvrc_threshold.toml`, `signoff/elvrc_bias.toml`, `signoff/elvrcclock_crossings.toml`, shared `signoff/elvrcclock.blocks.toml` |
+| sign-off configurations: the oscillator, the drawn core, threshold and bias, and the trim row at the two passive crossings, the first and last sharing the options, blocks and benches | `signoff/elvrcclock.toml`, `signoff/elvrc_core.toml`, `signoff/elvrc_threshold.toml`, `signoff/elvrc_bias.toml`, `signoff/elvrcclock_crossings.toml`, shared `signoff/elvrcclock.blocks.toml` and, for the drawn blocks' corners and options, `signoff/elvrc_drawn.blocks.toml` |
 | measurement code, trim search, production trim procedure and its chain through the counter, model bench and sweeps, the datasheet's curves | `elvrc/` (`waves`, `measure`, `bench`, `trim`, `production_trim`, `trim_chain`, `model`, `sweep`, `cputime`, `curves`) |
 
 ## Results
