@@ -21,8 +21,8 @@ drawn and extracted (capacitance only) and the ramp banks and latch block on the
 simulated from its SPICE; "model" is the real-number SystemVerilog model, with its parameters
 from block simulations at the same corner; "RTL" and "gates" are the counter's SystemVerilog and
 its netlist of sky130_fd_sc_hd cells. "CI run" is the sign-off run that ``.ci/run`` made on a
-clean clone of commit 570fab4 on 25 Dec 2026, the first with the threshold and bias drawn; the
-CI run of commit e49a59f gave the same figures for every row. The plots below were made from the records of the
+clean clone of commit cd0e44b on 25 Dec 2026, with the threshold and bias drawn; the CI runs of
+commits 570fab4 and e49a59f gave the same figures for every row. The plots below were made from the records of the
 CI run of commit 7bc68c9, which read the second period after enable under the former simulator
 options; its periods are up to 0.08% longer than the third period read now.
 

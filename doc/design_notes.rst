@@ -893,6 +893,9 @@ for the oscillator's rows, 8 for the crossing rows and 33 for the faults (250 in
 new configurations take under a minute together, and the extracted blocks add no deck: the
 same decks moved by as much from one machine's run to the next (the chopping deck at tt 722 s
 against 312 s in the CI run of commit c229c9b, the mismatch seeds 2,742 s against 3,466 s).
+The CI run of commit cd0e44b, with the same decks and figures, took 2579 s and 267 CPU minutes
+(216 for the rows, 9 for the crossing rows, 43 for the faults): at 267 CPU minutes a 2-core
+machine would pass CI's 120 minutes.
 
 Failures and fixes
 ------------------

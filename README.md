@@ -90,7 +90,7 @@ between dummies) and the logic rows above it, and the timer and sense capacitors
 
 Figures with the drawn core, threshold and bias extracted (C only) and the ramp banks and latch
 block on their schematics ("extracted" below), unless the row names another netlist. Each comes
-from the sign-off run that `.ci/run` started on a clean clone of commit 570fab4 on 25 Dec 2026
+from the sign-off run that `.ci/run` started on a clean clone of commit cd0e44b on 25 Dec 2026
 ("CI run"); corners are
 those of the locked limits (tt; slow_cold = ss, 1.62 V, 0 C, res and cap high; fast_hot = ff,
 1.98 V, 70 C, res and cap low). Simulator options `method=gear reltol=1e-4 chgtol=1e-16 klu`,
@@ -100,8 +100,9 @@ enable (design notes, simulator options and settling of the period). signoff's
 own table marks these rows "schematic", since the ramp banks and latch block are simulated from
 their SPICE; each run's netlist holds the three extractions. The model rows compare the
 real-number model, with its parameters from block runs on the same netlists, against the
-transistors. The CI run of commit e49a59f gave the same figures for every row; its one failure
-was a planted fault that gave no value (design notes, failures and fixes). The design notes
+transistors. The CI run of commit 570fab4, before the layout scripts shared their shapes, gave
+the same figures for every row, and so did that of commit e49a59f, whose one failure was a
+planted fault that gave no value (design notes, failures and fixes). The design notes
 compare these figures with those of the CI run of commit c229c9b, on the schematic threshold and
 bias. The counter's rows come from its RTL around the model, its reset
 test on the RTL and on a Yosys netlist of kit cells, and its layout from the stock OpenROAD flow.
@@ -166,49 +167,52 @@ rises above 1.5 uA away from typical (1.70 uA at tt and 70 C, 1.88 uA at ff and 
 ff, 1.98 V and 70 C, `signoff sim current` on commit 89eb9d2; the datasheet's supply current),
 where no row bounds it.
 
-CI wall time: the whole `.ci/run` of commit 570fab4 took 2417 s (40 minutes) on 8 cores, with
+CI wall time: the whole `.ci/run` of commit cd0e44b took 2579 s (43 minutes) on 8 cores, with
 no other simulation on the machine, and ended with SIGNOFF PASS for the core, the threshold, the
 bias and the crossing rows and SIGNOFF OPEN, exit 0, for the oscillator, whose only open item is
-the listed miss chop_rising_edge. The oscillator's spec group took 1821 s and its faults' reruns
-564 s; the crossing rows ran beside them on two cores (257 s), and the three drawn blocks'
-configurations took under a minute together. `python3 -m elvrc.cputime` counted 209 CPU minutes
-for the oscillator's rows, 8 for the crossing rows and 33 for the faults, 250 in all. That is
-over the 30-minute and 200-CPU-minute aim (pending ci_time); on a 2-core machine it would take
-about two hours, at CI's limit. The CI run of commit c229c9b, on the schematic threshold and
-bias, took 2281 s and 260 CPU minutes; the same decks move by up to 1.5 times their CPU seconds
-from one run to the next with the machine (the chopping deck at tt took 722 s here against 312
-s there), so the drawn blocks' cost does not show apart from that. The count and sequence decks
-start only once the mismatch seeds have run (signoff starts the runs in the rows' order), so
-they run until near the spec group's end.
+the listed miss chop_rising_edge (in `signoff/pending`). The oscillator's spec group took 1835 s
+and its faults' reruns 711 s; the crossing rows ran beside them on two cores (289 s), and the
+three drawn blocks' configurations took under a minute together. `python3 -m elvrc.cputime`
+counted 216 CPU minutes for the oscillator's rows, 9 for the crossing rows and 43 for the faults,
+267 in all. That is over the 30-minute and 200-CPU-minute aim (pending ci_time); on a 2-core
+machine it would take over two hours, past CI's limit of 120 minutes. The CI run of commit
+570fab4, with the same decks (the bias's MIM via arrays have changed since, with the same
+wiring capacitance), took 2417 s and 250 CPU minutes (33 for the faults
+against 43 here), and that of commit c229c9b, on the schematic threshold and bias, 2281 s and
+260 CPU minutes: the same decks move by up to 1.5 times their CPU seconds from one run to the
+next with the machine (the chopping deck at tt took 686 s here and 312 s in the CI run of
+commit c229c9b), so the drawn blocks' cost does not show apart from that. The count and sequence
+decks start only once the mismatch seeds have run (signoff starts the runs in the rows' order),
+so they run until near the spec group's end.
 
 CPU seconds and simulated periods (phi's rising edges) of each bench in the CI run of commit
-570fab4, from `python3 -m elvrc.cputime` (ngspice's total analysis time, the last total of each
+cd0e44b, from `python3 -m elvrc.cputime` (ngspice's total analysis time, the last total of each
 loading of the circuit).
 
 | Bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| clock | 77 s, 4 | 100 s, 4 | 85 s, 4 |
-| current | 55 s, 4 | | |
-| settle | 160 s, 7 | 163 s, 7 | 143 s, 7 |
-| temperature (three temperatures) | 351 s, 12 | 338 s, 12 | 320 s, 12 |
-| supply (three supplies) | 268 s, 12 | 323 s, 12 | 227 s, 12 |
-| mismatch (30 seeds) | 2742 s, 120 | | |
-| trim (probes 0 and 63, then the search and the procedure's picks) | 409 s, 16 | 347 s, 12 | 357 s, 12 |
-| trim at the crossings (`signoff/elvrcclock_crossings.toml`) | ss with passives low 233 s, 8 | ff with passives high 250 s, 8 | |
-| model (block decks, one whole-top run, the production trim on the model) | 255 s, 10 | 238 s, 10 | 257 s, 10 |
-| headroom | | 80 s, 2 | |
-| bias_start, bias_loop | 2 s | 3 s | 2 s |
-| latch | 110 s, 10 | 108 s, 10 | 108 s, 10 |
-| powerup (two runs) | 440 s, 15 | 432 s, 14 | 507 s, 18 |
-| chopping (four runs) | 722 s, 16 | 369 s, 16 | 323 s, 16 |
-| sequence | 655 s, 24 | | |
-| sequence_steps | 630 s, 22 | | |
-| count | 842 s, 24 | | |
-| latch, fault chop_enable_inverted | 84 s, 10 | 76 s, 10 | 75 s, 10 |
-| latch, fault chop_rising_edge_latch | 83 s, 10 | 78 s, 10 | 79 s, 10 |
-| sequence, fault chop_rising_edge | 410 s, 24 | | |
-| model, fault ir_unit_drain_open | 199 s, 10 | 205 s, 10 | 137 s, 10 |
-| model, fault trim_window_frame_spacing | 190 s, 10 | 199 s, 10 | 139 s, 10 |
+| clock | 105 s, 4 | 122 s, 4 | 102 s, 4 |
+| current | 87 s, 4 | | |
+| settle | 176 s, 7 | 188 s, 7 | 170 s, 7 |
+| temperature (three temperatures) | 387 s, 12 | 373 s, 12 | 370 s, 12 |
+| supply (three supplies) | 325 s, 12 | 321 s, 12 | 186 s, 12 |
+| mismatch (30 seeds) | 2683 s, 120 | | |
+| trim (probes 0 and 63, then the search and the procedure's picks) | 460 s, 16 | 383 s, 12 | 377 s, 12 |
+| trim at the crossings (`signoff/elvrcclock_crossings.toml`) | ss with passives low 264 s, 8 | ff with passives high 283 s, 8 | |
+| model (block decks, one whole-top run, the production trim on the model) | 252 s, 10 | 244 s, 10 | 234 s, 10 |
+| headroom | | 69 s, 2 | |
+| bias_start, bias_loop | 3 s | 3 s | 4 s |
+| latch | 122 s, 10 | 101 s, 10 | 99 s, 10 |
+| powerup (two runs) | 410 s, 15 | 476 s, 14 | 543 s, 18 |
+| chopping (four runs) | 686 s, 16 | 399 s, 16 | 358 s, 16 |
+| sequence | 679 s, 24 | | |
+| sequence_steps | 605 s, 22 | | |
+| count | 824 s, 24 | | |
+| latch, fault chop_enable_inverted | 96 s, 10 | 86 s, 10 | 113 s, 10 |
+| latch, fault chop_rising_edge_latch | 85 s, 10 | 93 s, 10 | 104 s, 10 |
+| sequence, fault chop_rising_edge | 603 s, 24 | | |
+| model, fault ir_unit_drain_open | 234 s, 10 | 242 s, 10 | 213 s, 10 |
+| model, fault trim_window_frame_spacing | 226 s, 10 | 243 s, 10 | 219 s, 10 |
 
 Each drawn block's own configuration (DRC, LVS, extraction, its bench at three corners and its
 layout faults) takes under a minute.
