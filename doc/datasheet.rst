@@ -9,10 +9,11 @@ phase latch swaps the capacitors, so that each half-period is
 
     t_half = RT·C(code)·IR/IC + comparator and logic delay
 
-and the bias current cancels. A six-bit capacitor bank trims the frequency to within 0.6%, the
-choppers cancel the comparator's offset over each period, and a test counter measures 16 periods
-in cycles of a 1 MHz tester clock and sends the count on a serial pin. The IP draws 1.27 uA at
-typical from 1.8 V.
+and the bias current cancels. A six-bit capacitor bank trims the frequency to within 0.6% at each
+process corner; at the slow and fast corners the best code is an end of the range, so a part that
+mismatch moves further out cannot be trimmed to 0.6%. The choppers cancel the comparator's offset
+over each period, and a test counter measures 16 periods in cycles of a 1 MHz tester clock and
+sends the count on a serial pin. The IP draws 1.27 uA at typical from 1.8 V.
 
 Every figure below names its source: "extracted" is the whole oscillator on transistors with
 the comparator core (comparator, choppers and timing capacitors), the threshold and the bias
@@ -33,8 +34,8 @@ Pins
 Pin            Direction  Function
 =============  =========  ======================================================================
 vdd, vss       supply     1.62 to 1.98 V, one domain
-en             input      high runs the oscillator; low stops every current, holds clk low and
-                          holds the test counter in reset
+en             input      high runs the oscillator; low holds clk low and holds the test
+                          counter in reset
 t5 to t0       input      trim code, binary; code 0 is the smallest capacitor, the highest
                           frequency
 chop_dis       input      high stops chopping
@@ -286,6 +287,9 @@ ff, 1.98 V, 70 C            4.35 uA      ``signoff sim current --corner fast_hot
 Each is the average over whole periods at code 32 with chopping on and test mode off. The
 counter draws no current in the simulation (d_cosim); with en or test_en low it holds still.
 
+en low does not stop every current: a node of the output chopper's blanking window floats, and
+the gate that it drives can then draw more than the enabled current at ff and 70 C.
+
 Start-up
 --------
 
@@ -294,6 +298,9 @@ first half-period is a whole one. The bias settles within 2% in 29.6 to 37.8 us 
 the first clock edge follows, and every period is within 1% of the final one 0.036 to 0.053 ms after en
 (row settling). A falling en stops the clock at once and may shorten the last high time, so the
 system must change its clock source first.
+
+A simulation must start with en low or ramp vdd from 0 V: the DC operating point with en high
+holds phi and trip high, a state that the oscillator does not leave until en is cycled.
 
 Trim
 ----
@@ -377,10 +384,10 @@ sends no frame, and one slower than 3.9 kHz sends 4095. en or test_en low resets
 restart of the oscillator.
 
 To read a code, the tester writes it with test_en low, waits two periods, raises test_en and
-takes the first frame. The first frame after test_en rises comes some 19 periods later. tclk
-must keep running through a frame: a pause of tclk that spans two or more oscillator edges voids
-the window, but a shorter one, which neither clock domain can see, shortens the count by the
-pause (489 counts against 516.4 for a 27 us pause at tt, a probe of the logic bench).
+takes the first frame. The first frame after test_en rises comes 19 to 24 periods later (logic
+bench, ``signoff sim logic`` on commit cfa17ff). tclk must keep running through a frame: a pause
+of tclk that spans two or more oscillator edges voids the window, but a shorter one, which
+neither clock domain can see, shortens the count by the pause (489 counts against 516.4 for a 27 us pause at tt, a probe of the logic bench).
 
 ==================================  ==================================================  ==========
 Figure                              Value                                               Source
@@ -426,7 +433,7 @@ Step  Action
 ====  ======================================================================================
 1     With en high and test_en low, write the code.
 2     Wait two periods of the slower of the two codes (about 105 us for code 63 at slow_cold).
-3     Raise test_en with tclk running and take the first frame, some 21 periods later.
+3     Raise test_en with tclk running and take the first frame, 19 to 24 periods later.
 4     Lower test_en before the next write.
 ====  ======================================================================================
 

@@ -4,8 +4,8 @@ Design review
 The project's table of the findings of the plan's design review (R1 to R12), of its second
 review (cases 1 to 3), of the review of the first cut and the revised plan (R13 to R28), of
 the review of the drawn core and the model (R29 to R34) and of the plans for the production trim
-and the drawn threshold and bias (R35 to R41), each with the case that fails, its
-severity, the fix in the circuit, and
+and the drawn threshold and bias (R35 to R41) and of the datasheet's statements (R42), each with
+the case that fails, its severity, the fix, and
 the test or run that covers it here. "Row" is a row of ``signoff/elvrcclock.toml`` or of the
 locked limits that it includes; "pending" is a row of ``signoff/pending``.
 
@@ -347,6 +347,12 @@ Findings R35 to R41
        period after enable (design notes, settling of the period).
      - ``signoff/elvrc_threshold.toml`` (DRC, LVS, the row threshold_mirror_ratio); every row of
        the oscillator on the extracted threshold.
+   * - R42
+     - minor
+     - The datasheet said en low stops every current, gave the first frame too early, omitted
+       how a simulation must start, and claimed 0.6% trim for every part.
+     - Each sentence states what holds (datasheet).
+     - no bench; documents only.
 
 Second review
 -------------

@@ -9,12 +9,14 @@ running ramp crosses vth, and the phase latch swaps the capacitors, so that
     t_half = RT·C(code)·IR/IC + comparator and logic delay
 
 and the bias current cancels. A six-bit binary capacitor bank trims the frequency to within 0.6%
-(code 0 is the smallest capacitor, the highest frequency); chopping cancels the comparator's
-offset over each period; a test counter in SystemVerilog measures 16 periods in cycles of a
-1 MHz tester clock and sends the count on a serial pin. The whole circuit is hand-written
-SPICE on the SkyWater SKY130 kit (sky130_fd_pr devices); its logic is the project's own
-transistor gates with junction areas and wire loads (`circuits/elvrc_gates.spice`), and the
-kit's standard cells appear only as the user's load buffer in the benches.
+at each process corner (code 0 is the smallest capacitor, the highest frequency); at the slow and
+fast corners the best code is an end of the range, so a part that mismatch moves further out
+cannot be trimmed to 0.6%. Chopping cancels the comparator's offset over each period; a test
+counter in SystemVerilog measures 16 periods in cycles of a 1 MHz tester clock and sends the
+count on a serial pin. The whole circuit is hand-written SPICE on the SkyWater SKY130 kit
+(sky130_fd_pr devices); its logic is the project's own transistor gates with junction areas and
+wire loads (`circuits/elvrc_gates.spice`), and the kit's standard cells appear only as the
+user's load buffer in the benches.
 
 Every block is on transistors. The core (the comparator, its choppers and the timing capacitors
 C0A and C0B), the threshold (the IR and IC mirrors, RT and the vth filter) and the bias are drawn
@@ -283,7 +285,7 @@ extraction (Magic) itself.
 - `doc/datasheet.rst`: pins, operating conditions, every row with its figure at each corner and
   its source, supply current, start-up, trim, duty cycle, jitter estimate, the test counter, the
   production trim, the curves and the layout.
-- `doc/design_review.rst`: the review findings R1 to R40 and the second review's cases, with
+- `doc/design_review.rst`: the review findings R1 to R42 and the second review's cases, with
   their fixes and the tests that cover them.
 - `doc/design_notes.rst`: design failures met here with cause and fix, the drawn core and what
   its extraction moves, the real-number model with its block runs and sweeps, the capacitor
