@@ -387,7 +387,8 @@ To read a code, the tester writes it with test_en low, waits two periods, raises
 takes the first frame. The first frame after test_en rises comes 19 to 24 periods later (logic
 bench, ``signoff sim logic`` on commit cfa17ff). tclk must keep running through a frame: a pause
 of tclk that spans two or more oscillator edges voids the window, but a shorter one, which
-neither clock domain can see, shortens the count by the pause (489 counts against 516.4 for a 27 us pause at tt, a probe of the logic bench).
+neither clock domain can see, shortens the count by the pause (489 counts against 516.4 for a
+27 us pause at tt, a probe of the logic bench).
 
 ==================================  ==================================================  ==========
 Figure                              Value                                               Source
