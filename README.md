@@ -185,11 +185,12 @@ against 43 here), and that of commit c229c9b, on the schematic threshold and bia
 next with the machine (the chopping deck at tt took 686 s here and 312 s in the CI run of
 commit c229c9b), so the drawn blocks' cost does not show apart from that. The count and sequence
 decks start only once the mismatch seeds have run (signoff starts the runs in the rows' order),
-so they run until near the spec group's end. The CI run of commit 3f8d0ac, which changed
-documents only, took 6514 s on 8 cores and 647 CPU minutes (511 for the oscillator's rows, 22 for
-the crossing rows, 114 for the faults), with the same results: every deck took about 2.4 times
-its CPU seconds of the run of commit cd0e44b (the clock deck at tt 237 s against 105 s), so on
-such a machine even 8 cores come within 12 minutes of CI's limit.
+so they run until near the spec group's end. The CI run of commit 3dc1296, which changed
+documents only, took 6551 s on 8 cores and 625 CPU minutes (491 for the oscillator's rows, 21 for
+the crossing rows, 114 for the faults), with the same figures and the lock compared: every deck
+took about 2.3 times its CPU seconds of the run of commit cd0e44b (the clock deck at tt 241 s
+against 105 s), so on such a machine even 8 cores come within 11 minutes of CI's limit (the run
+of commit 3f8d0ac before it: 6514 s and 647 CPU minutes).
 
 CPU seconds and simulated periods (phi's rising edges) of each bench in the CI run of commit
 cd0e44b, from `python3 -m elvrc.cputime` (ngspice's total analysis time, the last total of each
